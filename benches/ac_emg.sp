@@ -1,0 +1,35 @@
+ingamp EMG passband gain and operating margins
+.include circuits/ingamp.spice
+.param mode_v=0 code=8
+.include benches/fixture.spice
+vdd vdd 0 {vdd}
+xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
+
+vcm cm_in 0 {vdd/2}
+vinp sp cm_in dc 0 ac 0.5
+vinn sn cm_in dc 0 ac 0.5 180
+rsp sp inp 10k
+rsn sn inn 10k
+
+.control
+op
+
+* Vds - Vdsat of every device on the folded signal path
+foreach dev xnin1 xnin2 xntail xncas1 xncas2 xnfold1 xnfold2 xncm1 xncm2
+  let margin = @n.xdut.xcore.xinput.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xinput.{$dev}.nsg13_lv_nmos[vdss]
+  echo "vds_margin_{$dev} = $&margin"
+end
+foreach dev xpin1 xpin2 xptail xpcas1 xpcas2 xpfold1 xpfold2
+  let margin = @n.xdut.xcore.xinput.{$dev}.nsg13_lv_pmos[vds] - @n.xdut.xcore.xinput.{$dev}.nsg13_lv_pmos[vdss]
+  echo "vds_margin_{$dev} = $&margin"
+end
+
+ac dec 50 1 100k
+let gain = db(v(outp)-v(outn))
+meas ac m_gain find gain at=100
+let edge = m_gain - 3.0103
+meas ac m_fc when gain=edge fall=1
+echo "gain_db = $&m_gain"
+echo "fc_hz = $&m_fc"
+.endc
+.end

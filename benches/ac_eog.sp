@@ -1,0 +1,38 @@
+ingamp EOG passband gain, varactor and output conductance
+.include circuits/ingamp.spice
+.param mode_v=1 code=8
+.include benches/fixture.spice
+vdd vdd 0 {vdd}
+xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
+
+vcm cm_in 0 {vdd/2}
+vinp sp cm_in dc 0 ac 0.5
+vinn sn cm_in dc 0 ac 0.5 180
+rsp sp inp 10k
+rsn sn inn 10k
+
+* differential test current into the outputs, off in the gain run
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0
+
+.control
+ac dec 50 0.01 10k
+let gain = db(v(outp)-v(outn))
+meas ac m_gain find gain at=1
+let edge = m_gain - 3.0103
+meas ac m_fc when gain=edge fall=1
+echo "gain_db = $&m_gain"
+echo "fc_hz = $&m_fc"
+
+* output node conductance per side at 1 Hz, from a differential test current
+alter vinp acmag=0
+alter vinn acmag=0
+alter iinjp acmag=1e-9
+alter iinjn acmag=1e-9
+alter @iinjn[acphase]=180
+ac lin 1 1 1
+let gout = real(1e-9/v(outp))
+let gout_ns = gout*1e9
+echo "g_output_ns = $&gout_ns"
+.endc
+.end

@@ -1,0 +1,28 @@
+ingamp EMG common-mode rejection at 50 Hz
+.include circuits/ingamp.spice
+.param mode_v=0 code=8
+.include benches/fixture.spice
+vdd vdd 0 {vdd}
+xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
+
+vcm cm_in 0 {vdd/2}
+vinp sp cm_in dc 0 ac 0.5
+vinn sn cm_in dc 0 ac 0.5 180
+rsp sp inp 10k
+rsn sn inn 10k
+
+.control
+ac lin 1 50 50
+let adiff = mag(v(outp)-v(outn))
+set adiff_value = "$&adiff"
+
+* both electrodes together, through their own 10 kOhm
+alter @vinn[acphase]=0
+alter vinp acmag=1
+alter vinn acmag=1
+ac lin 1 50 50
+let acommon = mag(v(outp)-v(outn)) + 1e-15
+let cmrr = 20*log10($adiff_value/acommon)
+echo "cmrr_db = $&cmrr"
+.endc
+.end

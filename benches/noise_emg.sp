@@ -1,0 +1,21 @@
+ingamp EMG input-referred noise, 20 Hz to 2 kHz
+.include circuits/ingamp.spice
+.param mode_v=0 code=8
+.include benches/fixture.spice
+vdd vdd 0 {vdd}
+xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
+
+* one differential source; the 10 kOhm source resistors are noiseless so the figure is the amplifier's own
+vcm cm_in 0 {vdd/2}
+vdiff sp sn dc 0 ac 1
+vhalf sn cm_in dc 0
+rsp sp inp 10k noisy=0
+rsn sn inn 10k noisy=0
+
+.control
+noise v(outp,outn) vdiff dec 100 20 2000
+setplot noise2
+let vn_uvrms = inoise_total*1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

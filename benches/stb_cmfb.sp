@@ -1,0 +1,63 @@
+ingamp common-mode loop phase margin, two-injection at the CMFB output
+.include circuits/ingamp.spice
+.include circuits/ingamp_input.spice
+.include circuits/ingamp_output.spice
+.include circuits/ingamp_cmfb.spice
+.include circuits/ingamp_varactor.spice
+.include circuits/ingamp_mode.spice
+.param mode_v=0 code=8
+.include benches/fixture.spice
+vdd vdd 0 {vdd}
+
+* the core wired as ingamp_core, with the CMFB output line broken for injection
+.subckt core_break inp inn outp outn vctrl vref mode nb pb vcn vcp ncm_amp ncm_sink vdd vss
+xinput inp inn outp outn nb pb vcn vcp ncm_sink vdd vss ingamp_input
+xoutput outp outn vref pb en en_b park park_b vdd vss ingamp_output
+xcmfb outp outn vref ncm_amp nb pb vdd vss ingamp_cmfb
+xvaractor outp outn vctrl en_b park_b vss ingamp_varactor
+xmode mode en en_b park park_b vdd vss ingamp_mode
+.ends core_break
+
+xbias ibias pb vcn vcp vdd 0 ingamp_bias
+xdac trim3 trim2 trim1 trim0 vctrl vref vdd 0 ingamp_dac
+xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp ncm_a ncm_s vdd 0 core_break
+
+* voltage and current injection; the sink gates keep their own load on the far side
+vinj ncm_s ncm_a dc 0 ac 1
+iinj 0 ncm_s dc 0 ac 0
+
+vcm cm_in 0 {vdd/2}
+rsp cm_in inp 10k
+rsn cm_in inn 10k
+
+.control
+let mode_index = 0
+while mode_index < 2
+  if mode_index = 1
+    alterparam mode_v=1
+    reset
+  end
+  alter vinj acmag=1
+  alter iinj acmag=0
+  ac dec 50 0.01 10meg
+  let tv = -v(ncm_a)/v(ncm_s)
+  set tv_plot = $curplot
+  alter vinj acmag=0
+  alter iinj acmag=1
+  ac dec 50 0.01 10meg
+  let ti = i(vinj)/(1-i(vinj))
+  let tv = {$tv_plot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = cph(loop)*180/pi
+  meas ac m_ugf when loop_db=0 fall=1
+  meas ac m_phase find loop_deg at=m_ugf
+  let pm = 180 + m_phase
+  let dc_gain = loop_db[0]
+  echo "pm_deg = $&pm"
+  echo "ugf_hz = $&m_ugf"
+  echo "loop_gain_db = $&dc_gain"
+  let mode_index = mode_index + 1
+end
+.endc
+.end

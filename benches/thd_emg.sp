@@ -1,0 +1,24 @@
+ingamp EMG distortion, 1 mV peak at 101.318359375 Hz
+.include circuits/ingamp.spice
+.param mode_v=0 code=8
+.param f0=101.318359375
+.include benches/fixture.spice
+vdd vdd 0 {vdd}
+xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
+
+vcm cm_in 0 {vdd/2}
+vinp sp cm_in sin(0 0.5m {f0})
+vinn sn cm_in sin(0 0.5m {f0} 0 0 180)
+rsp sp inp 10k
+rsn sn inn 10k
+
+* two periods to settle and four to analyse, 10 us maximum step
+.tran 10u {6/f0} 0 10u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata thd_wave.txt v(outp,outn) v(inp,inn)
+.endc
+.end

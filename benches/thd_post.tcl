@@ -1,0 +1,20 @@
+# thd_emg post-processing: THD and gain of the differential output over its last four periods
+
+set root [pwd]
+source [file join $root benches lib spectrum.tcl]
+
+set f0 101.318359375
+try {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set; signoff runs this script after the deck"
+    }
+    set columns [ingamp::spectrum::read_wrdata [file join $::env(SIGNOFF_DIR) thd_wave.txt]]
+    set times [ingamp::spectrum::column $columns time]
+    set output [ingamp::spectrum::harmonics $times [ingamp::spectrum::column $columns v(outp,outn)] $f0 4 9]
+    set input [ingamp::spectrum::harmonics $times [ingamp::spectrum::column $columns v(inp,inn)] $f0 4 1]
+} on error message {
+    puts stderr "thd_emg: $message"
+    exit 1
+}
+puts "thd_pct = [format %.4g [ingamp::spectrum::thd_percent $output]]"
+puts "gain_db = [format %.4f [expr {20 * log10([lindex $output 0 0] / [lindex $input 0 0])}]]"

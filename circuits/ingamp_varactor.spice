@@ -1,0 +1,42 @@
+* ingamp varactor bank, one CH and one CL per output side
+
+* varactor size
+* Fingers stay at the hv model's 10 um limits on width and length, so the size is set by the finger
+* count and the bank has about 3500 gates.
+.param varactor_finger_width=10u
+.param varactor_length=10u
+* 20 pF at 1.8 fF/um2 (code 8, output at vdd/2)
+.param varactor_ch_fingers=183
+* 296 pF, so that the EOG node is 100/8 times the EMG node
+.param varactor_cl_fingers=2838
+
+.subckt ingamp_varactor outp outn vctrl mode mode_b vss
+
+* switches, wells on their own output side
+* 9 kOhm at ss, 0.2% of CH at 2 kHz. At 0.5 um the threshold is lower than at minimum length,
+* and the gate area is kept small because its tunnelling current loads the output in either state.
+xswitch_ch_p gate_ch_p mode outp outp sg13_lv_pmos w=4u l=0.5u ng=1
+xswitch_ch_n gate_ch_n mode outn outn sg13_lv_pmos w=4u l=0.5u ng=1
+xswitch_cl_p gate_cl_p mode_b outp outp sg13_lv_pmos w=4u l=0.5u ng=1
+xswitch_cl_n gate_cl_n mode_b outn outn sg13_lv_pmos w=4u l=0.5u ng=1
+
+* varactors, well on vctrl
+* Drain and source go to vss, not vctrl. Tied to vctrl they feed holes to the channel, and the top
+* codes then invert the surface (C rises again above code 12 at ff).
+xvaractor_ch_p vss gate_ch_p vss vctrl sg13_hv_pmos w={varactor_ch_fingers*varactor_finger_width} l={varactor_length} ng={varactor_ch_fingers}
+xvaractor_ch_n vss gate_ch_n vss vctrl sg13_hv_pmos w={varactor_ch_fingers*varactor_finger_width} l={varactor_length} ng={varactor_ch_fingers}
+xvaractor_cl_p vss gate_cl_p vss vctrl sg13_hv_pmos w={varactor_cl_fingers*varactor_finger_width} l={varactor_length} ng={varactor_cl_fingers}
+xvaractor_cl_n vss gate_cl_n vss vctrl sg13_hv_pmos w={varactor_cl_fingers*varactor_finger_width} l={varactor_length} ng={varactor_cl_fingers}
+
+* well junctions
+* The MOS models leave out the n-well to substrate junction, so its capacitance is added as an
+* estimated load (0.2 fF/um2 over a well 1.1 times the gate area). Its leakage, 2 to 3 nA at ff,
+* is not modelled.
+xwell_varactor vctrl vss cparasitic c={2*1.1*0.2f*(varactor_ch_fingers+varactor_cl_fingers)*varactor_finger_width*varactor_length*1e12}
+
+* wiring, about 0.4 mm of output route along the bank and 0.3 mm of vctrl from the DAC
+xwire_outp outp vss cparasitic c=50f
+xwire_outn outn vss cparasitic c=50f
+xwire_vctrl vctrl vss cparasitic c=30f
+
+.ends ingamp_varactor

@@ -1,0 +1,81 @@
+# Writes trim/fc_ratio_table.tcl from AC runs of the channel at tt, 27 C and 1.2 V
+
+set root [pwd]
+source [file join $root benches lib band_edge.tcl]
+source [file join $root trim trim.tcl]
+
+# cells below the top level
+set cells {circuits/ingamp_core.spice circuits/ingamp_bias.spice circuits/ingamp_dac.spice}
+set output [file join $root trim fc_ratio_table.tcl]
+set folder [file join $root build trim_table]
+
+proc tt_header {kit} {
+    set models [file join $kit libs.tech ngspice models]
+    set lines {}
+    foreach {library section} {
+        cornerMOSlv.lib mos_tt
+        cornerMOShv.lib mos_tt
+        cornerRES.lib res_typ
+        cornerCAP.lib cap_typ
+        cornerHBT.lib hbt_typ
+        cornerDIO.lib dio_tt
+    } {
+        lappend lines ".lib [file join $models $library] $section"
+    }
+    lappend lines ".temp 27" ".param vdd=1.2"
+    return "[join $lines \n]\n"
+}
+
+# ngspice reads .spiceinit from SPICE_USERINIT_DIR, as in signoff's own runs.
+# The source path lets the cells include their parts as circuits/NAME.spice.
+proc spice_init {kit root folder} {
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    set models [lsort [glob -nocomplain -directory [file join $kit libs.tech ngspice osdi] *.osdi]]
+    if {![llength $models]} {
+        error "no OSDI models under $kit"
+    }
+    foreach model $models {
+        lappend lines "osdi $model"
+    }
+    lappend lines "setcs sourcepath = ( \$sourcepath '$root' )"
+    ingamp::band_edge::write_text [file join $folder .spiceinit] "[join $lines \n]\n"
+    set ::env(SPICE_USERINIT_DIR) $folder
+}
+
+try {
+    if {$argc} {
+        error "no arguments expected; run it from the project's root"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+
+    set includes {}
+    foreach cell $cells {
+        if {![file isfile [file join $root $cell]]} {
+            error "$cell does not exist"
+        }
+        lappend includes [file join $root $cell]
+    }
+    set includes [linsert $includes 0 [file join $folder header.spice]]
+    lappend includes [ingamp::band_edge::top_file $root]
+
+    file delete -force $folder
+    file mkdir $folder
+    spice_init $kit $root $folder
+    ingamp::band_edge::write_text [file join $folder header.spice] [tt_header $kit]
+
+    set band_edges {}
+    for {set code 0} {$code < $ingamp::trim::codes} {incr code} {
+        set result [ingamp::band_edge::run $folder emg_code$code $includes emg $code]
+        lappend band_edges [dict get $result fc_hz]
+        puts [format "code %2d: %8.2f Hz, %.2f dB" $code [dict get $result fc_hz] [dict get $result gain_db]]
+    }
+
+    ingamp::band_edge::write_text $output [ingamp::trim::table_text $band_edges]
+    puts "wrote $output"
+} on error message {
+    puts stderr "make_table: $message"
+    exit 1
+}
