@@ -15,7 +15,25 @@ rsn sn inn 10k
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
+* a second varactor bank, biased like the channel's, for its gate conductance in EOG mode
+xvarprobe probe_p probe_n probe_ctrl probe_ref probe_low probe_high probe_high probe_low 0 ingamp_varactor
+vprobe_p probe_p 0 dc 0.6 ac 0
+vprobe_n probe_n 0 dc 0.6
+vprobe_ctrl probe_ctrl 0 dc 0.6
+vprobe_ref probe_ref 0 dc 0.6
+vprobe_high probe_high 0 {vdd}
+vprobe_low probe_low 0 0
+
 .control
+op
+let out_dc = v(outp)
+let ctrl_dc = v(xdut.vctrl)
+alter vprobe_p dc = $&out_dc
+alter vprobe_n dc = $&out_dc
+alter vprobe_ctrl dc = $&ctrl_dc
+let ref_dc = v(xdut.vref)
+alter vprobe_ref dc = $&ref_dc
+
 ac dec 50 0.01 10k
 let gain = db(v(outp)-v(outn))
 meas ac m_gain find gain at=1
@@ -30,9 +48,11 @@ alter vinn acmag=0
 alter iinjp acmag=1e-9
 alter iinjn acmag=1e-9
 alter @iinjn[acphase]=180
+alter vprobe_p acmag=1
 ac lin 1 1 1
-let gout = real(1e-9/v(outp))
-let gout_ns = gout*1e9
+let gout_ns = real(1e-9/v(outp))*1e9
+let gvar_ns = real(-i(vprobe_p))*1e9
 echo "g_output_ns = $&gout_ns"
+echo "g_varactor_ns = $&gvar_ns"
 .endc
 .end

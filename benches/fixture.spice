@@ -6,8 +6,8 @@
 .param trim1_v={vdd*(floor(code/2)-2*floor(code/4))}
 .param trim0_v={vdd*(code-2*floor(code/2))}
 
-* PTAT reference, fed from vdd and coming up with it
-bibias vdd ibias i=200n*(temper+273.15)/300.15*max(0, min(1, v(vdd)/0.8))
+* PTAT reference
+bibias vdd ibias i=200n*(temper+273.15)/300.15
 
 * digital pins through 1 kOhm
 vmode mode_d 0 {mode_v*vdd}

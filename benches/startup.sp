@@ -1,9 +1,22 @@
 ingamp start-up from a supply ramp, no operating point
 .include circuits/ingamp.spice
-.param mode_v=0 code=8
-.include benches/fixture.spice
+.param mode_v=0
+
 vdd vdd 0 pwl(0 0 100u {vdd})
+* the PTAT reference ramps up with the supply
+bibias vdd ibias i=200n*(temper+273.15)/300.15*min(1, time/100u)
 xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* mode from its pin, code 8, through 1 kOhm
+vmode mode_d 0 pwl(0 0 100u {mode_v*vdd})
+rmode mode_d mode 1k
+vtrim3 trim3_d 0 pwl(0 0 100u {vdd})
+rtrim3 trim3_d trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
 
 vcm cm_in 0 pwl(0 0 100u {vdd/2})
 rsp cm_in inp 10k
@@ -16,7 +29,7 @@ while mode_index < 2
     alterparam mode_v=1
     reset
   end
-  tran 20u 20m uic
+  tran 5u 20m 0 5u uic
   let ocm = (v(outp)+v(outn))/2
   meas tran m_ocm find ocm at=20m
   meas tran m_vdd find v(vdd) at=20m

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 xinput inp inn outp outn nb pb vcn vcp ncm_sink vdd vss ingamp_input
 xoutput outp outn vref pb en en_b park park_b vdd vss ingamp_output
 xcmfb outp outn vref ncm_amp nb pb vdd vss ingamp_cmfb
-xvaractor outp outn vctrl en_b park_b vss ingamp_varactor
+xvaractor outp outn vctrl vref en en_b park park_b vss ingamp_varactor
 xmode mode en en_b park park_b vdd vss ingamp_mode
 .ends core_break
 

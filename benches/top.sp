@@ -4,7 +4,8 @@ ingamp whole channel from power-up: code and mode at the pins, EMG gain, mode-ch
 .param edge=5n
 
 vdd vdd 0 pwl(0 0 100u {vdd})
-bibias vdd ibias i=200n*(temper+273.15)/300.15*max(0, min(1, v(vdd)/0.8))
+* the PTAT reference ramps up with the supply
+bibias vdd ibias i=200n*(temper+273.15)/300.15*min(1, time/100u)
 xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
 cloadp outp 0 1p
 cloadn outn 0 1p

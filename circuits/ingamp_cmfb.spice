@@ -19,11 +19,11 @@ xcbp outp cm cap_cmim w=25.8u l=25.8u
 xcbn outn cm cap_cmim w=25.8u l=25.8u
 
 * amplifier, 0.2 uA tail
-xptail ta pb vdd vdd sg13_lv_pmos w=6u l=10u ng=4
+xptail ta pb vdd vdd sg13_lv_pmos w=24u l=40u ng=4
 xpa1 da cm ta ta sg13_lv_pmos w=10u l=2u ng=1
 xpa2 ncm vref ta ta sg13_lv_pmos w=10u l=2u ng=1
 xnda da da vss vss sg13_lv_nmos w=2u l=40u ng=1
-* ncm diode at half the controlled folding sinks, so the loop has a current gain of 2
+* ncm diode at a third of the controlled folding sinks, so the loop has a current gain of 3
 xndb ncm ncm vss vss sg13_lv_nmos w=2u l=40u ng=1
 
 * wiring

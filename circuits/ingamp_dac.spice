@@ -2,10 +2,10 @@
 
 .subckt ingamp_dac trim3 trim2 trim1 trim0 vctrl vref vdd vss
 
-* String segments are 120 kOhm (1.92 MOhm in all) rather than 125 kOhm, because
-* rhigh rises by 1.33x at the slow corner and cold, and the mid tap must stay
-* under 700 kOhm with the switches in series.
-* string, minimum width, four legs of 8.75 um
+* Segments are 120 kOhm (1.92 MOhm in all), a little under 2 MOhm, because
+* rhigh is 1.33 times higher at the slow corner and 0 C, and the mid tap must
+* stay under 700 kOhm with four switches in series.
+* string, minimum width, four legs
 xsegment1 vss tap1 vss rhigh w=0.5u l=8.75u b=3
 xsegment2 tap1 tap2 vss rhigh w=0.5u l=8.75u b=3
 xsegment3 tap2 tap3 vss rhigh w=0.5u l=8.75u b=3
@@ -23,7 +23,7 @@ xsegment14 tap13 tap14 vss rhigh w=0.5u l=8.75u b=3
 xsegment15 tap14 tap15 vss rhigh w=0.5u l=8.75u b=3
 xsegment16 tap15 vdd vss rhigh w=0.5u l=8.75u b=3
 
-* code drivers, small gate load only
+* code drivers, near minimum, switch gates only
 xinvert0n select0_b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xinvert0p select0_b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xbuffer0n select0 select0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -41,10 +41,11 @@ xinvert3p select3_b trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xbuffer3n select3 select3_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbuffer3p select3 select3_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* Every switch is 3 um / 0.5 um. Near mid-supply at the slow corner both
-* devices sit at threshold, and the longer channel conducts better here than
-* minimum length (lower threshold from the halo implant), 2.8 kOhm per gate.
-* The off leakage stays under 1 nA at the fast corner.
+* Switch NMOS are minimum length because longer ones have a lower threshold
+* (halo implant) and, when off with one side on the vss tap, leak tens of nA at
+* the fast corner, which moved vctrl and vref by 9 mV. The PMOS carries the
+* mid-supply codes at the slow corner, where 0.3 um gives it the lowest
+* resistance. It is never off at zero gate drive, since tap 15 sits below vdd.
 
 * trim0 level, taps to pairs
 xpair0_low_n vss select0_b pair0 vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -114,7 +115,7 @@ xout_low_p half0 select3 vctrl vdd sg13_lv_pmos w=16u l=0.3u ng=2
 xout_high_n half1 select3 vctrl vss sg13_lv_nmos w=2u l=0.13u ng=1
 xout_high_p half1 select3_b vctrl vdd sg13_lv_pmos w=16u l=0.3u ng=2
 
-* wire loads
+* wire loads, estimated
 xwire_vctrl vctrl vss cparasitic c=20f
 xwire_vref vref vss cparasitic c=15f
 xwire_tap1 tap1 vss cparasitic c=5f

@@ -6,13 +6,13 @@
 * 2000 um2 keeps flicker noise near 1 uVrms; W/L 5 holds weak inversion (gm/I near 30 /V)
 xnin1 fpn inp tn vss sg13_lv_nmos w=100u l=20u ng=10
 xnin2 fpp inn tn vss sg13_lv_nmos w=100u l=20u ng=10
-xntail tn nb vss vss sg13_lv_nmos w=7u l=10u ng=14
+xntail tn nb vss vss sg13_lv_nmos w=28u l=40u ng=14
 
 * PMOS pair, 0.35 uA each, wells on the common source
 * W/L 20 keeps Vsg low enough for 0.1 V across the tail at ss, 1.14 V
 xpin1 fnn inp tp tp sg13_lv_pmos w=200u l=10u ng=20
 xpin2 fnp inn tp tp sg13_lv_pmos w=200u l=10u ng=20
-xptail tp pb vdd vdd sg13_lv_pmos w=21u l=10u ng=14
+xptail tp pb vdd vdd sg13_lv_pmos w=84u l=40u ng=14
 
 * PMOS folding sources, 0.45 uA
 xpfold1 fpn pb vdd vdd sg13_lv_pmos w=54u l=40u ng=9
@@ -22,11 +22,11 @@ xpfold2 fpp pb vdd vdd sg13_lv_pmos w=54u l=40u ng=9
 xpcas1 outn vcp fpn vdd sg13_lv_pmos w=10u l=2u ng=1
 xpcas2 outp vcp fpp vdd sg13_lv_pmos w=10u l=2u ng=1
 
-* NMOS folding sinks, 0.25 uA fixed and 0.2 uA from the common-mode loop
-xnfold1 fnn nb vss vss sg13_lv_nmos w=7.7u l=40u ng=7
-xnfold2 fnp nb vss vss sg13_lv_nmos w=7.7u l=40u ng=7
-xncm1 fnn ncm vss vss sg13_lv_nmos w=4u l=40u ng=2
-xncm2 fnp ncm vss vss sg13_lv_nmos w=4u l=40u ng=2
+* NMOS folding sinks, 0.15 uA fixed and 0.3 uA from the common-mode loop
+xnfold1 fnn nb vss vss sg13_lv_nmos w=6u l=40u ng=3
+xnfold2 fnp nb vss vss sg13_lv_nmos w=6u l=40u ng=3
+xncm1 fnn ncm vss vss sg13_lv_nmos w=6u l=40u ng=3
+xncm2 fnp ncm vss vss sg13_lv_nmos w=6u l=40u ng=3
 
 * NMOS cascodes
 xncas1 outn vcn fnn vss sg13_lv_nmos w=10u l=2u ng=1

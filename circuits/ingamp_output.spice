@@ -3,7 +3,7 @@
 .subckt ingamp_output outp outn vref pb en en_b park park_b vdd vss
 
 * unit sink line, ten unit currents
-xpnu nu pb vdd vdd sg13_lv_pmos w=1.05u l=10u ng=1
+xpnu nu pb vdd vdd sg13_lv_pmos w=4.7u l=40u ng=1
 xnnu nu nu vss vss sg13_lv_nmos w=3u l=20u ng=10
 
 * vg3 replica, two units with their sources on vref

@@ -2,23 +2,31 @@
 
 * varactor size
 * Fingers stay at the hv model's 10 um limits on width and length, so the size is set by the finger
-* count and the bank has about 3500 gates.
+* count and the bank has about 5600 gates.
 .param varactor_finger_width=10u
 .param varactor_length=10u
-* 20 pF at 1.8 fF/um2 (code 8, output at vdd/2)
-.param varactor_ch_fingers=183
-* 296 pF, so that the EOG node is 100/8 times the EMG node
-.param varactor_cl_fingers=2838
+* 31 pF at code 8, for 2 kHz on the EMG node's 0.45 uS
+.param varactor_ch_fingers=174
+* 475 pF at code 8, for 20 Hz on the EOG node's 60 nS
+.param varactor_cl_fingers=2632
 
-.subckt ingamp_varactor outp outn vctrl mode mode_b vss
+.subckt ingamp_varactor outp outn vctrl vref en en_b park park_b vss
 
 * switches, wells on their own output side
 * 9 kOhm at ss, 0.2% of CH at 2 kHz. At 0.5 um the threshold is lower than at minimum length,
 * and the gate area is kept small because its tunnelling current loads the output in either state.
-xswitch_ch_p gate_ch_p mode outp outp sg13_lv_pmos w=4u l=0.5u ng=1
-xswitch_ch_n gate_ch_n mode outn outn sg13_lv_pmos w=4u l=0.5u ng=1
-xswitch_cl_p gate_cl_p mode_b outp outp sg13_lv_pmos w=4u l=0.5u ng=1
-xswitch_cl_n gate_cl_n mode_b outn outn sg13_lv_pmos w=4u l=0.5u ng=1
+xswitch_ch_p gate_ch_p en_b outp outp sg13_lv_pmos w=4u l=0.5u ng=1
+xswitch_ch_n gate_ch_n en_b outn outn sg13_lv_pmos w=4u l=0.5u ng=1
+xswitch_cl_p gate_cl_p park_b outp outp sg13_lv_pmos w=4u l=0.5u ng=1
+xswitch_cl_n gate_cl_n park_b outn outn sg13_lv_pmos w=4u l=0.5u ng=1
+
+* parking switches, on while the varactor is out
+* An open varactor gate floats on tunnelling currents, then dumps its charge on the output when
+* the mode changes, and leaves the operating point nearly singular. Holding it at vref avoids both.
+xpark_ch_p gate_ch_p en vref vref sg13_lv_pmos w=1u l=0.5u ng=1
+xpark_ch_n gate_ch_n en vref vref sg13_lv_pmos w=1u l=0.5u ng=1
+xpark_cl_p gate_cl_p park vref vref sg13_lv_pmos w=1u l=0.5u ng=1
+xpark_cl_n gate_cl_n park vref vref sg13_lv_pmos w=1u l=0.5u ng=1
 
 * varactors, well on vctrl
 * Drain and source go to vss, not vctrl. Tied to vctrl they feed holes to the channel, and the top

@@ -1,4 +1,4 @@
-# Runs every trim test file; the last line counts them, and any failure exits 1
+# Runs every test file of the project; the last line counts them, and any failure exits 1
 
 package require tcltest 2.5
 tcltest::configure {*}$argv
@@ -6,9 +6,11 @@ tcltest::configure {*}$argv
 # Counts add up over the files instead of being printed and reset by each
 set tcltest::testSingleFile false
 
-set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname [file normalize [info script]]]]
 set broken 0
-foreach file [lsort [glob -directory $here *.test]] {
+set files [concat [lsort [glob -directory [file join $root tests] *.test]] \
+    [lsort [glob -directory [file join $root trim tests] *.test]]]
+foreach file $files {
     if {[catch {source $file} message]} {
         puts "[file tail $file]: could not run: $message"
         incr broken
@@ -23,5 +25,5 @@ if {$tcltest::numTests(Skipped)} {
 if {$passed == 0} {
     incr failed
 }
-puts "trim: $passed passed, $failed failed"
+puts "tcltest: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
