@@ -31,5 +31,11 @@ let edge = m_gain - 3.0103
 meas ac m_fc when gain=edge fall=1
 echo "gain_db = $&m_gain"
 echo "fc_hz = $&m_fc"
+
+* electrodes 0.1 mV apart at DC, the ports' limit
+alter vinp dc = 0.1m
+ac lin 1 100 100
+let gain_dc_limit_db = db(v(outp)-v(outn))
+echo "gain_dc_limit_db = $&gain_dc_limit_db"
 .endc
 .end

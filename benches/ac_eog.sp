@@ -42,6 +42,13 @@ meas ac m_fc when gain=edge fall=1
 echo "gain_db = $&m_gain"
 echo "fc_hz = $&m_fc"
 
+* electrodes 0.1 mV apart at DC, the ports' limit
+alter vinp dc = 0.1m
+ac lin 1 1 1
+let gain_dc_limit_db = db(v(outp)-v(outn))
+echo "gain_dc_limit_db = $&gain_dc_limit_db"
+alter vinp dc = 0
+
 * output node conductance per side at 1 Hz, from a differential test current
 alter vinp acmag=0
 alter vinn acmag=0

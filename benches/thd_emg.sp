@@ -7,8 +7,10 @@ vdd vdd 0 {vdd}
 xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
 
 vcm cm_in 0 {vdd/2}
-vinp sp cm_in sin(0 0.5m {f0})
+vinp sp offset sin(0 0.5m {f0})
 vinn sn cm_in sin(0 0.5m {f0} 0 0 180)
+* electrode DC difference, 0 in the first run and 0.1 mV (the ports' limit) in the second
+voffset offset cm_in dc 0
 rsp sp inp 10k
 rsn sn inn 10k
 
@@ -20,5 +22,9 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata thd_wave.txt v(outp,outn) v(inp,inn)
+
+alter voffset dc = 0.1m
+run
+wrdata thd_wave_dc_limit.txt v(outp,outn) v(inp,inn)
 .endc
 .end

@@ -1,4 +1,5 @@
-# thd_emg post-processing: THD and gain of the differential output over its last four periods
+# thd_emg post-processing: THD and gain of the differential output over its last four periods,
+# without and with the electrodes' DC difference
 
 set root [pwd]
 source [file join $root benches lib spectrum.tcl]
@@ -8,13 +9,17 @@ try {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set; signoff runs this script after the deck"
     }
-    set columns [ingamp::spectrum::read_wrdata [file join $::env(SIGNOFF_DIR) thd_wave.txt]]
-    set times [ingamp::spectrum::column $columns time]
-    set output [ingamp::spectrum::harmonics $times [ingamp::spectrum::column $columns v(outp,outn)] $f0 4 9]
-    set input [ingamp::spectrum::harmonics $times [ingamp::spectrum::column $columns v(inp,inn)] $f0 4 1]
+    set figures {}
+    foreach {file suffix} {thd_wave.txt "" thd_wave_dc_limit.txt _dc_limit} {
+        set columns [ingamp::spectrum::read_wrdata [file join $::env(SIGNOFF_DIR) $file]]
+        set times [ingamp::spectrum::column $columns time]
+        set output [ingamp::spectrum::harmonics $times [ingamp::spectrum::column $columns v(outp,outn)] $f0 4 9]
+        set input [ingamp::spectrum::harmonics $times [ingamp::spectrum::column $columns v(inp,inn)] $f0 4 1]
+        lappend figures "thd${suffix}_pct = [format %.4g [ingamp::spectrum::thd_percent $output]]"
+        lappend figures "gain${suffix}_db = [format %.4f [expr {20 * log10([lindex $output 0 0] / [lindex $input 0 0])}]]"
+    }
 } on error message {
     puts stderr "thd_emg: $message"
     exit 1
 }
-puts "thd_pct = [format %.4g [ingamp::spectrum::thd_percent $output]]"
-puts "gain_db = [format %.4f [expr {20 * log10([lindex $output 0 0] / [lindex $input 0 0])}]]"
+puts [join $figures \n]
