@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test tcltest signoff pending trim-table clean
+.PHONY: sim test tcltest signoff pending trim-table plots clean
 
 # whole channel at tt, then the results table of that run
 sim:
@@ -23,6 +23,12 @@ signoff:
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
 	done
+	@echo "== bench run times (s), from each run's deck and log"
+	@for run in build/signoff/*/spec/*/*/; do \
+		start=$$(stat -c %Y $$run/run.sp $$run/command.log.cmd 2>/dev/null | head -n 1); \
+		stop=$$(stat -c %Y $$run/run.log $$run/post.log $$run/command.log 2>/dev/null | sort -n | tail -n 1); \
+		[ -n "$$start" ] && [ -n "$$stop" ] && echo "$$run $$((stop - start))" || echo "$$run no timestamps"; \
+	done
 
 pending:
 	@echo "== signoff/pending"
@@ -31,6 +37,10 @@ pending:
 # EMG band edge against code at tt, for the trim procedure
 trim-table:
 	$(TCLSH) trim/make_table.tcl
+
+# datasheet plots (needs gnuplot)
+plots:
+	$(TCLSH) doc/plots.tcl
 
 clean:
 	rm -rf build

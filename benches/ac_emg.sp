@@ -31,6 +31,9 @@ let edge = m_gain - 3.0103
 meas ac m_fc when gain=edge fall=1
 echo "gain_db = $&m_gain"
 echo "fc_hz = $&m_fc"
+set wr_singlescale
+set wr_vecnames
+wrdata ac_emg_response.txt gain
 
 * electrodes 0.1 mV apart at DC, the ports' limit
 alter vinp dc = 0.1m

@@ -17,5 +17,9 @@ noise v(outp,outn) vdiff dec 100 20 2000
 setplot noise2
 let vn_uvrms = inoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

@@ -31,9 +31,14 @@ rsp cm_in inp 10k
 rsn cm_in inn 10k
 
 .control
+* Tv and Ti for each mode go to files; benches/stb_post.tcl combines them and finds the margin
+set wr_singlescale
+set wr_vecnames
 let mode_index = 0
+set mode = emg
 while mode_index < 2
   if mode_index = 1
+    set mode = eog
     alterparam mode_v=1
     reset
   end
@@ -47,16 +52,11 @@ while mode_index < 2
   ac dec 50 0.01 10meg
   let ti = i(vinj)/(1-i(vinj))
   let tv = {$tv_plot}.tv
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_deg = cph(loop)*180/pi
-  meas ac m_ugf when loop_db=0 fall=1
-  meas ac m_phase find loop_deg at=m_ugf
-  let pm = 180 + m_phase
-  let dc_gain = loop_db[0]
-  echo "pm_deg = $&pm"
-  echo "ugf_hz = $&m_ugf"
-  echo "loop_gain_db = $&dc_gain"
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata stb_{$mode}.txt tv_re tv_im ti_re ti_im
   let mode_index = mode_index + 1
 end
 .endc

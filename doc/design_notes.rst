@@ -1,0 +1,81 @@
+Design notes
+============
+
+Each note is a failure met while the first-cut channel was designed, with its cause and the fix that went in. Figures are from ``signoff sim`` runs of the named bench on the schematic.
+
+Mirrors
+-------
+
+Mirror ratios off by 7 to 14%
+   The NMOS tail came out at 1.03 uA instead of 0.7 uA. Devices with different finger widths do not scale with W in weak inversion. Every mirror now uses one finger width per polarity (2 um NMOS, 6 um PMOS), and ratios are set by the finger count.
+
+Common mode 30 mV low and 2.4 dB gain spread at the slow corner
+   The folding devices had been lengthened to 40 um while their references stayed at 10 um, so the ratios moved with process and temperature and the CMFB ran out of gain to balance the two folding paths. All mirrors now run at L = 40 um. The gain spread over the corners fell to 0.3 dB.
+
+Folded stage
+------------
+
+Gain 17% low
+   The PMOS folding sources sat at 0.12 V across them, in triode, and their output conductance took a sixth of the signal current away from the cascodes. The PMOS cascode gate was lowered (a longer, thinner diode in ``ingamp_bias``) so that the folding node sits 0.28 V below vdd.
+
+Noise 4.4 uVrms
+   The EMG noise missed its 4 uVrms row although the thermal floor was near 1.4 uVrms. The folding sources and the CMFB-controlled sinks, at 10 to 130 um2, injected flicker noise straight into the folding nodes (800 nV/sqrt(Hz) gate-referred at 10 Hz). They were enlarged at constant W/L (L = 40 um) and the noise fell to 2.5 to 2.7 uVrms.
+
+Common-mode loop short of range
+   With a one-to-one CMFB mirror, the CMFB needed 35 mV of common-mode error to absorb the mismatch between the PMOS and NMOS folding paths. The controlled part of the NMOS folding sinks is now 0.3 uA of 0.45 uA, driven with a current gain of 3, and the error is 5 to 8 mV.
+
+Varactor bank
+-------------
+
+Top codes inverted the varactor
+   With drain and source on vctrl, the p+ regions supplied holes and the surface inverted at the top codes (C rose again above code 12 at ff). Drain and source now go to vss, and C falls monotonically with the code at every corner.
+
+Switch tunnelling
+   A 20 um wide CL switch added 1.8 nS through its own gate oxide in EOG at ff, 5% of the output conductance. The switches are 4 um wide.
+
+Floating varactor gates
+   An off varactor's gate floated on tunnelling currents, sat 0.13 to 0.29 V above its output, and left the operating point nearly singular: ``trim`` failed its operating point at the slow corner under mismatch. Each varactor gate now has a parking switch to vref that is on while the varactor is out.
+
+Well junction
+   The kit's isolbox diode (``ddnwpsub``), used to model the varactor wells, is not in the library sections that the sign-off loads. The MOS models leave the n-well junction out, so its capacitance is an estimated cparasitic load on vctrl. Its leakage, 2 to 3 nA at ff, is not modelled.
+
+Finger count
+   The hv model limits a finger to 10 um by 10 um, so the bank is about 5600 fingers in four devices, against a plan of under 200 gates. This matters only once the layout is extracted, and is kept with the drawn core on the pending list.
+
+DAC
+---
+
+Off-switch leakage at ff
+   3 um by 0.5 um NMOS switches leaked 18 nA at ff, which moved vctrl and vref by 9 mV. Longer sg13_lv devices have a lower threshold here. The tree now uses minimum-length NMOS and wide 0.3 um PMOS, and the worst error is 1.1 mV.
+
+Output resistance at ss
+   rhigh is 1.33 times higher at ss and 0 C, and the tree switches are weakest near mid-supply, so a 2 MOhm string missed 700 kOhm at the mid tap. The segments are 120 kOhm and the worst case is 654 kOhm.
+
+rhigh value
+   The model takes 0.04 um off the width twice, so the usual value formula reads about 8% low. The segments were sized from a simulated resistor.
+
+vref dip on a code change
+   A step from code 8 to 15 pulls vref down by about 180 mV for 25 to 60 us while the string charges vctrl's well capacitance. Codes change only at reset and trim, so this is accepted. It shows at 1 ms in the whole-channel plot.
+
+Simulation
+----------
+
+Wire loads parsed as capacitors
+   Instances of ``cparasitic`` named ``c...`` were read as plain capacitors with an unknown model. Subcircuit instances must start with ``x``.
+
+Timestep too small on the bias line
+   Power-up transients stopped with "timestep too small" at node ibias, with gear integration and with a reference current that switched on with the supply voltage. The decks use the trapezoidal rule, the power-up benches ramp the reference current with time over the supply ramp, and the start-up bench takes at most 5 us steps.
+
+Operating point at the slow corner
+   Without a shunt conductance the operating point failed at ss under mismatch, mostly through the nodes behind off switches. The sign-off runs with ``rshunt=1e13`` (0.1 pS on every node), three thousand times below the smallest conductance in the design.
+
+Offset servo
+------------
+
+The EOG band edge misses under mismatch because the input offset unbalances the single live output unit of each side. Two offset servos were tried and neither is in the design.
+
+Integrator servo (first attempt)
+   A Miller integrator (hv NMOS pair, 10 nA, 25 to 100 pF) read the outputs through pseudo-resistor chains of 70 to 140 GOhm and steered a 14 to 42 nA tail between the PMOS folding nodes. At tt and fast it brought the EOG band edge to 19.7 to 20.4 Hz over the four mismatch samples and the EMG THD to 0.42%. At ss and 0 C ngspice found no operating point. A 1 nA replica whose current fell below its own diode's gate tunnelling and a steering tail pushed into triode were fixed on the way; with ideal 26 GOhm resistors in place of the pseudo-resistors it then converged, with pseudo-resistors it did not.
+
+Proportional servo (second attempt)
+   A diode-loaded pair, like the CMFB amplifier, fed correction currents into the NMOS folding nodes. It also failed its operating point at the slow corner, and at fast its pseudo-resistors (7 GOhm instead of 28 GOhm) moved the servo's high-pass corner so high that the EOG gain fell to 36 dB.
