@@ -13,7 +13,7 @@ sim:
 	cat build/sim/spec/table.md
 
 # what CI runs
-test: tcltest signoff pending
+test: signoff pending tcltest
 
 tcltest:
 	$(TCLSH) tests/all.tcl
