@@ -36,10 +36,11 @@ Every figure below is from the schematic (with the kit's wire-load capacitors), 
 | whole-channel EMG gain (transient) | 34 +- 1.5 dB | 34.09 to 34.37 dB | tt, slow, fast |
 | PSRR at 50 Hz (stretch) | at least 60 dB | 188 dB | tt, slow, fast, no mismatch |
 | CMRR at 50 Hz (stretch) | at least 80 dB | 84.0 to 102.5 dB | tt, 16 samples |
+| CMRR at 50 Hz without mismatch | reported | 200 to 215 dB | tt, slow, fast |
 | EMG gain, inputs 0.1 mV apart | 34 +- 1.5 dB | 34.09 to 34.36 dB | tt, slow, fast |
-| EMG THD, inputs 0.1 mV apart | at most 1% | 0.44 to 0.67% | tt, 4 samples |
+| EMG THD, inputs 0.1 mV apart | at most 1% | 0.19 to 0.81% | tt, slow, fast |
 
-Two things are not held by that run and are written down here. The EOG band edge misses in one of the four mismatch samples, whose 0.24 mV input offset unbalances the single live output unit of each side; the row stays open in `signoff/pending` until an offset correction lands. Outside the run, `signoff sim signoff/ingamp.toml thd_emg --corner fast` puts the same four mismatch samples at 0.66 to 1.12% THD, so the EMG THD row holds at tt but not in every sample at the fast corner. The PSRR figure comes from a perfectly symmetric schematic and says little until it is run under mismatch.
+Two things are not held by that run and are written down here. The EOG band edge misses in one of the four mismatch samples, whose 0.24 mV input offset unbalances the single live output unit of each side; the row stays open in `signoff/pending` until an offset correction lands. Outside the run, `signoff sim signoff/ingamp.toml thd_emg --corner fast` puts the same four mismatch samples at 0.66 to 1.12% THD, so the EMG THD row holds at tt but not in every sample at the fast corner. The PSRR figure and the CMRR figure without mismatch come from a perfectly symmetric schematic and say little on their own.
 
 The model, the configuration logic with its flow, the drawn core and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and `make test` prints that list.
 
