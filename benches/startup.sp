@@ -22,6 +22,9 @@ vcm cm_in 0 pwl(0 0 100u {vdd/2})
 rsp cm_in inp 10k
 rsn cm_in inn 10k
 
+* gear integration: the trapezoidal rule lost its step on the bias line during the power-up
+.option method=gear
+
 .control
 let mode_index = 0
 while mode_index < 2

@@ -31,6 +31,9 @@ rsn sn inn 10k
 
 .tran 10u 50m 0 10u uic
 
+* gear integration: the trapezoidal rule lost its step on the bias line during the power-up
+.option method=gear
+
 .control
 run
 let ocm = (v(outp)+v(outn))/2

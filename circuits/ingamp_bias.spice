@@ -4,20 +4,21 @@
 
 * NMOS reference
 * W/L 0.2 puts 200 nA in moderate inversion; ibias is the nb line
-* every mirror runs at L = 40 um with 2 um (NMOS) or 6 um (PMOS) fingers, so ratios hold over corners
-xnref ibias ibias vss vss sg13_lv_nmos w=8u l=40u ng=4
+* every mirror runs at L = 80 um with 4 um (NMOS) or 6 um (PMOS) fingers, so ratios hold over
+* corners; the area keeps the folding devices' share of the input offset small
+xnref ibias ibias vss vss sg13_lv_nmos w=16u l=80u ng=4
 
 * PMOS reference, 200 nA
-xnpb pb ibias vss vss sg13_lv_nmos w=8u l=40u ng=4
-xpref pb pb vdd vdd sg13_lv_pmos w=24u l=40u ng=4
+xnpb pb ibias vss vss sg13_lv_nmos w=16u l=80u ng=4
+xpref pb pb vdd vdd sg13_lv_pmos w=48u l=80u ng=8
 
 * NMOS cascode gate, 100 nA
 * a long thin diode at the cascode current sits 0.2 V above the cascode's Vgs at every corner
-xpvcn vcn pb vdd vdd sg13_lv_pmos w=12u l=40u ng=2
+xpvcn vcn pb vdd vdd sg13_lv_pmos w=24u l=80u ng=4
 xnvcn vcn vcn vss vss sg13_lv_nmos w=0.3u l=20u ng=1
 
 * PMOS cascode gate, 100 nA
-xnvcp vcp ibias vss vss sg13_lv_nmos w=4u l=40u ng=2
+xnvcp vcp ibias vss vss sg13_lv_nmos w=8u l=80u ng=2
 xpvcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1
 
 * wiring

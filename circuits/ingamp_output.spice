@@ -3,13 +3,13 @@
 .subckt ingamp_output outp outn vref pb en en_b park park_b vdd vss
 
 * unit sink line, ten unit currents
-xpnu nu pb vdd vdd sg13_lv_pmos w=4.7u l=40u ng=1
-xnnu nu nu vss vss sg13_lv_nmos w=3u l=20u ng=10
+xpnu nu pb vdd vdd sg13_lv_pmos w=9u l=80u ng=1
+xnnu nu nu vss vss sg13_lv_nmos w=6u l=40u ng=10
 
 * vg3 replica, two units with their sources on vref
 * two units make vg3 stiffer against the gate charge moved by a mode change
-xnrs1 rd nu vss vss sg13_lv_nmos w=0.3u l=20u ng=1
-xnrs2 rd nu vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xnrs1 rd nu vss vss sg13_lv_nmos w=0.6u l=40u ng=1
+xnrs2 rd nu vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xprd rd rd vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 xprm vg3 rd vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 xnrf1 vg3 vg3 vref vss sg13_lv_nmos w=0.15u l=150u ng=1
@@ -23,42 +23,42 @@ xnen nusw en nu vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xnoff nusw park vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * outp units
-* 0.15 x 150 um runs 3.7 nA in moderate inversion, I/(gm+gmb) near 80 mV
+* 0.15 x 150 um runs 4.2 nA in moderate inversion, I/(gm+gmb) near 84 mV
 xfp1 vdd vg3 outp vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsp1 outp nu vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsp1 outp nu vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfp2 vdd g3sw outp vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsp2 outp nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsp2 outp nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfp3 vdd g3sw outp vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsp3 outp nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsp3 outp nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfp4 vdd g3sw outp vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsp4 outp nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsp4 outp nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfp5 vdd g3sw outp vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsp5 outp nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsp5 outp nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfp6 vdd g3sw outp vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsp6 outp nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsp6 outp nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfp7 vdd g3sw outp vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsp7 outp nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsp7 outp nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfp8 vdd g3sw outp vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsp8 outp nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsp8 outp nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 
 * outn units
-* 0.15 x 150 um runs 3.7 nA in moderate inversion, I/(gm+gmb) near 80 mV
+* 0.15 x 150 um runs 4.2 nA in moderate inversion, I/(gm+gmb) near 84 mV
 xfn1 vdd vg3 outn vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsn1 outn nu vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsn1 outn nu vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfn2 vdd g3sw outn vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsn2 outn nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsn2 outn nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfn3 vdd g3sw outn vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsn3 outn nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsn3 outn nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfn4 vdd g3sw outn vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsn4 outn nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsn4 outn nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfn5 vdd g3sw outn vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsn5 outn nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsn5 outn nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfn6 vdd g3sw outn vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsn6 outn nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsn6 outn nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfn7 vdd g3sw outn vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsn7 outn nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsn7 outn nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfn8 vdd g3sw outn vss sg13_lv_nmos w=0.15u l=150u ng=1
-xsn8 outn nusw vss vss sg13_lv_nmos w=0.3u l=20u ng=1
+xsn8 outn nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 
 * wiring
 xcwvg3 vg3 vss cparasitic c=50f

@@ -2,13 +2,13 @@
 
 * varactor size
 * Fingers stay at the hv model's 10 um limits on width and length, so the size is set by the finger
-* count and the bank has about 5600 gates.
+* count and the bank has about 5900 gates.
 .param varactor_finger_width=10u
 .param varactor_length=10u
-* 31 pF at code 8, for 2 kHz on the EMG node's 0.45 uS
-.param varactor_ch_fingers=174
-* 475 pF at code 8, for 20 Hz on the EOG node's 60 nS
-.param varactor_cl_fingers=2632
+* 30 pF at code 8, for 2 kHz on the EMG node's conductance
+.param varactor_ch_fingers=170
+* 500 pF at code 8, for 19.4 Hz (the middle of 15 to 25 Hz on a log scale) on the EOG node's 60 nS
+.param varactor_cl_fingers=2764
 
 .subckt ingamp_varactor outp outn vctrl vref en en_b park park_b vss
 

@@ -22,7 +22,13 @@ Noise 4.4 uVrms
    The EMG noise missed its 4 uVrms row although the thermal floor was near 1.4 uVrms. The folding sources and the CMFB-controlled sinks, at 10 to 130 um2, injected flicker noise straight into the folding nodes (800 nV/sqrt(Hz) gate-referred at 10 Hz). They were enlarged at constant W/L (L = 40 um) and the noise fell to 2.5 to 2.7 uVrms.
 
 Common-mode loop short of range
-   With a one-to-one CMFB mirror, the CMFB needed 35 mV of common-mode error to absorb the mismatch between the PMOS and NMOS folding paths. The controlled part of the NMOS folding sinks is now 0.3 uA of 0.45 uA, driven with a current gain of 3, and the error is 5 to 8 mV.
+   With a one-to-one CMFB mirror, the CMFB needed 35 mV of common-mode error to absorb the mismatch between the PMOS and NMOS folding paths. The controlled part of the NMOS folding sinks is now 0.3 uA of 0.45 uA, and the error is 5 to 8 mV.
+
+EOG band edge 47% high under mismatch
+   One of four mismatch samples (0.24 mV of input offset) gave 29.3 Hz in EOG against 25 Hz. The offset current, about 3 nA per side, is most of the single live unit's 4.4 nA, so the two sides' conductances split. Every device that sets the offset (input pairs, folding sources and sinks, mirrors and unit sinks) was given four times the area at the same W/L, with all mirrors at L = 80 um, which halved the offset. CL was resized to centre the EOG band edge at 19.4 Hz, the middle of 15 to 25 Hz on a log scale, because the offset only ever raises it. The worst sample is now 24.1 Hz. The offset servos tried first are at the end of these notes.
+
+CMFB phase margin after the area increase
+   The fourfold sink gates loaded the CMFB diode node and the EMG phase margin fell from 77 to 50 degrees. The CMFB amplifier now runs 0.4 uA with its diode at 0.2 uA and a current gain of 1.5, which keeps the loop gain and moves that pole up. The margin is 61 degrees or more.
 
 Varactor bank
 -------------
@@ -40,7 +46,7 @@ Well junction
    The kit's isolbox diode (``ddnwpsub``), used to model the varactor wells, is not in the library sections that the sign-off loads. The MOS models leave the n-well junction out, so its capacitance is an estimated cparasitic load on vctrl. Its leakage, 2 to 3 nA at ff, is not modelled.
 
 Finger count
-   The hv model limits a finger to 10 um by 10 um, so the bank is about 5600 fingers in four devices, against a plan of under 200 gates. This matters only once the layout is extracted, and is kept with the drawn core on the pending list.
+   The hv model limits a finger to 10 um by 10 um, so the bank is about 5900 fingers in four devices, against a plan of under 200 gates. This matters only once the layout is extracted, and is kept with the drawn core on the pending list.
 
 DAC
 ---
@@ -64,7 +70,7 @@ Wire loads parsed as capacitors
    Instances of ``cparasitic`` named ``c...`` were read as plain capacitors with an unknown model. Subcircuit instances must start with ``x``.
 
 Timestep too small on the bias line
-   Power-up transients stopped with "timestep too small" at node ibias, with gear integration and with a reference current that switched on with the supply voltage. The decks use the trapezoidal rule, the power-up benches ramp the reference current with time over the supply ramp, and the start-up bench takes at most 5 us steps.
+   Power-up transients stopped with "timestep too small" at node ibias, first with a reference current that switched on with the supply voltage and later, with the larger mirrors, under the trapezoidal rule. The power-up benches ramp the reference current with time over the supply ramp, use gear integration, and the start-up bench takes at most 5 us steps.
 
 Operating point at the slow corner
    Without a shunt conductance the operating point failed at ss under mismatch, mostly through the nodes behind off switches. The sign-off runs with ``rshunt=1e13`` (0.1 pS on every node), three thousand times below the smallest conductance in the design.

@@ -19,12 +19,12 @@ First review
      - A stacked inverter with cascode loads cannot bias its input devices at 0.35 uA: their weak-inversion Vgs leaves no room for the cascodes at tt and fast, and the NMOS side falls into triode.
      - serious
      - Each input device folds through a cascode of the opposite type fed from a folding source near the other rail.
-     - ``emg_gain`` and ``main_function`` at every corner; ``ac_emg`` prints the Vds margin of every input, tail, cascode and folding device (0.10 V or more at every corner).
+     - ``emg_gain`` and ``main_function`` at every corner; ``ac_emg`` prints the Vds margin of every input, tail, cascode and folding device (0.096 V or more at every corner).
    * - 2
      - sg13_lv varactors tunnel several pA/um2 through their 2.2 nm oxide, which loads the nA output node and takes up to 13 dB off the EMG gain at the fast corner.
      - serious
      - The varactors are sg13_hv_pmos devices (7.4 nm), used in depletion over the DAC range.
-     - ``emg_gain`` at fast; ``ac_eog`` prints the varactor's gate conductance (0.42 nS at fast) beside the output node's (66 nS).
+     - ``emg_gain`` at fast; ``ac_eog`` prints the varactor's gate conductance (0.35 nS at fast) beside the output node's (65 nS).
    * - 3
      - A band-edge model built from the varactor alone leaves out 13% of fixed node capacitance and the body effect, and misses the 5% agreement row.
      - serious
@@ -34,17 +34,17 @@ First review
      - Pseudo-resistors sized at fast reach TOhm at slow and cold, so a small bypass capacitor leaves the output common mode 57 mV off at 20 ms after power-up.
      - serious
      - Pseudo-resistors biased from an ibias replica, and 1 pF cap_cmim bypass capacitors.
-     - ``startup`` at every corner, both modes (10.8 mV worst, at slow).
+     - ``startup`` at every corner, both modes (15.1 mV worst, at fast).
    * - 5
      - A varactor bank of thousands of small gates extracts to as many PSP devices and makes the THD and whole-channel transients too slow for CI.
      - serious
      - Few large varactor devices, a 10 us maximum step, faults aimed at AC rows, and bench run times in the CI log.
-     - ``make test`` prints each bench run's time. The hv model's 10 um finger limits give the bank about 5600 fingers in 4 devices, which the layout must still extract as 4 devices (pending with the drawn core).
+     - ``make test`` prints each bench run's time. The hv model's 10 um finger limits give the bank about 5900 fingers in 4 devices, which the layout must still extract as 4 devices (pending with the drawn core).
    * - 6
      - Sizing the output stage on gm3 alone puts the gain near 33 dB.
      - minor
      - The total output conductance (followers with body effect, cascodes, pseudo-resistors) is sized to gm_inv / 50.
-     - ``emg_gain`` (34.1 to 34.4 dB).
+     - ``emg_gain`` (34.0 to 34.1 dB).
    * - 7
      - In EOG mode the disabled units' sinks kept running, so the live follower carried eight units' current.
      - minor
@@ -54,7 +54,7 @@ First review
      - Returning from EOG to EMG with the parked follower gates at 0 V collapses vg3 for about 0.3 ms.
      - minor
      - Parked gates sit at vref, with break-before-make enables, and the vg3 replica is two units wide.
-     - ``top`` prints the recovery time after EOG to EMG (0.03 ms at tt, 0.007 to 0.031 ms over the corners).
+     - ``top`` prints the recovery time after EOG to EMG (0.05 ms at tt, 0.047 to 0.057 ms over the corners).
    * - 9
      - The EOG input range was not stated.
      - minor
@@ -74,7 +74,7 @@ First review
      - The thermal noise line used too low a channel-noise factor for the PMOS.
      - minor
      - The noise budget was redone. In simulation the folding devices' flicker noise turned out larger than the input pair's and set their size.
-     - ``emg_noise`` (2.74 uVrms worst).
+     - ``emg_noise`` (2.50 uVrms worst).
    * - 13
      - The trim quantisation line did not match the DAC step.
      - minor
@@ -96,8 +96,8 @@ Second review
    * - 1
      - The input offset (0.25 mV, 1 sigma) pushes about 3 nA into each output in opposite directions, which is most of the single live EOG unit's current, so the EOG band edge moves and THD grows under mismatch.
      - serious
-     - Held. Mismatch sample 2 has 0.24 mV offset and gives 29.3 Hz in EOG and 0.97% THD in EMG at tt. Two offset servos at the folding nodes brought EOG to 19.7 to 20.4 Hz and THD to 0.42% at tt, but neither converged at the slow corner, so neither is in the design yet.
-     - Open: ``eog_band_edge_trimmed`` on the pending list.
+     - Held. With the first sizes, mismatch sample 2 had 0.24 mV of offset and gave 29.3 Hz in EOG and 0.97% THD in EMG at tt. Two offset servos at the folding nodes fixed both at tt, but neither had an operating point at the slow corner. Four times the area in every device that sets the offset (input pairs, folding devices, mirrors and unit sinks) halved the offset (0.14 mV in that sample), and the EOG band edge was centred at 19.4 Hz at tt. The sample now gives 22.6 Hz at tt and 24.1 Hz at fast, against 25 Hz. A part at 3 sigma (about 0.2 mV, from the device areas) would still miss, so an offset correction remains the fix for the product.
+     - ``eog_band_edge_trimmed`` and ``emg_thd`` with four samples. The 3-sigma case is open on the pending list (``ingamp_review_offset``).
    * - 2
      - DC-coupled electrodes a few millivolts apart cut the output stage off, and no bench applied a DC difference.
      - serious
@@ -106,7 +106,7 @@ Second review
    * - 3
      - Followers parked at vref turn on again when an EOG output swings below vref.
      - minor
-     - Held, but small within the stated input limits. At fast, with the low output 60 mV below vref, each parked unit carries 1% of the live unit's current. The case grows with the offset of case 1 and is closed with it.
+     - Held, but small within the stated input limits. At fast, with the low output 60 mV below vref, each parked unit carried 1% of the live unit's current. The case grows with the offset of case 1 and is closed with it.
      - Open with case 1 (pending row ``ingamp_review_parked_units``).
    * - 4
      - A serial clock that stops while cs_n is high would lose the frame if the update waited for a clock edge.

@@ -1,6 +1,6 @@
 # ingamp
 
-ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where seven of the eight output units per side are switched off. Switched MOS-varactor pairs on the outputs set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement.
+ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where seven of the eight output units per side are switched off. Switched MOS-varactor pairs on the outputs set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement.
 
 ```
           ibias (PTAT)          trim[3:0]          mode
@@ -19,28 +19,30 @@ ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP S
 
 ## Results
 
-Every figure below is from the schematic (with the kit's wire-load capacitors), from `signoff run signoff/ingamp.toml` on this revision unless the row says otherwise. Mismatch rows use four fixed-seed samples at tt (sixteen for CMRR). The core is not drawn yet, so no figure is from an extracted layout, and none is from the model, which does not exist yet.
+Every figure below is from the schematic (with the kit's wire-load capacitors), from `signoff run signoff/ingamp.toml` on this revision. Mismatch rows use four fixed-seed samples (sixteen for CMRR). The core is not drawn yet, so no figure is from an extracted layout, and none is from the model, which does not exist yet.
 
 | row | limit | result | where |
 |---|---|---|---|
-| supply current | at most 10 uA | 3.38 uA (EMG), 3.32 uA (EOG) | tt |
-| EMG gain | 34 +- 1.5 dB | 34.10 to 34.37 dB | tt, slow, fast |
-| EMG band edge, trimmed | 2 kHz +- 15% | 1978 to 2016 Hz | tt, 4 samples |
-| EMG band edge, untrimmed (code 8) | reported | 1980 to 1996 Hz | tt, slow, fast |
-| EMG noise, 20 Hz to 2 kHz | at most 4 uVrms | 2.51 to 2.74 uVrms | tt, slow, fast |
-| EMG THD, 1 mV peak | at most 1% | 0.45 to 0.97% | tt, 4 samples |
-| EOG band edge, trimmed | 20 Hz +- 25% | 20.5 to 29.3 Hz, **unmet** (see below) | tt, 4 samples |
-| EOG gain at 1 Hz | reported | 50.4 to 51.6 dB | tt, slow, fast |
-| CMFB phase margin | at least 55 deg | 76.2 to 90.0 deg | both modes, every corner |
-| start-up common-mode error at 20 ms | at most 30 mV | 0.9 to 10.8 mV | both modes, every corner |
-| whole-channel EMG gain (transient) | 34 +- 1.5 dB | 34.09 to 34.37 dB | tt, slow, fast |
-| PSRR at 50 Hz (stretch) | at least 60 dB | 188 dB | tt, slow, fast, no mismatch |
-| CMRR at 50 Hz (stretch) | at least 80 dB | 84.0 to 102.5 dB | tt, 16 samples |
-| CMRR at 50 Hz without mismatch | reported | 200 to 215 dB | tt, slow, fast |
-| EMG gain, inputs 0.1 mV apart | 34 +- 1.5 dB | 34.09 to 34.36 dB | tt, slow, fast |
-| EMG THD, inputs 0.1 mV apart | at most 1% | 0.19 to 0.81% | tt, slow, fast |
+| supply current | at most 10 uA | 3.43 uA (EMG), 3.38 uA (EOG) | tt |
+| supply current at the corners | reported | 2.98 to 4.03 uA | both modes, every corner |
+| EMG gain | 34 +- 1.5 dB | 33.98 to 34.09 dB | tt, slow, fast |
+| EMG band edge, trimmed | 2 kHz +- 15% | 1979 to 2016 Hz | tt, 4 samples |
+| EMG band edge, untrimmed (code 8) | reported | 1961 to 2000 Hz | tt, slow, fast |
+| EMG noise, 20 Hz to 2 kHz | at most 4 uVrms | 2.23 to 2.50 uVrms | tt, slow, fast |
+| EMG THD, 1 mV peak | at most 1% | 0.24 to 0.37% | tt, 4 samples |
+| EOG band edge, trimmed | 20 Hz +- 25% | 18.7 to 22.6 Hz | tt, 4 samples |
+| EOG gain at 1 Hz | reported | 49.8 to 51.6 dB | tt, slow, fast |
+| CMFB phase margin | at least 55 deg | 61.4 to 88.8 deg | both modes, every corner |
+| start-up common-mode error at 20 ms | at most 30 mV | 1.0 to 15.1 mV | both modes, every corner |
+| whole-channel EMG gain (transient) | 34 +- 1.5 dB | 33.97 to 34.07 dB | tt, slow, fast |
+| PSRR at 50 Hz (stretch) | at least 60 dB | 185 to 199 dB | tt, slow, fast, no mismatch |
+| CMRR at 50 Hz (stretch) | at least 80 dB | 90.9 to 130.6 dB | tt, 16 samples |
+| CMRR at 50 Hz without mismatch | reported | 185 to 237 dB | tt, slow, fast |
+| EMG gain, inputs 0.1 mV apart | 34 +- 1.5 dB | 33.97 to 34.09 dB | tt, slow, fast |
+| EMG THD, inputs 0.1 mV apart | at most 1% | 0.13 to 0.50% | tt, slow, fast |
+| EOG gain, inputs 0.1 mV apart | reported | 49.1 to 50.6 dB | tt, slow, fast |
 
-Two things are not held by that run and are written down here. The EOG band edge misses in one of the four mismatch samples, whose 0.24 mV input offset unbalances the single live output unit of each side; the row stays open in `signoff/pending` until an offset correction lands. Outside the run, `signoff sim signoff/ingamp.toml thd_emg --corner fast` puts the same four mismatch samples at 0.66 to 1.12% THD, so the EMG THD row holds at tt but not in every sample at the fast corner. The PSRR figure and the CMRR figure without mismatch come from a perfectly symmetric schematic and say little on their own.
+The mismatch rows are run at tt only by the sign-off. `signoff sim signoff/ingamp.toml BENCH --corner slow` (or fast) runs the same four samples at the other corners. There the trimmed EOG band edge is 18.6 to 23.8 Hz (slow) and 21.3 to 24.1 Hz (fast), and the EMG THD 0.10 to 0.16% (slow) and 0.39 to 0.55% (fast). The EOG band edge is the tightest row: the worst sample has 0.14 mV of input offset and reaches 24.1 Hz of the 25 Hz allowed, because that offset current unbalances the single live output unit of each side. The PSRR figure and the CMRR figure without mismatch come from a perfectly symmetric schematic and say little on their own.
 
 The model, the configuration logic with its flow, the drawn core and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and `make test` prints that list.
 
@@ -65,7 +67,7 @@ The top subcircuit is `ingamp` in `circuits/ingamp.spice`, with the ports in thi
 | mode | digital in | 0 selects EMG (34 dB, 2 kHz), 1 selects EOG (about 51 dB, 20 Hz) |
 | trim[3:0] | digital in | DAC code for the varactor bias, 8 is the untrimmed start |
 
-The inputs are DC coupled, and the channel has no offset correction yet, so the electrodes' DC difference must stay within 0.1 mV. At 0.25 mV the EMG THD already reaches 1%, and at 0.2 mV the EOG gain drops by 2 dB. Electrodes with a larger half-cell mismatch, which is usual for wet electrodes, must be AC coupled with their own bias to vdd/2 ahead of ingamp.
+The inputs are DC coupled, and the channel has no offset correction, so the electrodes' DC difference must stay within 0.1 mV. At 0.2 mV the EOG gain drops by 2.2 dB, and at 0.25 mV the EMG THD reaches 0.85% at the fast corner. Electrodes with a larger half-cell mismatch, which is usual for wet electrodes, must be AC coupled with their own bias to vdd/2 ahead of ingamp.
 
 ## Blocks
 
