@@ -55,7 +55,7 @@ test band_edge-1.14 {timestep failure} -body {
 } -returnCodes error -match glob -result {ngspice reported: *Timestep too small*}
 
 # header at 27 C and 1.2 V
-set fast [case trim_header_fast.spice]
+set fast [ingamp::band_edge::read_text [file join $::root tests fixtures signoff_header_fast.spice]]
 test band_edge-2.1 {temperature and supply replaced} {
     set lines [split [ingamp::band_edge::retarget_header $fast 27 1.2] \n]
     list [lsearch -all -inline $lines .temp*] [lsearch -all -inline $lines {.param vdd*}]
