@@ -16,6 +16,7 @@ try {
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     set top [ingamp::band_edge::top_file $root]
+    set fixture [ingamp::band_edge::fixture_file $root]
 
     set table [file join $root trim fc_ratio_table.tcl]
     if {![file isfile $table]} {
@@ -28,11 +29,11 @@ try {
     ingamp::band_edge::write_text $trim_header \
         [ingamp::band_edge::retarget_header [ingamp::band_edge::read_text $header] 27 1.2]
     set untrimmed [dict get [ingamp::band_edge::run $folder trim_emg \
-        [list $trim_header $netlist $top] emg $ingamp::trim::start_code] fc_hz]
+        [list $trim_header $netlist $top $fixture] emg $ingamp::trim::start_code] fc_hz]
     set code [ingamp::trim::choose_code $untrimmed $ingamp::trim::fc_ratio]
 
     # code held at the corner's supply and temperature
-    set includes [list $header $netlist $top]
+    set includes [list $header $netlist $top $fixture]
     set held_emg [dict get [ingamp::band_edge::run $folder held_emg $includes emg $code] fc_hz]
     set held_eog [dict get [ingamp::band_edge::run $folder held_eog $includes eog $code] fc_hz]
 } on error message {

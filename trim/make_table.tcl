@@ -9,7 +9,17 @@ set cells {circuits/ingamp_core.spice circuits/ingamp_bias.spice circuits/ingamp
 set output [file join $root trim fc_ratio_table.tcl]
 set folder [file join $root build trim_table]
 
-proc tt_header {kit} {
+# Simulator options, the same as the sign-off's ([spice] options in its configuration)
+proc spice_options {root} {
+    set configuration [file join $root signoff ingamp.toml]
+    set text [ingamp::band_edge::read_text $configuration]
+    if {![regexp -line {^options\s*=\s*"([^"]*)"\s*$} $text -> options]} {
+        error "$configuration has no options line under \[spice\]"
+    }
+    return $options
+}
+
+proc tt_header {kit options} {
     set models [file join $kit libs.tech ngspice models]
     set lines {}
     foreach {library section} {
@@ -22,7 +32,7 @@ proc tt_header {kit} {
     } {
         lappend lines ".lib [file join $models $library] $section"
     }
-    lappend lines ".temp 27" ".param vdd=1.2"
+    lappend lines ".option $options" ".temp 27" ".param vdd=1.2"
     return "[join $lines \n]\n"
 }
 
@@ -59,12 +69,12 @@ try {
         lappend includes [file join $root $cell]
     }
     set includes [linsert $includes 0 [file join $folder header.spice]]
-    lappend includes [ingamp::band_edge::top_file $root]
+    lappend includes [ingamp::band_edge::top_file $root] [ingamp::band_edge::fixture_file $root]
 
     file delete -force $folder
     file mkdir $folder
     spice_init $kit $root $folder
-    ingamp::band_edge::write_text [file join $folder header.spice] [tt_header $kit]
+    ingamp::band_edge::write_text [file join $folder header.spice] [tt_header $kit [spice_options $root]]
 
     set band_edges {}
     for {set code 0} {$code < $ingamp::trim::codes} {incr code} {

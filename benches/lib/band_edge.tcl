@@ -41,13 +41,21 @@ proc ::ingamp::band_edge::mode_setting {mode key} {
     return [dict get $modes $mode $key]
 }
 
-# The channel's top level, which every deck includes from the project
-proc ::ingamp::band_edge::top_file {root} {
-    set path [file join [file normalize $root] circuits ingamp.spice]
+# The channel's top level and the benches' fixture, which every deck includes from the project
+proc ::ingamp::band_edge::project_file {root parts} {
+    set path [file join [file normalize $root] {*}$parts]
     if {![file isfile $path]} {
-        error "band edge: $path does not exist, so there is no channel to simulate"
+        error "band edge: $path does not exist"
     }
     return $path
+}
+
+proc ::ingamp::band_edge::top_file {root} {
+    project_file $root {circuits ingamp.spice}
+}
+
+proc ::ingamp::band_edge::fixture_file {root} {
+    project_file $root {benches fixture.spice}
 }
 
 # Header with its temperature and supply replaced, keeping process and seed
@@ -81,33 +89,21 @@ proc ::ingamp::band_edge::deck {includes mode code} {
         error "band edge: code \"$code\" is not 0 to 15"
     }
     set passband [mode_setting $mode passband_hz]
-    set high [expr {[mode_setting $mode level] ? "{vdd}" : "0"}]
 
-    set lines [list "* ingamp band edge, [string toupper $mode] mode, code $code"]
+    # the channel fixture (reference, pins, loads) reads mode_v and code
+    set lines [list "* ingamp band edge, [string toupper $mode] mode, code $code" \
+        ".param mode_v=[mode_setting $mode level] code=$code"]
     foreach path $includes {
         lappend lines ".include \"$path\""
     }
     lappend lines "" \
         "vsupply vdd 0 {vdd}" \
-        "bref vdd ibias i = 200n * (temper + 273.15) / 300.15" \
         "" \
         "* electrodes" \
         "vinp inp_source 0 dc {vdd/2} ac 0.5" \
         "vinn inn_source 0 dc {vdd/2} ac 0.5 180" \
         "rinp inp_source inp 10k" \
         "rinn inn_source inn 10k" \
-        "" \
-        "* digital pins" \
-        "vmode mode_source 0 $high" \
-        "rmode mode_source mode 1k"
-    foreach bit {3 2 1 0} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines "vtrim$bit trim${bit}_source 0 $level" "rtrim$bit trim${bit}_source trim$bit 1k"
-    }
-    lappend lines "" \
-        "* loads" \
-        "cloadp outp 0 1p" \
-        "cloadn outn 0 1p" \
         "" \
         "xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp" \
         "" \

@@ -77,31 +77,61 @@ test band_edge-2.5 {supply set with other parameters} -body {
 
 # decks
 test band_edge-3.1 {EOG deck at code 5} {
-    set text [ingamp::band_edge::deck {/a/header.spice /a/top.spice} eog 5]
-    list [lsearch -all -inline [split $text \n] {.include *}] \
-        [lsearch -all -inline [split $text \n] {v[mt]* *_source 0 *}] \
+    set text [ingamp::band_edge::deck {/a/header.spice /a/top.spice /a/fixture.spice} eog 5]
+    list [lsearch -all -inline [split $text \n] {.param *}] \
+        [lsearch -all -inline [split $text \n] {.include *}] \
         [lsearch -all -inline [split $text \n] {ac dec *}] \
         [lsearch -all -inline [split $text \n] {meas *}]
-} [list {{.include "/a/header.spice"} {.include "/a/top.spice"}} \
-    {{vmode mode_source 0 {vdd}} {vtrim3 trim3_source 0 0} {vtrim2 trim2_source 0 {vdd}} {vtrim1 trim1_source 0 0} {vtrim0 trim0_source 0 {vdd}}} \
+} [list {{.param mode_v=1 code=5}} \
+    {{.include "/a/header.spice"} {.include "/a/top.spice"} {.include "/a/fixture.spice"}} \
     {{ac dec 100 0.1 1000}} \
     {{meas ac gain_db find gain_diff at=1} {meas ac fc_hz when gain_drop=-3.0103 fall=1 from=1}}]
 test band_edge-3.2 {EMG deck at code 8} {
     set text [ingamp::band_edge::deck {} emg 8]
-    list [lsearch -all -inline [split $text \n] {v[mt]* *_source 0 *}] \
+    list [lsearch -all -inline [split $text \n] {.param *}] \
         [lsearch -all -inline [split $text \n] {ac dec *}] \
         [lsearch -all -inline [split $text \n] {meas ac gain_db *}]
-} [list {{vmode mode_source 0 0} {vtrim3 trim3_source 0 {vdd}} {vtrim2 trim2_source 0 0} {vtrim1 trim1_source 0 0} {vtrim0 trim0_source 0 0}} \
-    {{ac dec 100 10 100000}} {{meas ac gain_db find gain_diff at=100}}]
+} [list {{.param mode_v=0 code=8}} {{ac dec 100 10 100000}} {{meas ac gain_db find gain_diff at=100}}]
 test band_edge-3.3 {bench conditions} {
     set lines [split [ingamp::band_edge::deck {} emg 8] \n]
-    list [lsearch -inline $lines {bref *}] [lsearch -all -inline -regexp $lines {^r\S+ \S+ \S+ 10?k$}] \
-        [lsearch -all -inline $lines {vin* ac *}] [lsearch -all -inline $lines {cload*}] [lsearch -inline $lines {xdut *}]
-} [list {bref vdd ibias i = 200n * (temper + 273.15) / 300.15} \
-    {{rinp inp_source inp 10k} {rinn inn_source inn 10k} {rmode mode_source mode 1k} {rtrim3 trim3_source trim3 1k} {rtrim2 trim2_source trim2 1k} {rtrim1 trim1_source trim1 1k} {rtrim0 trim0_source trim0 1k}} \
+    list [lsearch -all -inline -regexp $lines {^r\S+ \S+ \S+ 10?k$}] \
+        [lsearch -all -inline $lines {vin* ac *}] [lsearch -inline $lines {xdut *}]
+} [list {{rinp inp_source inp 10k} {rinn inn_source inn 10k}} \
     {{vinp inp_source 0 dc {vdd/2} ac 0.5} {vinn inn_source 0 dc {vdd/2} ac 0.5 180}} \
-    {{cloadp outp 0 1p} {cloadn outn 0 1p}} \
     {xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp}]
+
+# The fixture turns mode_v and code into pin levels; ngspice evaluates it on its own
+proc fixture_levels {mode code} {
+    set folder [file join [tcltest::temporaryDirectory] fixture_$mode$code]
+    file mkdir $folder
+    set deck [file join $folder fixture.sp]
+    ingamp::band_edge::write_text $deck [join [list "* fixture levels" \
+        ".param vdd=1.2 mode_v=$mode code=$code" \
+        ".include \"[ingamp::band_edge::fixture_file $::root]\"" \
+        "vdd vdd 0 {vdd}" "ribias ibias 0 1meg" \
+        "rloadp outp 0 1meg" "rloadn outn 0 1meg" \
+        "rmodepin mode 0 1g" "rtrim3pin trim3 0 1g" "rtrim2pin trim2 0 1g" "rtrim1pin trim1 0 1g" "rtrim0pin trim0 0 1g" \
+        ".control" "op" "print v(mode) v(trim3) v(trim2) v(trim1) v(trim0)" ".endc" ".end"] \n]\n
+    set text [exec ngspice -b $deck 2>@1]
+    set levels {}
+    foreach pin {mode trim3 trim2 trim1 trim0} {
+        if {![regexp "v\\($pin\\) = (\\S+)" $text -> value]} {
+            error "fixture: no level for $pin in the ngspice output"
+        }
+        lappend levels [expr {$value > 0.6 ? 1 : 0}]
+    }
+    file delete -force $folder
+    return $levels
+}
+test band_edge-3.6 {fixture pins for EOG at code 5, trim3 first} {
+    fixture_levels 1 5
+} {1 0 1 0 1}
+test band_edge-3.7 {fixture pins for EMG at code 12} {
+    fixture_levels 0 12
+} {0 1 1 0 0}
+test band_edge-3.8 {fixture file present} {
+    file tail [ingamp::band_edge::fixture_file $::root]
+} fixture.spice
 test band_edge-3.4 {code out of range} -body {
     ingamp::band_edge::deck {} emg 16
 } -returnCodes error -result {band edge: code "16" is not 0 to 15}
