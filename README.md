@@ -26,11 +26,11 @@ Every figure below is from the schematic (with the kit's wire-load capacitors), 
 | supply current | at most 10 uA | 3.43 uA (EMG), 3.38 uA (EOG) | tt |
 | supply current at the corners | reported | 2.98 to 4.03 uA | both modes, every corner |
 | EMG gain | 34 +- 1.5 dB | 33.98 to 34.09 dB | tt, slow, fast |
-| EMG band edge, trimmed | 2 kHz +- 15% | 1979 to 2016 Hz | tt, 4 samples |
+| EMG band edge, trimmed | 2 kHz +- 15% | 1997 to 2019 Hz | tt, 4 samples |
 | EMG band edge, untrimmed (code 8) | reported | 1961 to 2000 Hz | tt, slow, fast |
 | EMG noise, 20 Hz to 2 kHz | at most 4 uVrms | 2.23 to 2.50 uVrms | tt, slow, fast |
 | EMG THD, 1 mV peak | at most 1% | 0.24 to 0.37% | tt, 4 samples |
-| EOG band edge, trimmed | 20 Hz +- 25% | 18.7 to 22.6 Hz | tt, 4 samples |
+| EOG band edge, trimmed | 20 Hz +- 25% | 19.1 to 22.6 Hz | tt, 4 samples |
 | EOG gain at 1 Hz | reported | 49.8 to 51.6 dB | tt, slow, fast |
 | CMFB phase margin | at least 55 deg | 61.4 to 88.8 deg | both modes, every corner |
 | start-up common-mode error at 20 ms | at most 30 mV | 1.0 to 15.1 mV | both modes, every corner |
