@@ -10,7 +10,7 @@ Mirror ratios off by 7 to 14%
    The NMOS tail came out at 1.03 uA instead of 0.7 uA. Devices with different finger widths do not scale with W in weak inversion. Every mirror now uses one finger width per polarity (2 um NMOS, 6 um PMOS), and ratios are set by the finger count.
 
 Common mode 30 mV low and 2.4 dB gain spread at the slow corner
-   The folding devices had been lengthened to 40 um while their references stayed at 10 um, so the ratios moved with process and temperature and the CMFB ran out of gain to balance the two folding paths. All mirrors now run at L = 40 um. The gain spread over the corners fell to 0.3 dB.
+   The folding devices had been lengthened to 40 um while their references stayed at 10 um, so the ratios moved with process and temperature and the CMFB ran out of gain to balance the two folding paths. All mirrors now run at one length (40 um then, 80 um after the area increase below). The gain spread over the corners fell to 0.3 dB.
 
 Folded stage
 ------------
@@ -19,7 +19,7 @@ Gain 17% low
    The PMOS folding sources sat at 0.12 V across them, in triode, and their output conductance took a sixth of the signal current away from the cascodes. The PMOS cascode gate was lowered (a longer, thinner diode in ``ingamp_bias``) so that the folding node sits 0.28 V below vdd.
 
 Noise 4.4 uVrms
-   The EMG noise missed its 4 uVrms row although the thermal floor was near 1.4 uVrms. The folding sources and the CMFB-controlled sinks, at 10 to 130 um2, injected flicker noise straight into the folding nodes (800 nV/sqrt(Hz) gate-referred at 10 Hz). They were enlarged at constant W/L (L = 40 um) and the noise fell to 2.5 to 2.7 uVrms.
+   The EMG noise missed its 4 uVrms row although the thermal floor was near 1.4 uVrms. The folding sources and the CMFB-controlled sinks, at 10 to 130 um2, injected flicker noise straight into the folding nodes (800 nV/sqrt(Hz) gate-referred at 10 Hz). They were enlarged at constant W/L (L = 40 um) and the noise fell to 2.5 to 2.7 uVrms, and to 2.2 to 2.5 uVrms after the area increase below.
 
 Common-mode loop short of range
    With a one-to-one CMFB mirror, the CMFB needed 35 mV of common-mode error to absorb the mismatch between the PMOS and NMOS folding paths. The controlled part of the NMOS folding sinks is now 0.3 uA of 0.45 uA, and the error is 5 to 8 mV.
