@@ -5,12 +5,9 @@ source [file join $root benches lib spectrum.tcl]
 source [file join $root benches lib loop.tcl]
 
 try {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set; signoff runs this script after the deck"
-    }
     set figures {}
     foreach mode {emg eog} {
-        set columns [ingamp::spectrum::read_wrdata [file join $::env(SIGNOFF_DIR) stb_$mode.txt]]
+        set columns [ingamp::spectrum::read_run_file stb_$mode.txt]
         set gains {}
         foreach a [ingamp::spectrum::column $columns tv_re] b [ingamp::spectrum::column $columns tv_im] \
                 c [ingamp::spectrum::column $columns ti_re] d [ingamp::spectrum::column $columns ti_im] {

@@ -6,12 +6,9 @@ source [file join $root benches lib spectrum.tcl]
 
 set f0 101.318359375
 try {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set; signoff runs this script after the deck"
-    }
     set figures {}
     foreach {file suffix} {thd_wave.txt "" thd_wave_dc_limit.txt _dc_limit} {
-        set columns [ingamp::spectrum::read_wrdata [file join $::env(SIGNOFF_DIR) $file]]
+        set columns [ingamp::spectrum::read_run_file $file]
         set times [ingamp::spectrum::column $columns time]
         set output [ingamp::spectrum::harmonics $times [ingamp::spectrum::column $columns v(outp,outn)] $f0 4 9]
         set input [ingamp::spectrum::harmonics $times [ingamp::spectrum::column $columns v(inp,inn)] $f0 4 1]

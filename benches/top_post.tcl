@@ -6,10 +6,7 @@ source [file join $root benches lib spectrum.tcl]
 set f0 101.318359375
 set period [expr {1.0 / $f0}]
 try {
-    if {![info exists ::env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set; signoff runs this script after the deck"
-    }
-    set columns [ingamp::spectrum::read_wrdata [file join $::env(SIGNOFF_DIR) top_wave.txt]]
+    set columns [ingamp::spectrum::read_run_file top_wave.txt]
     set times [ingamp::spectrum::column $columns time]
 
     # two whole periods ending just before the switch to EOG at 30 ms

@@ -107,6 +107,25 @@ test wrdata-column {asking for a column that is not there fails} -body {
     ingamp::spectrum::column $columns v(c)
 } -returnCodes error -match glob -result {*no column "v(c)"*}
 
+test run-file-unset {a post script outside a signoff run fails} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    ingamp::spectrum::read_run_file thd_wave.txt
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
+
+test run-file-read {a post script reads its waveform from the run folder} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $cases
+} -body {
+    dict keys [ingamp::spectrum::read_run_file wrdata_rc.txt]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result {time v(b) v(a)}
+
 # recovery
 test recovery-rc {the RC step (1 ms) comes within 0.5 of its end value ln 2 ms after the edge} -body {
     set columns [ingamp::spectrum::read_wrdata [file join $cases wrdata_rc.txt]]

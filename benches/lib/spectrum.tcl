@@ -197,3 +197,11 @@ proc ::ingamp::spectrum::mean {values} {
     }
     return [expr {$sum / [llength $values]}]
 }
+
+# A waveform that the deck wrote in its signoff run folder
+proc ::ingamp::spectrum::read_run_file {name} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "spectrum: SIGNOFF_DIR is not set; signoff runs this script after the deck"
+    }
+    return [read_wrdata [file join $::env(SIGNOFF_DIR) $name]]
+}
