@@ -1,6 +1,6 @@
 * ingamp input stage: inverter pairs folded through cascodes onto the outputs
 
-.subckt ingamp_input inp inn outp outn nb pb vcn vcp ncm vdd vss
+.subckt ingamp_input inp inn outp outn nb pb vcn vcp ncm fpp fpn vdd vss
 
 * NMOS pair, 0.35 uA each
 * 8000 um2 keeps the pair's offset near 0.05 mV and its flicker noise low; W/L 5 holds weak

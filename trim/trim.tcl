@@ -9,6 +9,16 @@ namespace eval ::ingamp::trim {
     variable highest_hz 4000.0
     variable start_code 8
     variable codes 16
+
+    # EMG window of the specification, narrowed by the held-code drift budget
+    # (3% gm and 3% varactor over supply and temperature)
+    variable window_low_hz 1700.0
+    variable window_high_hz 2300.0
+    variable drift_budget 0.06
+
+    # offset code, two's complement; 0 is no correction
+    variable offset_lowest -16
+    variable offset_highest 15
 }
 
 # A plain decimal number, so that hex, nan, inf and unit suffixes never pass
@@ -89,23 +99,106 @@ proc ::ingamp::trim::predict {measured_hz ratios} {
     return $predicted
 }
 
-# Code whose predicted band edge is nearest the target on a log scale.
-# Beyond the table's reach this is code 0 or 15.
+# Trimmed band edges outside this window could leave the EMG window once the
+# code is held at another supply and temperature
+proc ::ingamp::trim::accepted_window {} {
+    variable window_low_hz
+    variable window_high_hz
+    variable drift_budget
+    return [list [expr {$window_low_hz * (1.0 + $drift_budget)}] \
+        [expr {$window_high_hz * (1.0 - $drift_budget)}]]
+}
+
+# Code whose predicted band edge is nearest the target on a log scale
 proc ::ingamp::trim::choose_code {measured_hz ratios} {
     variable target_hz
+    variable start_code
 
+    set predicted [predict $measured_hz $ratios]
     set best_code -1
     set best_distance Inf
     set code 0
-    foreach predicted [predict $measured_hz $ratios] {
-        set distance [expr {abs(log($predicted / $target_hz))}]
+    foreach band_edge $predicted {
+        set distance [expr {abs(log($band_edge / $target_hz))}]
         if {$distance < $best_distance} {
             set best_code $code
             set best_distance $distance
         }
         incr code
     }
+
+    # a part the table cannot reach is rejected, never clamped to an end code
+    lassign [accepted_window] low high
+    set trimmed [lindex $predicted $best_code]
+    if {$trimmed < $low || $trimmed > $high} {
+        error "trim: part rejected, the band edge measured at code $start_code\
+            ([format %.1f [check_measurement $measured_hz]] Hz) trims to [format %.1f $trimmed] Hz at\
+            code $best_code, outside [format %.0f $low] to [format %.0f $high] Hz"
+    }
     return $best_code
+}
+
+# Offset code by bisection on the sign of the output offset.
+# measure is a command prefix that takes a code and returns the differential
+# output in volts with the inputs shorted; it must be monotonic in the code.
+# Returns a dict: code, offset at that code, offset at code 0, measurements.
+proc ::ingamp::trim::choose_offset {measure} {
+    variable offset_lowest
+    variable offset_highest
+
+    set count 0
+    set measured [dict create]
+    foreach code [list 0 $offset_lowest $offset_highest] {
+        dict set measured $code [offset_reading $measure $code]
+        incr count
+    }
+    set low_code $offset_lowest
+    set high_code $offset_highest
+    set low_value [dict get $measured $low_code]
+    set high_value [dict get $measured $high_code]
+    if {$low_value == $high_value || ($low_value > 0) == ($high_value > 0)} {
+        error "trim: part rejected, the output offset keeps one sign over the offset codes\
+            ([format %.3g [expr {$low_value * 1e3}]] mV at $low_code,\
+            [format %.3g [expr {$high_value * 1e3}]] mV at $high_code)"
+    }
+
+    while {$high_code - $low_code > 1} {
+        set code [expr {($low_code + $high_code) / 2}]
+        if {![dict exists $measured $code]} {
+            dict set measured $code [offset_reading $measure $code]
+            incr count
+        }
+        set value [dict get $measured $code]
+        if {$value == 0} {
+            set low_code $code
+            set high_code $code
+            break
+        }
+        if {($value > 0) == ($low_value > 0)} {
+            set low_code $code
+        } else {
+            set high_code $code
+        }
+    }
+
+    set code $low_code
+    if {abs([dict get $measured $high_code]) < abs([dict get $measured $low_code])} {
+        set code $high_code
+    }
+    return [dict create code $code offset [dict get $measured $code] \
+        untrimmed [dict get $measured 0] measurements $count]
+}
+
+proc ::ingamp::trim::offset_reading {measure code} {
+    set value [{*}$measure $code]
+    if {![is_decimal $value]} {
+        error "trim: the output offset at offset code $code (\"$value\") is not a number in V"
+    }
+    if {abs($value) > 1.5} {
+        error "trim: the output offset at offset code $code ($value V) exceeds the supply,\
+            so the measurement is wrong"
+    }
+    return [expr {double($value)}]
 }
 
 # Table file, from the band edges measured at every code

@@ -46,19 +46,34 @@ test trim-1.9 {uneven table: the nearest entry wins, not the nearest step count}
     list [ingamp::trim::choose_code 1850 $uneven] [ingamp::trim::choose_code 1530 $uneven]
 } {13 14}
 
-# clamping at the table's ends
-test trim-2.1 {lowest accepted measurement clamps at code 15} {
+# parts the table cannot reach
+test trim-2.1 {lowest accepted measurement is rejected, not clamped at code 15} -body {
     ingamp::trim::choose_code 1000 $rising
-} 15
-test trim-2.2 {highest accepted measurement clamps at code 0} {
+} -returnCodes error -result {trim: part rejected, the band edge measured at code 8 (1000.0 Hz) trims to 1272.3 Hz at code 15, outside 1802 to 2162 Hz}
+test trim-2.2 {highest accepted measurement is rejected, not clamped at code 0} -body {
     ingamp::trim::choose_code 4000 $rising
-} 0
-test trim-2.3 {3 kHz is beyond the table's reach and clamps at code 0} {
+} -returnCodes error -match glob -result {*(4000.0 Hz) trims to 3037.6 Hz at code 0, outside 1802 to 2162 Hz}
+test trim-2.3 {3 kHz trims to 2278 Hz at code 0 and is rejected} -body {
     ingamp::trim::choose_code 3000 $rising
-} 0
-test trim-2.4 {1.5 kHz is beyond the table's reach and clamps at code 15} {
+} -returnCodes error -match glob -result {*trims to 2278.2 Hz at code 0*}
+test trim-2.4 {1.5 kHz still trims into the window at code 15} {
     ingamp::trim::choose_code 1500 $rising
 } 15
+test trim-2.5 {committed table: 1490 Hz would trim to 1693 Hz at code 15 and is rejected} -body {
+    source [file join $::root trim fc_ratio_table.tcl]
+    ingamp::trim::choose_code 1490 $ingamp::trim::fc_ratio
+} -returnCodes error -match glob -result {*trims to 1693.2 Hz at code 15*}
+test trim-2.6 {committed table: 3100 Hz would trim to 2350 Hz at code 0 and is rejected} -body {
+    source [file join $::root trim fc_ratio_table.tcl]
+    ingamp::trim::choose_code 3100 $ingamp::trim::fc_ratio
+} -returnCodes error -match glob -result {*trims to 2350.3 Hz at code 0*}
+test trim-2.7 {window edge: 1801 Hz trims to 1802.3 Hz and is kept, 1800 Hz trims to 1801.3 Hz and is rejected} {
+    set flat [steps 1.0001]
+    list [ingamp::trim::choose_code 1801 $flat] [catch {ingamp::trim::choose_code 1800 $flat}]
+} {15 1}
+test trim-2.8 {window is the specification's 1700 to 2300 Hz less 6% drift} {
+    ingamp::trim::accepted_window
+} {1802.0 2162.0}
 
 # refused measurements
 test trim-3.1 {missing measurement} -body {
@@ -170,5 +185,63 @@ test trim-5.3 {table file needs 16 band edges} -body {
 test trim-5.4 {table file refuses a failed measure} -body {
     ingamp::trim::table_text [lreplace [steps 1.035] 4 4 nan]
 } -returnCodes error -match glob -result {*"nan" is not a positive number}
+
+# offset code
+# output offset in V against the offset code: a line through zero at `zero`, slope in V per code
+proc linear {zero slope code} {
+    expr {$slope * ($code - $zero)}
+}
+# EOG-like: saturating, as the single live unit runs out of current
+proc saturating {zero code} {
+    expr {0.05 * tanh(($code - $zero) / 6.0)}
+}
+proc counted {inner code} {
+    incr ::readings
+    {*}$inner $code
+}
+
+test trim-6.1 {falling line through 5.3 picks code 5} {
+    dict get [ingamp::trim::choose_offset {linear 5.3 -0.002}] code
+} 5
+test trim-6.2 {rising line through -7.6 picks code -8} {
+    dict get [ingamp::trim::choose_offset {linear -7.6 0.002}] code
+} -8
+test trim-6.3 {the offset before trim is the reading at code 0, after trim at the chosen code} {
+    set result [ingamp::trim::choose_offset {linear 5.3 -0.002}]
+    list [format %.4f [dict get $result untrimmed]] [format %.4f [dict get $result offset]]
+} {0.0106 0.0006}
+test trim-6.4 {saturating curve through 11.4 picks code 11} {
+    dict get [ingamp::trim::choose_offset {saturating 11.4}] code
+} 11
+test trim-6.5 {ends of the range are reachable} {
+    list [dict get [ingamp::trim::choose_offset {linear -15.8 -0.001}] code] \
+        [dict get [ingamp::trim::choose_offset {linear 14.9 -0.001}] code]
+} {-16 15}
+test trim-6.6 {at most eight readings} {
+    set ::readings 0
+    set result [ingamp::trim::choose_offset {counted {linear 2.2 -0.001}}]
+    list [dict get $result code] $::readings [dict get $result measurements]
+} {2 8 8}
+test trim-6.7 {an exact zero stops the search there} {
+    dict get [ingamp::trim::choose_offset {linear 3 -0.001}] code
+} 3
+test trim-6.8 {offset beyond the range is rejected} -body {
+    ingamp::trim::choose_offset {linear 20 -0.001}
+} -returnCodes error -match glob -result {trim: part rejected, the output offset keeps one sign*}
+test trim-6.9 {offset beyond the other end is rejected} -body {
+    ingamp::trim::choose_offset {linear -17 0.001}
+} -returnCodes error -match glob -result {trim: part rejected, the output offset keeps one sign*}
+test trim-6.10 {garbled reading} -body {
+    ingamp::trim::choose_offset {apply {{code} {return "0.01V"}}}
+} -returnCodes error -match glob -result {*offset code 0 ("0.01V") is not a number in V}
+test trim-6.11 {empty reading} -body {
+    ingamp::trim::choose_offset {apply {{code} {return ""}}}
+} -returnCodes error -match glob -result {*offset code 0 ("") is not a number in V}
+test trim-6.12 {reading in mV instead of V} -body {
+    ingamp::trim::choose_offset {apply {{code} {expr {-2.0 * ($code - 3)}}}}
+} -returnCodes error -match glob -result {*offset code 0 (6.0 V) exceeds the supply*}
+test trim-6.13 {a failing measurement stops the trim} -body {
+    ingamp::trim::choose_offset {apply {{code} {error "ngspice failed"}}}
+} -returnCodes error -result {ngspice failed}
 
 tcltest::cleanupTests
