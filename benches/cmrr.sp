@@ -1,9 +1,9 @@
 ingamp EMG common-mode rejection at 50 Hz
 .include circuits/ingamp.spice
-.param mode_v=0 code=8
+.param mode_v=0 code=8 offset=0
 .include benches/fixture.spice
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
+xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd 0 ingamp
 
 vcm cm_in 0 {vdd/2}
 vinp sp cm_in dc 0 ac 0.5

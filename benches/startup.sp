@@ -5,7 +5,7 @@ ingamp start-up from a supply ramp, no operating point
 vdd vdd 0 pwl(0 0 100u {vdd})
 * the PTAT reference ramps up with the supply
 bibias vdd ibias i=200n*(temper+273.15)/300.15*min(1, time/100u)
-xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
+xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd 0 ingamp
 cloadp outp 0 1p
 cloadn outn 0 1p
 
@@ -17,6 +17,11 @@ rtrim3 trim3_d trim3 1k
 rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
+roffset4 0 offset4 1k
+roffset3 0 offset3 1k
+roffset2 0 offset2 1k
+roffset1 0 offset1 1k
+roffset0 0 offset0 1k
 
 vcm cm_in 0 pwl(0 0 100u {vdd/2})
 rsp cm_in inp 10k

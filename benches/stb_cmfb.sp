@@ -5,13 +5,13 @@ ingamp common-mode loop phase margin, two-injection at the CMFB output
 .include circuits/ingamp_cmfb.spice
 .include circuits/ingamp_varactor.spice
 .include circuits/ingamp_mode.spice
-.param mode_v=0 code=8
+.param mode_v=0 code=8 offset=0
 .include benches/fixture.spice
 vdd vdd 0 {vdd}
 
 * the core wired as ingamp_core, with the CMFB output line broken for injection
-.subckt core_break inp inn outp outn vctrl vref mode nb pb vcn vcp ncm_amp ncm_sink vdd vss
-xinput inp inn outp outn nb pb vcn vcp ncm_sink vdd vss ingamp_input
+.subckt core_break inp inn outp outn vctrl vref mode nb pb vcn vcp fold_p fold_n ncm_amp ncm_sink vdd vss
+xinput inp inn outp outn nb pb vcn vcp ncm_sink fold_p fold_n vdd vss ingamp_input
 xoutput outp outn vref pb en en_b park park_b vdd vss ingamp_output
 xcmfb outp outn vref ncm_amp nb pb vdd vss ingamp_cmfb
 xvaractor outp outn vctrl vref en en_b park park_b vss ingamp_varactor
@@ -20,7 +20,8 @@ xmode mode en en_b park park_b vdd vss ingamp_mode
 
 xbias ibias pb vcn vcp vdd 0 ingamp_bias
 xdac trim3 trim2 trim1 trim0 vctrl vref vdd 0 ingamp_dac
-xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp ncm_a ncm_s vdd 0 core_break
+xoffset offset4 offset3 offset2 offset1 offset0 fold_p fold_n pb vdd 0 ingamp_offset
+xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp fold_p fold_n ncm_a ncm_s vdd 0 core_break
 
 * voltage and current injection; the sink gates keep their own load on the far side
 vinj ncm_s ncm_a dc 0 ac 1

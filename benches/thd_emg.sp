@@ -1,16 +1,16 @@
 ingamp EMG distortion, 1 mV peak at 101.318359375 Hz
 .include circuits/ingamp.spice
-.param mode_v=0 code=8
+.param mode_v=0 code=8 offset=0
 .param f0=101.318359375
 .include benches/fixture.spice
 vdd vdd 0 {vdd}
-xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
+xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd 0 ingamp
 
 vcm cm_in 0 {vdd/2}
-vinp sp offset sin(0 0.5m {f0})
+vinp sp electrode_dc sin(0 0.5m {f0})
 vinn sn cm_in sin(0 0.5m {f0} 0 0 180)
 * electrode DC difference, 0 in the first run and 0.1 mV (the ports' limit) in the second
-voffset offset cm_in dc 0
+vdifference electrode_dc cm_in dc 0
 rsp sp inp 10k
 rsn sn inn 10k
 
@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata thd_wave.txt v(outp,outn) v(inp,inn)
 
-alter voffset dc = 0.1m
+alter vdifference dc = 0.1m
 run
 wrdata thd_wave_dc_limit.txt v(outp,outn) v(inp,inn)
 .endc

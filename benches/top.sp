@@ -6,7 +6,7 @@ ingamp whole channel from power-up: code and mode at the pins, EMG gain, mode-ch
 vdd vdd 0 pwl(0 0 100u {vdd})
 * the PTAT reference ramps up with the supply
 bibias vdd ibias i=200n*(temper+273.15)/300.15*min(1, time/100u)
-xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp
+xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd 0 ingamp
 cloadp outp 0 1p
 cloadn outn 0 1p
 
@@ -20,6 +20,12 @@ rtrim3 trim3_d trim3 1k
 rtrim2 trim2_d trim2 1k
 rtrim1 trim1_d trim1 1k
 rtrim0 trim0_d trim0 1k
+* no offset correction
+roffset4 0 offset4 1k
+roffset3 0 offset3 1k
+roffset2 0 offset2 1k
+roffset1 0 offset1 1k
+roffset0 0 offset0 1k
 rmode mode_d mode 1k
 
 * 0.1 mV peak keeps the EOG interval linear

@@ -1,8 +1,16 @@
-# ingamp trim bench: trim at 27 C and 1.2 V on this corner's process and sample, then hold the code
+# ingamp trim bench: offset and band-edge trim at 27 C and 1.2 V on this corner's process and sample,
+# then both codes held at the corner's supply and temperature
+#
+# usage: tclsh benches/trim.tcl ?--input-dc VOLTS? ?--thd?
 
 set root [pwd]
 source [file join $root benches lib band_edge.tcl]
+source [file join $root benches lib spectrum.tcl]
 source [file join $root trim trim.tcl]
+
+# electrodes' DC difference for the rows at the ports' limit
+set dc_limit 0.1e-3
+set f0 101.318359375
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -11,7 +19,49 @@ proc environment {name} {
     return $::env($name)
 }
 
+proc options {arguments} {
+    set input_dc 0
+    set thd 0
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            --input-dc {
+                if {![llength $arguments]} {
+                    error "--input-dc needs a value in V"
+                }
+                set arguments [lassign $arguments input_dc]
+                ingamp::band_edge::settings [list input_dc $input_dc]
+            }
+            --thd {
+                set thd 1
+            }
+            default {
+                error "unknown option \"$option\" (--input-dc VOLTS, --thd)"
+            }
+        }
+    }
+    return [list $input_dc $thd]
+}
+
+# EMG distortion at the held codes, 1 mV peak, two periods to settle and four to analyse
+proc thd_deck {includes code offset input_dc f0} {
+    set lines [ingamp::band_edge::circuit "* ingamp EMG distortion, code $code, offset $offset" \
+        $includes emg $code $offset $input_dc $f0]
+    lappend lines ".tran 10u [expr {6 / $f0}] 0 10u" \
+        ".control" \
+        "set num_threads=1" \
+        "run" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata thd_held_wave.txt v(outp,outn) v(inp,inn)" \
+        "echo \"thd_done = 1\"" \
+        ".endc" \
+        ".end"
+    return "[join $lines \n]\n"
+}
+
 try {
+    lassign [options $argv] input_dc thd
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -24,24 +74,65 @@ try {
     }
     source $table
 
-    # trim step at 27 C and 1.2 V
+    # trim at 27 C and 1.2 V: offset code from the EOG output with the inputs shorted
     set trim_header [file join $folder header_trim.spice]
     ingamp::band_edge::write_text $trim_header \
         [ingamp::band_edge::retarget_header [ingamp::band_edge::read_text $header] 27 1.2]
-    set untrimmed [dict get [ingamp::band_edge::run $folder trim_emg \
-        [list $trim_header $netlist $top $fixture] emg $ingamp::trim::start_code] fc_hz]
+    set trim_includes [list $trim_header $netlist $top $fixture]
+    set start $ingamp::trim::start_code
+    set outputs [ingamp::band_edge::offset_run $folder trim_offset $trim_includes $start \
+        [list input_dc $input_dc]]
+    set offset_trim [ingamp::trim::choose_offset [list dict get $outputs]]
+    set offset [dict get $offset_trim code]
+
+    # then the band-edge code, with that offset code applied
+    set untrimmed [dict get [ingamp::band_edge::run $folder trim_emg $trim_includes emg $start \
+        [list offset $offset input_dc $input_dc]] fc_hz]
     set code [ingamp::trim::choose_code $untrimmed $ingamp::trim::fc_ratio]
 
-    # code held at the corner's supply and temperature
+    # codes held at the corner's supply and temperature
     set includes [list $header $netlist $top $fixture]
-    set held_emg [dict get [ingamp::band_edge::run $folder held_emg $includes emg $code] fc_hz]
-    set held_eog [dict get [ingamp::band_edge::run $folder held_eog $includes eog $code] fc_hz]
+    set settings [list offset $offset input_dc $input_dc]
+    set held_emg [ingamp::band_edge::run $folder held_emg $includes emg $code $settings]
+    set held_eog [ingamp::band_edge::run $folder held_eog $includes eog $code $settings]
+    set held_eog_limit [ingamp::band_edge::run $folder held_eog_dc_limit $includes eog $code \
+        [list offset $offset input_dc [expr {$input_dc + $dc_limit}]]]
+
+    # residue in DAC steps, from the slope of the trim readings around the chosen code
+    set lower [expr {max($offset - 1, $ingamp::trim::offset_lowest)}]
+    set upper [expr {min($offset + 1, $ingamp::trim::offset_highest)}]
+    set step [expr {abs([dict get $outputs $upper] - [dict get $outputs $lower]) / double($upper - $lower)}]
+    if {!($step > 0)} {
+        error "the trim readings do not change around offset code $offset"
+    }
+    set residue [expr {[dict get $held_eog offset_out_v] / $step}]
+
+    set figures [list \
+        "offset_code = $offset" \
+        "offset_readings = [dict get $offset_trim measurements]" \
+        "offset_out_untrimmed_mv = [format %.4g [expr {1e3 * [dict get $offset_trim untrimmed]}]]" \
+        "offset_out_trimmed_mv = [format %.4g [expr {1e3 * [dict get $offset_trim offset]}]]" \
+        "fc_emg_untrimmed_hz = [format %.6g $untrimmed]" \
+        "code = $code" \
+        "fc_emg_hz = [format %.6g [dict get $held_emg fc_hz]]" \
+        "fc_eog_hz = [format %.6g [dict get $held_eog fc_hz]]" \
+        "offset_out_held_mv = [format %.4g [expr {1e3 * [dict get $held_eog offset_out_v]}]]" \
+        "offset_residue_steps = [format %.3g $residue]" \
+        "fc_eog_dc_limit_hz = [format %.6g [dict get $held_eog_limit fc_hz]]"]
+
+    if {$thd} {
+        set deck [ingamp::band_edge::write_text [file join $folder thd_held.sp] \
+            [thd_deck $includes $code $offset $input_dc $f0]]
+        ingamp::band_edge::simulate $folder thd_held [ingamp::band_edge::read_text $deck] thd_done
+        set columns [ingamp::spectrum::read_wrdata [file join $folder thd_held_wave.txt]]
+        set times [ingamp::spectrum::column $columns time]
+        set harmonics [ingamp::spectrum::harmonics $times \
+            [ingamp::spectrum::column $columns v(outp,outn)] $f0 4 9]
+        lappend figures "thd_pct = [format %.4g [ingamp::spectrum::thd_percent $harmonics]]"
+    }
 } on error message {
     puts stderr "trim bench: $message"
     exit 1
 }
 
-puts "fc_emg_untrimmed_hz = [format %.6g $untrimmed]"
-puts "code = $code"
-puts "fc_emg_hz = [format %.6g $held_emg]"
-puts "fc_eog_hz = [format %.6g $held_eog]"
+puts [join $figures \n]

@@ -1,7 +1,8 @@
 * ingamp: one fully differential EMG/EOG channel
 
-.subckt ingamp inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd vss
+.subckt ingamp inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd vss
 xbias ibias pb vcn vcp vdd vss ingamp_bias
 xdac trim3 trim2 trim1 trim0 vctrl vref vdd vss ingamp_dac
+xoffset offset4 offset3 offset2 offset1 offset0 fold_p fold_n pb vdd vss ingamp_offset
 xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp fold_p fold_n vdd vss ingamp_core
 .ends ingamp

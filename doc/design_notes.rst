@@ -75,13 +75,25 @@ Timestep too small on the bias line
 Operating point at the slow corner
    Without a shunt conductance the operating point failed at ss under mismatch, mostly through the nodes behind off switches. The sign-off runs with ``rshunt=1e13`` (0.1 pS on every node), three thousand times below the smallest conductance in the design.
 
-Offset servo
-------------
+Offset correction
+-----------------
 
-The EOG band edge misses under mismatch because the input offset unbalances the single live output unit of each side. Two offset servos were tried and neither is in the design.
+The EOG band edge missed its row under mismatch because the input offset unbalances the single live output unit of each side. Two offset servos were tried first and neither is in the design. The static offset DAC that replaced them (``ingamp_offset``) is trimmed once at the band-edge insertion.
 
 Integrator servo (first attempt)
    A Miller integrator (hv NMOS pair, 10 nA, 25 to 100 pF) read the outputs through pseudo-resistor chains of 70 to 140 GOhm and steered a 14 to 42 nA tail between the PMOS folding nodes. At tt and fast it brought the EOG band edge to 19.7 to 20.4 Hz over the four mismatch samples and the EMG THD to 0.42%. At ss and 0 C ngspice found no operating point. A 1 nA replica whose current fell below its own diode's gate tunnelling and a steering tail pushed into triode were fixed on the way; with ideal 26 GOhm resistors in place of the pseudo-resistors it then converged, with pseudo-resistors it did not.
 
 Proportional servo (second attempt)
    A diode-loaded pair, like the CMFB amplifier, fed correction currents into the NMOS folding nodes. It also failed its operating point at the slow corner, and at fast its pseudo-resistors (7 GOhm instead of 28 GOhm) moved the servo's high-pass corner so high that the EOG gain fell to 36 dB.
+
+Thin-oxide reference diode
+   The first offset DAC mirrored its cells from an sg13_lv_nmos diode at 1 nA a finger. In weak inversion that diode sat at 37 mV (ff, 70 C) to 154 mV (ss, 0 C), so it was not saturated while the cells ran at 0.9 V, and the cells carried 1.5 to 2.5 times their share. The step was 0.56 to 0.78 nA instead of 0.25 nA, seven carries ran backwards and the correction grew 29 to 52% from 27 to 70 C. The review of the DAC found this in its own runs of the DAC alone and in the channel. The diode and every cell are now one sg13_hv_nmos unit finger (2 by 20 um), which sits 0.28 to 0.48 V above vss. The DAC alone then steps 0.178 to 0.196 nA per side, is monotonic at all three corners and gives under 0.01 nA at code 0.
+
+Range short of 4 sigma
+   With 0.2 nA a step, a part with 0.23 mV of input offset (3 sigma) needed code 12 to 14, so the 16 codes on each side covered only 3.6 sigma. The diode now has 20 fingers instead of 25, which makes the step 0.25 nA (0.3 of a sigma) and the range 4.4 sigma.
+
+Operating point under mismatch
+   With the offset DAC in place, one mismatch sample at tt failed its operating point in the held EMG run (gmin and source stepping failed, then "timestep too small" at ibias), and the review saw another land on both outputs at ground, which a search would have read as a perfect null. The fixture now sets ``.nodeset`` on both outputs at vdd/2, and every trim reading checks that the output common mode lies within 150 mV of vdd/2 or the run fails (one EOG output clips at the end offset codes, which moves the common mode by 60 mV).
+
+Sine on a DC source
+   The first trim bench that measured THD wrote its electrode sources as ``dc {vdd/2} sin(0 0.5m f0)``. A transient takes the sine's own offset and ignores the dc value, so the inputs sat at 0 V and the THD read 3.3% at tt. The sine now carries the common mode as its offset.

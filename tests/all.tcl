@@ -7,6 +7,11 @@ tcltest::configure {*}$argv
 set tcltest::testSingleFile false
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+
+# scratch folders of the tests, kept out of the source tree
+set scratch [file join $root build tcltest]
+file mkdir $scratch
+tcltest::configure -tmpdir $scratch
 set broken 0
 set files [concat [lsort [glob -directory [file join $root tests] *.test]] \
     [lsort [glob -directory [file join $root trim tests] *.test]]]

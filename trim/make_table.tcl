@@ -5,7 +5,7 @@ source [file join $root benches lib band_edge.tcl]
 source [file join $root trim trim.tcl]
 
 # cells below the top level
-set cells {circuits/ingamp_core.spice circuits/ingamp_bias.spice circuits/ingamp_dac.spice}
+set cells {circuits/ingamp_core.spice circuits/ingamp_bias.spice circuits/ingamp_dac.spice circuits/ingamp_offset.spice}
 set output [file join $root trim fc_ratio_table.tcl]
 set folder [file join $root build trim_table]
 

@@ -140,7 +140,8 @@ proc ::ingamp::trim::choose_code {measured_hz ratios} {
 
 # Offset code by bisection on the sign of the output offset.
 # measure is a command prefix that takes a code and returns the differential
-# output in volts with the inputs shorted; it must be monotonic in the code.
+# output in volts with the inputs shorted; it must be monotonic in the code
+# except for steps back smaller than one step forward.
 # Returns a dict: code, offset at that code, offset at code 0, measurements.
 proc ::ingamp::trim::choose_offset {measure} {
     variable offset_lowest
@@ -181,9 +182,19 @@ proc ::ingamp::trim::choose_offset {measure} {
         }
     }
 
+    # the neighbours too, since a carry can make the curve step back by a fraction of a step
     set code $low_code
-    if {abs([dict get $measured $high_code]) < abs([dict get $measured $low_code])} {
-        set code $high_code
+    foreach candidate [list [expr {$low_code - 1}] $high_code [expr {$high_code + 1}]] {
+        if {$candidate < $offset_lowest || $candidate > $offset_highest} {
+            continue
+        }
+        if {![dict exists $measured $candidate]} {
+            dict set measured $candidate [offset_reading $measure $candidate]
+            incr count
+        }
+        if {abs([dict get $measured $candidate]) < abs([dict get $measured $code])} {
+            set code $candidate
+        }
     }
     return [dict create code $code offset [dict get $measured $code] \
         untrimmed [dict get $measured 0] measurements $count]

@@ -1,4 +1,4 @@
-# ingamp band-edge decks, ngspice runs and their measures
+# ingamp trim decks (band edge and output offset), ngspice runs and their measures
 
 package require Tcl 8.6
 package provide ingamp::band_edge 1.0
@@ -12,6 +12,9 @@ namespace eval ::ingamp::band_edge {
     # half power
     variable drop_db 3.0103
     variable points_per_decade 100
+    # Largest distance of the output common mode from mid-supply in a valid operating point.
+    # At the end offset codes one EOG output clips and the common mode moves by 60 mV.
+    variable common_tolerance 0.15
 }
 
 proc ::ingamp::band_edge::read_text {path} {
@@ -81,18 +84,56 @@ proc ::ingamp::band_edge::retarget_header {text temp vdd} {
     return [join $lines \n]
 }
 
-proc ::ingamp::band_edge::deck {includes mode code} {
-    variable drop_db
-    variable points_per_decade
+# Settings: offset (code -16 to 15, 0 by default) and input_dc (V between the
+# electrodes, in series with inp, 0 by default)
+proc ::ingamp::band_edge::settings {settings} {
+    set offset 0
+    set input_dc 0
+    dict for {key value} $settings {
+        switch -- $key {
+            offset {
+                if {![string is integer -strict $value] || $value < -16 || $value > 15} {
+                    error "band edge: offset code \"$value\" is not -16 to 15"
+                }
+                set offset $value
+            }
+            input_dc {
+                if {![string is double -strict $value] || !(abs($value) < 0.01)} {
+                    error "band edge: input DC difference \"$value\" is not a voltage under 10 mV"
+                }
+                set input_dc $value
+            }
+            default {
+                error "band edge: unknown setting \"$key\""
+            }
+        }
+    }
+    return [list $offset $input_dc]
+}
 
+proc ::ingamp::band_edge::check_code {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 15} {
         error "band edge: code \"$code\" is not 0 to 15"
     }
-    set passband [mode_setting $mode passband_hz]
+}
 
-    # the channel fixture (reference, pins, loads) reads mode_v and code
-    set lines [list "* ingamp band edge, [string toupper $mode] mode, code $code" \
-        ".param mode_v=[mode_setting $mode level] code=$code"]
+# Title, pins, supply, electrodes through their source resistors and the channel.
+# The electrodes carry 1 V differential for AC, or 1 mV peak at sine_hz.
+proc ::ingamp::band_edge::circuit {title includes mode code offset input_dc {sine_hz {}}} {
+    set inp_dc [expr {$input_dc == 0 ? "{vdd/2}" : "{vdd/2+$input_dc}"}]
+    set inn_dc "{vdd/2}"
+    if {$sine_hz eq ""} {
+        set inp_signal "dc $inp_dc ac 0.5"
+        set inn_signal "dc $inn_dc ac 0.5 180"
+    } else {
+        # a transient takes the sine's own offset, not the dc value
+        set inp_signal "sin($inp_dc 0.5m $sine_hz)"
+        set inn_signal "sin($inn_dc 0.5m $sine_hz 0 0 180)"
+    }
+
+    # the channel fixture (reference, pins, loads) reads mode_v, code and offset
+    set lines [list $title \
+        ".param mode_v=[mode_setting $mode level] code=$code offset=$offset"]
     foreach path $includes {
         lappend lines ".include \"$path\""
     }
@@ -100,15 +141,35 @@ proc ::ingamp::band_edge::deck {includes mode code} {
         "vsupply vdd 0 {vdd}" \
         "" \
         "* electrodes" \
-        "vinp inp_source 0 dc {vdd/2} ac 0.5" \
-        "vinn inn_source 0 dc {vdd/2} ac 0.5 180" \
+        "vinp inp_source 0 $inp_signal" \
+        "vinn inn_source 0 $inn_signal" \
         "rinp inp_source inp 10k" \
         "rinn inn_source inn 10k" \
         "" \
-        "xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp" \
-        "" \
-        ".control" \
+        "xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd 0 ingamp" \
+        ""
+    return $lines
+}
+
+proc ::ingamp::band_edge::deck {includes mode code {settings {}}} {
+    variable drop_db
+    variable points_per_decade
+
+    check_code $code
+    lassign [settings $settings] offset input_dc
+    set passband [mode_setting $mode passband_hz]
+
+    set lines [circuit "* ingamp band edge, [string toupper $mode] mode, code $code, offset $offset" \
+        $includes $mode $code $offset $input_dc]
+    lappend lines ".control" \
         "set num_threads=1" \
+        "op" \
+        "let offset_out_v = v(outp) - v(outn)" \
+        "let common_v = (v(outp) + v(outn)) / 2" \
+        "let supply_v = v(vdd)" \
+        "echo \"offset_out_v = \$&offset_out_v\"" \
+        "echo \"common_v = \$&common_v\"" \
+        "echo \"supply_v = \$&supply_v\"" \
         "ac dec $points_per_decade [format %g [expr {$passband / 10.0}]] [format %g [expr {$passband * 1000.0}]]" \
         "let gain_diff = vdb(outp,outn)" \
         "meas ac gain_db find gain_diff at=$passband" \
@@ -116,6 +177,48 @@ proc ::ingamp::band_edge::deck {includes mode code} {
         "meas ac fc_hz when gain_drop=-$drop_db fall=1 from=$passband" \
         ".endc" \
         ".end"
+    return "[join $lines \n]\n"
+}
+
+# Name under which the offset deck prints the output at an offset code
+proc ::ingamp::band_edge::offset_name {offset} {
+    return [expr {$offset < 0 ? "offset_out_n[expr {-$offset}]" : "offset_out_p$offset"}]
+}
+
+proc ::ingamp::band_edge::common_name {offset} {
+    return [string map {offset_out common} [offset_name $offset]]
+}
+
+# DC output in EOG mode at every offset code, inputs shorted through their
+# source resistors; the pins are driven from the supply's own value
+proc ::ingamp::band_edge::offset_deck {includes code {settings {}}} {
+    check_code $code
+    lassign [settings $settings] offset input_dc
+
+    set lines [circuit "* ingamp output offset against the offset code, EOG mode, code $code" \
+        $includes eog $code 0 $input_dc]
+    # a vector of the first plot is gone after the next op, so the level is kept as a variable
+    lappend lines ".control" \
+        "set num_threads=1" \
+        "op" \
+        "let supply_v = v(vdd)" \
+        "echo \"supply_v = \$&supply_v\"" \
+        "set supply = \"\$&supply_v\""
+    for {set offset -16} {$offset <= 15} {incr offset} {
+        set bits [expr {$offset & 31}]
+        for {set bit 4} {$bit >= 0} {incr bit -1} {
+            set level [expr {($bits >> $bit) & 1 ? "\$supply" : "0"}]
+            lappend lines "alter voffset$bit dc = $level"
+        }
+        set name [offset_name $offset]
+        set common [common_name $offset]
+        lappend lines "op" \
+            "let $name = v(outp) - v(outn)" \
+            "let $common = (v(outp) + v(outn)) / 2" \
+            "echo \"$name = \$&$name\"" \
+            "echo \"$common = \$&$common\""
+    }
+    lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
@@ -161,9 +264,9 @@ proc ::ingamp::band_edge::measures {text names} {
 }
 
 # Run one deck in its folder, so that no other .spiceinit is read
-proc ::ingamp::band_edge::run {folder name includes mode code} {
+proc ::ingamp::band_edge::simulate {folder name text names} {
     set folder [file normalize $folder]
-    set deck [write_text [file join $folder $name.sp] [deck $includes $mode $code]]
+    set deck [write_text [file join $folder $name.sp] $text]
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
@@ -175,8 +278,55 @@ proc ::ingamp::band_edge::run {folder name includes mode code} {
         cd $here
     }
     try {
-        return [measures [read_text $log] {gain_db fc_hz}]
+        return [measures [read_text $log] $names]
     } on error message {
         error "$message; see $log"
     }
+}
+
+# An operating point that ngspice reached by a failed homotopy can leave both outputs
+# at a rail and still print numbers, so the common mode must be near mid-supply
+proc ::ingamp::band_edge::check_common {common supply what} {
+    variable common_tolerance
+    if {abs($common - $supply / 2.0) > $common_tolerance} {
+        error "the output common mode is [format %.3f $common] V with a [format %.3f $supply] V\
+            supply $what, so the operating point is not valid"
+    }
+}
+
+# Gain, band edge and output offset of one mode and code
+proc ::ingamp::band_edge::run {folder name includes mode code {settings {}}} {
+    set values [simulate $folder $name [deck $includes $mode $code $settings] \
+        {gain_db fc_hz offset_out_v common_v supply_v}]
+    try {
+        check_common [dict get $values common_v] [dict get $values supply_v] "in $name"
+    } on error message {
+        error "$message; see [file join [file normalize $folder] $name.log]"
+    }
+    return $values
+}
+
+# Output offset in V for each offset code, as a dict
+proc ::ingamp::band_edge::offset_run {folder name includes code {settings {}}} {
+    set names supply_v
+    for {set offset -16} {$offset <= 15} {incr offset} {
+        lappend names [offset_name $offset] [common_name $offset]
+    }
+    set values [simulate $folder $name [offset_deck $includes $code $settings] $names]
+    return [offset_outputs $values "see [file join [file normalize $folder] $name.log]"]
+}
+
+# Readings of the offset deck, each checked for a valid operating point
+proc ::ingamp::band_edge::offset_outputs {values where} {
+    set outputs [dict create]
+    for {set offset -16} {$offset <= 15} {incr offset} {
+        try {
+            check_common [dict get $values [common_name $offset]] [dict get $values supply_v] \
+                "at offset code $offset"
+        } on error message {
+            error "$message; $where"
+        }
+        dict set outputs $offset [dict get $values [offset_name $offset]]
+    }
+    return $outputs
 }

@@ -82,7 +82,7 @@ test band_edge-3.1 {EOG deck at code 5} {
         [lsearch -all -inline [split $text \n] {.include *}] \
         [lsearch -all -inline [split $text \n] {ac dec *}] \
         [lsearch -all -inline [split $text \n] {meas *}]
-} [list {{.param mode_v=1 code=5}} \
+} [list {{.param mode_v=1 code=5 offset=0}} \
     {{.include "/a/header.spice"} {.include "/a/top.spice"} {.include "/a/fixture.spice"}} \
     {{ac dec 100 0.1 1000}} \
     {{meas ac gain_db find gain_diff at=1} {meas ac fc_hz when gain_drop=-3.0103 fall=1 from=1}}]
@@ -91,30 +91,34 @@ test band_edge-3.2 {EMG deck at code 8} {
     list [lsearch -all -inline [split $text \n] {.param *}] \
         [lsearch -all -inline [split $text \n] {ac dec *}] \
         [lsearch -all -inline [split $text \n] {meas ac gain_db *}]
-} [list {{.param mode_v=0 code=8}} {{ac dec 100 10 100000}} {{meas ac gain_db find gain_diff at=100}}]
+} [list {{.param mode_v=0 code=8 offset=0}} {{ac dec 100 10 100000}} {{meas ac gain_db find gain_diff at=100}}]
 test band_edge-3.3 {bench conditions} {
     set lines [split [ingamp::band_edge::deck {} emg 8] \n]
     list [lsearch -all -inline -regexp $lines {^r\S+ \S+ \S+ 10?k$}] \
         [lsearch -all -inline $lines {vin* ac *}] [lsearch -inline $lines {xdut *}]
 } [list {{rinp inp_source inp 10k} {rinn inn_source inn 10k}} \
     {{vinp inp_source 0 dc {vdd/2} ac 0.5} {vinn inn_source 0 dc {vdd/2} ac 0.5 180}} \
-    {xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd 0 ingamp}]
+    {xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd 0 ingamp}]
 
 # The fixture turns mode_v and code into pin levels; ngspice evaluates it on its own
-proc fixture_levels {mode code} {
-    set folder [file join [tcltest::temporaryDirectory] fixture_$mode$code]
+proc fixture_levels {mode code {offset 0}} {
+    set folder [file join [tcltest::temporaryDirectory] fixture_$mode$code$offset]
     file mkdir $folder
     set deck [file join $folder fixture.sp]
-    ingamp::band_edge::write_text $deck [join [list "* fixture levels" \
-        ".param vdd=1.2 mode_v=$mode code=$code" \
+    set pins {mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0}
+    set lines [list "* fixture levels" \
+        ".param vdd=1.2 mode_v=$mode code=$code offset=$offset" \
         ".include \"[ingamp::band_edge::fixture_file $::root]\"" \
         "vdd vdd 0 {vdd}" "ribias ibias 0 1meg" \
-        "rloadp outp 0 1meg" "rloadn outn 0 1meg" \
-        "rmodepin mode 0 1g" "rtrim3pin trim3 0 1g" "rtrim2pin trim2 0 1g" "rtrim1pin trim1 0 1g" "rtrim0pin trim0 0 1g" \
-        ".control" "op" "print v(mode) v(trim3) v(trim2) v(trim1) v(trim0)" ".endc" ".end"] \n]\n
+        "rloadp outp 0 1meg" "rloadn outn 0 1meg"]
+    foreach pin $pins {
+        lappend lines "r${pin}pin $pin 0 1g"
+    }
+    lappend lines ".control" "op" "print [lmap pin $pins {string cat v( $pin )}]" ".endc" ".end"
+    ingamp::band_edge::write_text $deck "[join $lines \n]\n"
     set text [exec ngspice -b $deck 2>@1]
     set levels {}
-    foreach pin {mode trim3 trim2 trim1 trim0} {
+    foreach pin $pins {
         if {![regexp "v\\($pin\\) = (\\S+)" $text -> value]} {
             error "fixture: no level for $pin in the ngspice output"
         }
@@ -125,10 +129,16 @@ proc fixture_levels {mode code} {
 }
 test band_edge-3.6 {fixture pins for EOG at code 5, trim3 first} {
     fixture_levels 1 5
-} {1 0 1 0 1}
+} {1 0 1 0 1 0 0 0 0 0}
 test band_edge-3.7 {fixture pins for EMG at code 12} {
     fixture_levels 0 12
-} {0 1 1 0 0}
+} {0 1 1 0 0 0 0 0 0 0}
+test band_edge-3.9 {fixture pins for offset -5, two's complement 11011} {
+    lrange [fixture_levels 0 8 -5] 5 end
+} {1 1 0 1 1}
+test band_edge-3.10 {fixture pins for offset 6 and -16} {
+    list [lrange [fixture_levels 0 8 6] 5 end] [lrange [fixture_levels 0 8 -16] 5 end]
+} {{0 0 1 1 0} {1 0 0 0 0}}
 test band_edge-3.8 {fixture file present} {
     file tail [ingamp::band_edge::fixture_file $::root]
 } fixture.spice
@@ -138,8 +148,68 @@ test band_edge-3.4 {code out of range} -body {
 test band_edge-3.5 {unknown mode} -body {
     ingamp::band_edge::deck {} ecg 8
 } -returnCodes error -result {band edge: unknown mode "ecg" (emg or eog)}
-test band_edge-3.6 {missing top level} -body {
+test band_edge-3.11 {missing top level} -body {
     ingamp::band_edge::top_file [file join $root tests cases]
 } -returnCodes error -match glob -result {*circuits/ingamp.spice does not exist*}
+
+# offset and input settings
+test band_edge-4.1 {offset and input DC reach the deck} {
+    set lines [split [ingamp::band_edge::deck {} eog 8 {offset -3 input_dc 0.00021}] \n]
+    list [lsearch -inline $lines {.param *}] [lsearch -inline $lines {vinp *}] [lsearch -inline $lines {echo*}]
+} {{.param mode_v=1 code=8 offset=-3} {vinp inp_source 0 dc {vdd/2+0.00021} ac 0.5} {echo "offset_out_v = $&offset_out_v"}}
+test band_edge-4.2 {offset deck drives every code, -16 and 15 at the ends with their bits} {
+    set lines [split [ingamp::band_edge::offset_deck {} 8] \n]
+    set echoes [lsearch -all -inline $lines {echo "offset_out*}]
+    set first [lsearch $lines {let offset_out_n16 = *}]
+    set last [lsearch $lines {let offset_out_p15 = *}]
+    list [llength $echoes] [lindex $echoes 0] [lindex $echoes end] \
+        [lrange $lines $first-6 $first-2] [lrange $lines $last-6 $last-2] \
+        [lsearch -inline $lines {.param *}]
+} [list 32 {echo "offset_out_n16 = $&offset_out_n16"} {echo "offset_out_p15 = $&offset_out_p15"} \
+    {{alter voffset4 dc = $supply} {alter voffset3 dc = 0} {alter voffset2 dc = 0} {alter voffset1 dc = 0} {alter voffset0 dc = 0}} \
+    {{alter voffset4 dc = 0} {alter voffset3 dc = $supply} {alter voffset2 dc = $supply} {alter voffset1 dc = $supply} {alter voffset0 dc = $supply}} \
+    {.param mode_v=1 code=8 offset=0}]
+test band_edge-4.3 {offset out of range} -body {
+    ingamp::band_edge::deck {} emg 8 {offset 16}
+} -returnCodes error -result {band edge: offset code "16" is not -16 to 15}
+test band_edge-4.4 {input DC in millivolts by mistake} -body {
+    ingamp::band_edge::deck {} emg 8 {input_dc 0.2}
+} -returnCodes error -result {band edge: input DC difference "0.2" is not a voltage under 10 mV}
+test band_edge-4.5 {garbled input DC} -body {
+    ingamp::band_edge::offset_deck {} 8 {input_dc 0.2m}
+} -returnCodes error -result {band edge: input DC difference "0.2m" is not a voltage under 10 mV}
+test band_edge-4.6 {unknown setting} -body {
+    ingamp::band_edge::deck {} emg 8 {offest 1}
+} -returnCodes error -result {band edge: unknown setting "offest"}
+# readings with their common mode, from a log as the offset deck prints it
+proc offset_values {commons} {
+    set values [dict create supply_v 1.2]
+    for {set offset -16} {$offset <= 15} {incr offset} {
+        dict set values [ingamp::band_edge::offset_name $offset] [expr {-0.002 * $offset}]
+        dict set values [ingamp::band_edge::common_name $offset] 0.6
+    }
+    return [dict merge $values $commons]
+}
+test band_edge-4.8 {readings by code} {
+    set outputs [ingamp::band_edge::offset_outputs [offset_values {}] here]
+    list [dict size $outputs] [dict get $outputs -16] [dict get $outputs 15]
+} {32 0.032 -0.03}
+test band_edge-4.9 {a reading with both outputs near ground is refused} -body {
+    ingamp::band_edge::offset_outputs [offset_values {common_n11 0.0001}] here
+} -returnCodes error -result {the output common mode is 0.000 V with a 1.200 V supply at offset code -11, so the operating point is not valid; here}
+test band_edge-4.10 {common mode 149 mV high passes, 151 mV low fails} {
+    list [catch {ingamp::band_edge::check_common 0.749 1.2 x}] [catch {ingamp::band_edge::check_common 0.449 1.2 x}]
+} {0 1}
+test band_edge-4.11 {a missing common-mode reading fails} -body {
+    ingamp::band_edge::offset_outputs [dict remove [offset_values {}] common_p3] here
+} -returnCodes error -match glob -result {*common_p3*}
+test band_edge-4.12 {a sine keeps the electrodes at mid-supply with their DC difference} {
+    set lines [split [ingamp::band_edge::deck {} emg 8 {input_dc 0.00023}] \n]
+    set circuit [ingamp::band_edge::circuit title {} emg 8 0 0.00023 101.3]
+    list [lsearch -inline $lines {vinp *}] [lsearch -inline $circuit {vinp *}] [lsearch -inline $circuit {vinn *}]
+} {{vinp inp_source 0 dc {vdd/2+0.00023} ac 0.5} {vinp inp_source 0 sin({vdd/2+0.00023} 0.5m 101.3)} {vinn inn_source 0 sin({vdd/2} 0.5m 101.3 0 0 180)}}
+test band_edge-4.7 {offset names} {
+    list [ingamp::band_edge::offset_name -16] [ingamp::band_edge::offset_name 0] [ingamp::band_edge::offset_name 15]
+} {offset_out_n16 offset_out_p0 offset_out_p15}
 
 tcltest::cleanupTests

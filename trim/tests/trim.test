@@ -62,11 +62,11 @@ test trim-2.4 {1.5 kHz still trims into the window at code 15} {
 test trim-2.5 {committed table: 1490 Hz would trim to 1693 Hz at code 15 and is rejected} -body {
     source [file join $::root trim fc_ratio_table.tcl]
     ingamp::trim::choose_code 1490 $ingamp::trim::fc_ratio
-} -returnCodes error -match glob -result {*trims to 1693.2 Hz at code 15*}
+} -returnCodes error -match glob -result {*(1490.0 Hz) trims to 169?.? Hz at code 15, outside*}
 test trim-2.6 {committed table: 3100 Hz would trim to 2350 Hz at code 0 and is rejected} -body {
     source [file join $::root trim fc_ratio_table.tcl]
     ingamp::trim::choose_code 3100 $ingamp::trim::fc_ratio
-} -returnCodes error -match glob -result {*trims to 2350.3 Hz at code 0*}
+} -returnCodes error -match glob -result {*(3100.0 Hz) trims to 23??.? Hz at code 0, outside*}
 test trim-2.7 {window edge: 1801 Hz trims to 1802.3 Hz and is kept, 1800 Hz trims to 1801.3 Hz and is rejected} {
     set flat [steps 1.0001]
     list [ingamp::trim::choose_code 1801 $flat] [catch {ingamp::trim::choose_code 1800 $flat}]
@@ -217,11 +217,18 @@ test trim-6.5 {ends of the range are reachable} {
     list [dict get [ingamp::trim::choose_offset {linear -15.8 -0.001}] code] \
         [dict get [ingamp::trim::choose_offset {linear 14.9 -0.001}] code]
 } {-16 15}
-test trim-6.6 {at most eight readings} {
+test trim-6.6 {at most ten readings} {
     set ::readings 0
     set result [ingamp::trim::choose_offset {counted {linear 2.2 -0.001}}]
     list [dict get $result code] $::readings [dict get $result measurements]
-} {2 8 8}
+} {2 9 9}
+# the carry from -1 to 0 steps back by half a step
+proc carry {code} {
+    expr {-0.001 * ($code + 0.95) + ($code >= 0 ? 0.0015 : 0)}
+}
+test trim-6.14 {a step back at a carry: the neighbour of the bisection's pair wins} {
+    dict get [ingamp::trim::choose_offset carry] code
+} -1
 test trim-6.7 {an exact zero stops the search there} {
     dict get [ingamp::trim::choose_offset {linear 3 -0.001}] code
 } 3
