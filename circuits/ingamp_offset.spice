@@ -44,19 +44,31 @@ xinvert4p select4_b offset4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xbuffer4n select4 select4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbuffer4p select4 select4_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* steering, one switch of each pair on
-* Minimum-size switches keep their gate tunnelling, which lands on the folding node, under 1% of Iu.
-xsteer0p drain0 select0_b fold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsteer0n drain0 select0 fold_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsteer1p drain1 select1_b fold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsteer1n drain1 select1 fold_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsteer2p drain2 select2_b fold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsteer2n drain2 select2 fold_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsteer3p drain3 select3_b fold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsteer3n drain3 select3 fold_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* steering, transmission gates, one gate of each pair on
+* During start-up the folding nodes sit near 0.3 V for about 0.7 ms, where a PMOS switch alone is
+* off; the cell drains then floated and the start-up transient stopped with a timestep too small.
+* Minimum-size devices keep their gate tunnelling, which lands on the folding node, under 1% of Iu.
+xsteer0p_p drain0 select0_b fold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer0p_n drain0 select0 fold_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsteer0n_p drain0 select0 fold_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer0n_n drain0 select0_b fold_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsteer1p_p drain1 select1_b fold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer1p_n drain1 select1 fold_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsteer1n_p drain1 select1 fold_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer1n_n drain1 select1_b fold_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsteer2p_p drain2 select2_b fold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer2p_n drain2 select2 fold_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsteer2n_p drain2 select2 fold_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer2n_n drain2 select2_b fold_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsteer3p_p drain3 select3_b fold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer3p_n drain3 select3 fold_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsteer3n_p drain3 select3 fold_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer3n_n drain3 select3_b fold_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * sign bit, inverted: set means fold_n
-xsteer4p drain4 select4 fold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsteer4n drain4 select4_b fold_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer4p_p drain4 select4 fold_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer4p_n drain4 select4_b fold_p vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsteer4n_p drain4 select4_b fold_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsteer4n_n drain4 select4 fold_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * wire loads, estimated
 xwire_ref ref vss cparasitic c=20f

@@ -90,10 +90,13 @@ Thin-oxide reference diode
    The first offset DAC mirrored its cells from an sg13_lv_nmos diode at 1 nA a finger. In weak inversion that diode sat at 37 mV (ff, 70 C) to 154 mV (ss, 0 C), so it was not saturated while the cells ran at 0.9 V, and the cells carried 1.5 to 2.5 times their share. The step was 0.56 to 0.78 nA instead of 0.25 nA, seven carries ran backwards and the correction grew 29 to 52% from 27 to 70 C. The review of the DAC found this in its own runs of the DAC alone and in the channel. The diode and every cell are now one sg13_hv_nmos unit finger (2 by 20 um), which sits 0.28 to 0.48 V above vss. The DAC alone then steps 0.178 to 0.196 nA per side, is monotonic at all three corners and gives under 0.01 nA at code 0.
 
 Range short of 4 sigma
-   With 0.2 nA a step, a part with 0.23 mV of input offset (3 sigma) needed code 12 to 14, so the 16 codes on each side covered only 3.6 sigma. The diode now has 20 fingers instead of 25, which makes the step 0.25 nA (0.3 of a sigma) and the range 4.4 sigma.
+   With 0.2 nA a step, a part with 0.23 mV of input offset (3 sigma) needed code 12 to 14, so the 15 codes on each side covered only 3.6 sigma. The diode now has 20 fingers instead of 25, which makes the step 0.25 nA. The same part then needs code 10 or 11, one sigma is about 3.5 steps, and the range reaches 4.3 sigma.
 
 Operating point under mismatch
    With the offset DAC in place, one mismatch sample at tt failed its operating point in the held EMG run (gmin and source stepping failed, then "timestep too small" at ibias), and the review saw another land on both outputs at ground, which a search would have read as a perfect null. The fixture now sets ``.nodeset`` on both outputs at vdd/2, and every trim reading checks that the output common mode lies within 150 mV of vdd/2 or the run fails (one EOG output clips at the end offset codes, which moves the common mode by 60 mV).
+
+Steering switches off during start-up
+   The first DAC steered its cells with PMOS switches alone, which are on while the folding nodes sit near 0.9 V. During a supply ramp the folding nodes stay near 0.3 V for about 0.7 ms, the switches were off, the cell drains floated, and the start-up bench stopped at the slow corner with "timestep too small" at 0.7 ms. Without the cells' current it ran. The switches are now transmission gates of minimum size.
 
 Sine on a DC source
    The first trim bench that measured THD wrote its electrode sources as ``dc {vdd/2} sin(0 0.5m f0)``. A transient takes the sine's own offset and ignores the dc value, so the inputs sat at 0 V and the THD read 3.3% at tt. The sine now carries the common mode as its offset.

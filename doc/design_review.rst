@@ -113,3 +113,93 @@ Second review
      - minor
      - Not built yet. ingamp_ctrl must update mode and trim on the rising edge of cs_n with no further clk edge, sample sdi on the rising edge of clk, shift mode first and then trim3 to trim0, and its bench must stop clk between frames.
      - The ingamp_ctrl row on the pending list carries the rule.
+
+Review of the first-cut channel
+-------------------------------
+
+The first-cut channel was reviewed as a netlist, with its benches rerun at the lock's sample counts (20 samples for both trimmed band edges, 16 for THD, PSRR and CMRR, each at tt, slow and fast). The numbering continues from the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - The channel's own input offset (about 0.075 mV, 1 sigma) pushes a few nA into each output in opposite directions, against a single live EOG unit of about 4.6 nA. With 20 samples the trimmed EOG band edge reached 27.8 Hz at slow (sample 7) and 25.6 Hz at fast, against 15 to 25 Hz.
+     - serious
+     - A static offset DAC (``ingamp_offset``, five bits, two's complement, 0.25 nA a step per side) pulls a steered current from the PMOS folding nodes. The trim procedure picks its code from the EOG output offset with the inputs shorted, before the band-edge code. Its own review is in the next section.
+     - ``eog_band_edge_trimmed`` at 20 samples and every corner, and the project rows ``eog_band_edge_3sigma`` and ``emg_thd_3sigma`` (0.23 mV in series with inp).
+   * - 15
+     - The trim procedure clamped to code 0 or 15, so a part measured at 1490 Hz got code 15 and a predicted 1693 Hz with no error.
+     - serious
+     - A part whose predicted band edge after trim lies outside 1802 to 2162 Hz (1700 to 2300 Hz less the 6% held-code drift budget) is rejected with an error.
+     - ``trim.test`` cases trim-2.1 to trim-2.8, including both cases of the finding against the committed table.
+   * - 16
+     - 0.1 mV of DC between the electrodes moved the EOG band edge from 18.56 to 21.17 Hz at tt, and only the EOG gain had a row at that limit.
+     - minor
+     - A row for the trimmed EOG band edge at the limit. The README states the DC difference each mode tolerates after the offset trim.
+     - Project row ``eog_band_edge_at_dc_limit`` (trim bench, codes held).
+   * - 17
+     - Magic's extraction does not merge devices, so the bank's 5900 fingers would come out as separate PSP devices and stall every extracted transient.
+     - serious
+     - The drawn bank is extracted first and its device count checked; parallel identical fingers are merged into one device with ng before simulation.
+     - The drawn core (see the README for its state).
+   * - 18
+     - PSRR without mismatch measured only the schematic's symmetry (185 to 199 dB).
+     - minor
+     - The lock runs PSRR under mismatch with 16 samples at every corner.
+     - ``psrr_50hz`` (stretch).
+   * - 19
+     - The hv model limits a varactor finger to 10 by 10 um, so the bank is about 5900 gates and 0.59 mm2 against the plan's 0.35 mm2.
+     - minor
+     - Repeated PCell instances that LVS merges. A MIM over the bank was not added, because it would shrink the DAC's tuning range and it changes the schematic.
+     - The drawn core's area in the README.
+
+Review of the offset correction
+-------------------------------
+
+The proposed offset DAC was given with its numbers to a reviewer who had no part in it, before it was simulated in the channel. The reviewer worked the cases by hand and with runs of the DAC alone and in the channel at 20 mismatch samples per corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - The thin-oxide reference diode sat at 37 mV (ff, 70 C) to 154 mV (ss, 0 C) in weak inversion, unsaturated while its cells ran at 0.9 V. The LSB came out at 0.56 to 0.78 nA instead of 0.25 nA, seven carries ran backwards and the correction grew 29 to 52% from 27 to 70 C.
+     - serious
+     - Diode and cells are one sg13_hv_nmos unit finger (2 by 20 um, 0.28 to 0.48 V above vss), with bit weights as finger counts. The DAC alone is monotonic at every corner with under 0.01 nA at code 0.
+     - ``trim`` prints the offset before and after trim and the held residue in DAC steps; ``eog_band_edge_trimmed`` at 20 samples and every corner.
+   * - 21
+     - With that DAC the held residue reached 9 to 11% of the live unit's current at 70 C and 1.26 V for parts near 3 sigma.
+     - serious
+     - Fixed with case 20. The correction is now PTAT like the unit current.
+     - ``offset_residue_steps`` (reported) and the 3-sigma rows at every corner.
+   * - 22
+     - An operating point could fail silently: at ss, one sample and offset code fell back to a transient operating point with both outputs at ground, which reads as a perfect null.
+     - serious
+     - The fixture sets a ``.nodeset`` of vdd/2 on both outputs, and every trim reading is refused unless the output common mode lies within 150 mV of vdd/2.
+     - ``band_edge.test`` cases band_edge-4.8 to 4.11.
+   * - 23
+     - The bisection assumed a monotonic curve and, with the backward carries, picked a code other than the best one in up to 8 of 20 samples.
+     - minor
+     - Fixed with case 20, and the search also reads the neighbours of its final pair and keeps the smallest output.
+     - ``trim.test`` case trim-6.14.
+   * - 24
+     - The reset code did not give zero correction (-0.32 nA).
+     - minor
+     - Fixed with case 20.
+     - The nominal ``trim`` run (offset code 0 chosen, 0.07 mV at the EOG output at tt).
+   * - 25
+     - A 0.25 nA step was above a tenth of 3 sigma.
+     - minor
+     - The step was first cut to 0.2 nA, which left the range at 3.6 sigma. Measured as correction current, one sigma of the offset is about 3.5 steps of 0.25 nA (a 3-sigma part needs 10 to 11), so the step is now 0.25 nA again, just under a tenth of 3 sigma, and the 15 steps on either side reach 4.3 sigma.
+     - ``trim_3sigma`` chooses offset codes 10 to 11 of 15 for a 3-sigma part at every corner.
