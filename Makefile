@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -13,12 +14,12 @@ sim:
 	cat build/sim/spec/table.md
 
 # what CI runs
-test: signoff pending tcltest
+test: signoff rules pending tcltest
 
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff:
+signoff: layout merge
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
@@ -30,17 +31,51 @@ signoff:
 		[ -n "$$start" ] && [ -n "$$stop" ] && echo "$$run $$((stop - start))" || echo "$$run no timestamps"; \
 	done
 
+# drawn core, from the kit's PCells (build/gds is never committed)
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ingamp_core.py
+
+# Magic gives every drawn finger its own device. With the 5868 varactor fingers apart, ac_core
+# took 71 s at tt instead of 2 s, so the sign-off simulates the core with parallel fingers merged.
+.PHONY: merge
+merge: layout
+	$(SIGNOFF) extract -D merged= signoff/ingamp_core.toml ingamp_core
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/ingamp_core.spice build/extracted/ingamp_core_merged.spice
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # EMG band edge against code at tt, for the trim procedure
-trim-table:
+trim-table: merge
 	$(TCLSH) trim/make_table.tcl
 
 # datasheet plots (needs gnuplot)
 plots:
 	$(TCLSH) doc/plots.tcl
 
+# LU.b and wide-metal spacing on the drawn core, alongside the kit's deck
+.PHONY: rules
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/gds/ingamp_core.gds ingamp_core
+
 clean:
 	rm -rf build
+
+# each block's shortest bench once at the crossings of the corners' ranges (outside CI)
+CROSSINGS := ss_cold_low ff_hot_low ff_cold_high ss_bcs ff_wcs
+CROSSING_BENCHES := supply ac_emg ac_eog stb_cmfb startup trim
+.PHONY: crossings
+crossings:
+	@mkdir -p build/crossings
+	@rm -f build/crossings/results.txt
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner-$$bench \
+				> build/crossings/$$corner-$$bench.log 2>&1 \
+				&& grep "^$$bench $$corner" build/crossings/$$corner-$$bench.log >> build/crossings/results.txt \
+				|| echo "$$bench $$corner: FAILED, see build/crossings/$$corner-$$bench.log" >> build/crossings/results.txt; \
+		done; \
+	done
+	@cat build/crossings/results.txt

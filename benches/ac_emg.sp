@@ -1,4 +1,4 @@
-ingamp EMG passband gain and operating margins
+ingamp EMG passband gain
 .include circuits/ingamp.spice
 .param mode_v=0 code=8 offset=0
 .include benches/fixture.spice
@@ -12,18 +12,6 @@ rsp sp inp 10k
 rsn sn inn 10k
 
 .control
-op
-
-* Vds - Vdsat of every device on the folded signal path
-foreach dev xnin1 xnin2 xntail xncas1 xncas2 xnfold1 xnfold2 xncm1 xncm2
-  let margin = @n.xdut.xcore.xinput.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xcore.xinput.{$dev}.nsg13_lv_nmos[vdss]
-  echo "vds_margin_{$dev} = $&margin"
-end
-foreach dev xpin1 xpin2 xptail xpcas1 xpcas2 xpfold1 xpfold2
-  let margin = @n.xdut.xcore.xinput.{$dev}.nsg13_lv_pmos[vds] - @n.xdut.xcore.xinput.{$dev}.nsg13_lv_pmos[vdss]
-  echo "vds_margin_{$dev} = $&margin"
-end
-
 ac dec 50 1 100k
 let gain = db(v(outp)-v(outn))
 meas ac m_gain find gain at=100

@@ -1,5 +1,6 @@
 ingamp EOG passband gain, varactor and output conductance
 .include circuits/ingamp.spice
+.include circuits/ingamp_varactor.spice
 .param mode_v=1 code=8 offset=0
 .include benches/fixture.spice
 vdd vdd 0 {vdd}

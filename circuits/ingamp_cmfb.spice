@@ -28,9 +28,4 @@ xnda da da vss vss sg13_lv_nmos w=8u l=80u ng=2
 * well above the loop's crossover.
 xndb ncm ncm vss vss sg13_lv_nmos w=8u l=80u ng=2
 
-* wiring
-xcwcm cm vss cparasitic c=20f
-xcwncm ncm vss cparasitic c=40f
-xcwvpr vpr vss cparasitic c=20f
-
 .ends ingamp_cmfb

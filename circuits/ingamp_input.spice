@@ -33,12 +33,4 @@ xncm2 fnp ncm vss vss sg13_lv_nmos w=12u l=80u ng=3
 xncas1 outn vcn fnn vss sg13_lv_nmos w=10u l=2u ng=1
 xncas2 outp vcn fnp vss sg13_lv_nmos w=10u l=2u ng=1
 
-* wiring
-xcwfpn fpn vss cparasitic c=20f
-xcwfpp fpp vss cparasitic c=20f
-xcwfnn fnn vss cparasitic c=20f
-xcwfnp fnp vss cparasitic c=20f
-xcwtn tn vss cparasitic c=20f
-xcwtp tp vss cparasitic c=20f
-
 .ends ingamp_input

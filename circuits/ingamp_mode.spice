@@ -29,10 +29,4 @@ xnpb park_b park vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xppd park_d park_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xnpd park_d park_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* wiring to the unit and varactor switches
-xcwen en vss cparasitic c=30f
-xcwenb en_b vss cparasitic c=30f
-xcwpk park vss cparasitic c=30f
-xcwpkb park_b vss cparasitic c=30f
-
 .ends ingamp_mode

@@ -60,12 +60,4 @@ xsn7 outn nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 xfn8 vdd g3sw outn vss sg13_lv_nmos w=0.15u l=150u ng=1
 xsn8 outn nusw vss vss sg13_lv_nmos w=0.6u l=40u ng=1
 
-* wiring
-xcwvg3 vg3 vss cparasitic c=50f
-xcwg3sw g3sw vss cparasitic c=50f
-xcwnu nu vss cparasitic c=20f
-xcwnusw nusw vss cparasitic c=20f
-xcwoutp outp vss cparasitic c=50f
-xcwoutn outn vss cparasitic c=50f
-
 .ends ingamp_output

@@ -2,13 +2,16 @@
 
 * varactor size
 * Fingers stay at the hv model's 10 um limits on width and length, so the size is set by the finger
-* count and the bank has about 5900 gates.
+* count and the bank has about 5400 gates.
+* Magic extracts each finger's channel once more as gate-to-well capacitance (9.5 fF where the
+* poly outside the channel gives about 1.2 fF), which adds 8% to every varactor. The sizes are
+* set on the extracted core.
 .param varactor_finger_width=10u
 .param varactor_length=10u
-* 30 pF at code 8, for 2 kHz on the EMG node's conductance
-.param varactor_ch_fingers=170
-* 500 pF at code 8, for 19.4 Hz (the middle of 15 to 25 Hz on a log scale) on the EOG node's 60 nS
-.param varactor_cl_fingers=2764
+* 26 pF at code 8, for 2 kHz on the EMG node's conductance once extracted
+.param varactor_ch_fingers=150
+* 460 pF at code 8, for 19.4 Hz (the middle of 15 to 25 Hz on a log scale) on the EOG node's 60 nS
+.param varactor_cl_fingers=2540
 
 .subckt ingamp_varactor outp outn vctrl vref en en_b park park_b vss
 
@@ -35,16 +38,5 @@ xvaractor_ch_p vss gate_ch_p vss vctrl sg13_hv_pmos w={varactor_ch_fingers*varac
 xvaractor_ch_n vss gate_ch_n vss vctrl sg13_hv_pmos w={varactor_ch_fingers*varactor_finger_width} l={varactor_length} ng={varactor_ch_fingers}
 xvaractor_cl_p vss gate_cl_p vss vctrl sg13_hv_pmos w={varactor_cl_fingers*varactor_finger_width} l={varactor_length} ng={varactor_cl_fingers}
 xvaractor_cl_n vss gate_cl_n vss vctrl sg13_hv_pmos w={varactor_cl_fingers*varactor_finger_width} l={varactor_length} ng={varactor_cl_fingers}
-
-* well junctions
-* The MOS models leave out the n-well to substrate junction, so its capacitance is added as an
-* estimated load (0.2 fF/um2 over a well 1.1 times the gate area). Its leakage, 2 to 3 nA at ff,
-* is not modelled.
-xwell_varactor vctrl vss cparasitic c={2*1.1*0.2f*(varactor_ch_fingers+varactor_cl_fingers)*varactor_finger_width*varactor_length*1e12}
-
-* wiring, about 0.4 mm of output route along the bank and 0.3 mm of vctrl from the DAC
-xwire_outp outp vss cparasitic c=50f
-xwire_outn outn vss cparasitic c=50f
-xwire_vctrl vctrl vss cparasitic c=30f
 
 .ends ingamp_varactor

@@ -4,8 +4,8 @@ set root [pwd]
 source [file join $root benches lib band_edge.tcl]
 source [file join $root trim trim.tcl]
 
-# cells below the top level
-set cells {circuits/ingamp_core.spice circuits/ingamp_bias.spice circuits/ingamp_dac.spice circuits/ingamp_offset.spice}
+# cells below the top level, the core as extracted (make merge writes it)
+set cells {build/extracted/ingamp_core_merged.spice circuits/ingamp_bias.spice circuits/ingamp_dac.spice circuits/ingamp_offset.spice}
 set output [file join $root trim fc_ratio_table.tcl]
 set folder [file join $root build trim_table]
 
@@ -64,7 +64,7 @@ try {
     set includes {}
     foreach cell $cells {
         if {![file isfile [file join $root $cell]]} {
-            error "$cell does not exist"
+            error "$cell does not exist; make merge writes the extracted core"
         }
         lappend includes [file join $root $cell]
     }

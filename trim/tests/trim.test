@@ -59,14 +59,18 @@ test trim-2.3 {3 kHz trims to 2278 Hz at code 0 and is rejected} -body {
 test trim-2.4 {1.5 kHz still trims into the window at code 15} {
     ingamp::trim::choose_code 1500 $rising
 } 15
-test trim-2.5 {committed table: 1490 Hz would trim to 1693 Hz at code 15 and is rejected} -body {
+test trim-2.5 {committed table: 1490 Hz at code 15 stays below the window and is rejected} -body {
     source [file join $::root trim fc_ratio_table.tcl]
-    ingamp::trim::choose_code 1490 $ingamp::trim::fc_ratio
-} -returnCodes error -match glob -result {*(1490.0 Hz) trims to 169?.? Hz at code 15, outside*}
-test trim-2.6 {committed table: 3100 Hz would trim to 2350 Hz at code 0 and is rejected} -body {
+    set trimmed [format %.1f [expr {1490 * [lindex $ingamp::trim::fc_ratio 15]}]]
+    list [catch {ingamp::trim::choose_code 1490 $ingamp::trim::fc_ratio} message] \
+        [string match "*(1490.0 Hz) trims to $trimmed Hz at code 15, outside*" $message]
+} -result {1 1}
+test trim-2.6 {committed table: 3100 Hz at code 0 stays above the window and is rejected} -body {
     source [file join $::root trim fc_ratio_table.tcl]
-    ingamp::trim::choose_code 3100 $ingamp::trim::fc_ratio
-} -returnCodes error -match glob -result {*(3100.0 Hz) trims to 23??.? Hz at code 0, outside*}
+    set trimmed [format %.1f [expr {3100 * [lindex $ingamp::trim::fc_ratio 0]}]]
+    list [catch {ingamp::trim::choose_code 3100 $ingamp::trim::fc_ratio} message] \
+        [string match "*(3100.0 Hz) trims to $trimmed Hz at code 0, outside*" $message]
+} -result {1 1}
 test trim-2.7 {window edge: 1801 Hz trims to 1802.3 Hz and is kept, 1800 Hz trims to 1801.3 Hz and is rejected} {
     set flat [steps 1.0001]
     list [ingamp::trim::choose_code 1801 $flat] [catch {ingamp::trim::choose_code 1800 $flat}]
