@@ -63,19 +63,25 @@ rules: layout
 clean:
 	rm -rf build
 
-# each block's shortest bench once at the crossings of the corners' ranges (outside CI)
+# each block's shortest bench once at the crossings of the corners' ranges (outside CI);
+# one corner a job, each corner's benches in turn
 CROSSINGS := ss_cold_low ff_hot_low ff_cold_high ss_bcs ff_wcs
-CROSSING_BENCHES := supply ac_emg ac_eog stb_cmfb startup trim
+CROSSING_BENCHES := supply ac_emg ac_eog margins stb_cmfb startup trim
 .PHONY: crossings
-crossings:
+crossings: merge
+	@rm -rf build/crossings
 	@mkdir -p build/crossings
-	@rm -f build/crossings/results.txt
 	@for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
+		( for bench in $(CROSSING_BENCHES); do \
 			$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner-$$bench \
 				> build/crossings/$$corner-$$bench.log 2>&1 \
-				&& grep "^$$bench $$corner" build/crossings/$$corner-$$bench.log >> build/crossings/results.txt \
-				|| echo "$$bench $$corner: FAILED, see build/crossings/$$corner-$$bench.log" >> build/crossings/results.txt; \
-		done; \
-	done
-	@cat build/crossings/results.txt
+				&& grep "^$$bench $$corner" build/crossings/$$corner-$$bench.log > build/crossings/$$corner-$$bench.result \
+				|| echo "$$bench $$corner: FAILED, see build/crossings/$$corner-$$bench.log" > build/crossings/$$corner-$$bench.result; \
+		done ) & \
+	done; wait
+	@cat build/crossings/*.result | tee build/crossings/results.txt
+
+# picture of the drawn core for the README
+.PHONY: layout-plot
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) doc/layout_png.py

@@ -43,10 +43,16 @@ Floating varactor gates
    An off varactor's gate floated on tunnelling currents, sat 0.13 to 0.29 V above its output, and left the operating point nearly singular: ``trim`` failed its operating point at the slow corner under mismatch. Each varactor gate now has a parking switch to vref that is on while the varactor is out.
 
 Well junction
-   The kit's isolbox diode (``ddnwpsub``), used to model the varactor wells, is not in the library sections that the sign-off loads. The MOS models leave the n-well junction out, so its capacitance is an estimated cparasitic load on vctrl. Its leakage, 2 to 3 nA at ff, is not modelled.
+   The kit's isolbox diode (``ddnwpsub``), used to model the varactor wells, is not in the library sections that the sign-off loads. The MOS models leave the n-well junction out, and Magic's extraction gives vctrl only 16 pF to vss, so the junction's capacitance (118 pF) is an estimated cparasitic load on vctrl in the top level, outside the drawn core. Its leakage, 2 to 3 nA at ff, is not modelled.
 
 Finger count
-   The hv model limits a finger to 10 um by 10 um, so the bank is about 5900 fingers in four devices, against a plan of under 200 gates. This matters only once the layout is extracted, and is kept with the drawn core on the pending list.
+   The hv model limits a finger to 10 um by 10 um, so the bank has 5380 fingers in four devices, against a plan of under 200 gates. Magic extracts every finger as its own device. With the fingers apart, one ac_core run took 71 s at tt instead of 1 to 2 s, so ``make merge`` runs ``scripts/merge_fingers.tcl``, which merges parallel identical fingers back into one device with ng and keeps every capacitor, and the sign-off simulates that netlist. The analog sign-off checks it against the schematic and Magic's capacitance.
+
+Extracted varactors 8% larger
+   On the first extraction the EMG band edge at code 8 fell from 2006 Hz to 1786 Hz at tt and the EOG band edge to 17.5 Hz. Magic counts each hv finger's channel a second time as gate-to-well capacitance (9.5 fF where the poly outside the channel gives about 1.2 fF), and CH spread over every bank row added a full-width gate track to each row. CH now sits in the rows next to its switches, and the bank was resized on the extracted core to 150 CH and 2540 CL fingers per side (2006 Hz and 19.0 Hz at tt).
+
+Run times on the extracted core
+   With the merged netlist, one thd_emg run (two settling and four analysed periods at a 10 us maximum step, two transients) took at most 49 s, one trim run at most 71 s and one start-up run at most 27 s in the clean-clone ``make test`` that the README's figures come from. The whole ``make test`` took 22 minutes on 8 cores.
 
 DAC
 ---

@@ -19,7 +19,7 @@ First review
      - A stacked inverter with cascode loads cannot bias its input devices at 0.35 uA: their weak-inversion Vgs leaves no room for the cascodes at tt and fast, and the NMOS side falls into triode.
      - serious
      - Each input device folds through a cascode of the opposite type fed from a folding source near the other rail.
-     - ``emg_gain`` and ``main_function`` at every corner; ``ac_emg`` prints the Vds margin of every input, tail, cascode and folding device (0.096 V or more at every corner).
+     - ``emg_gain`` and ``main_function`` at every corner; ``margins`` prints the Vds margin of every input, tail, cascode and folding device on the core's schematic (0.096 V or more at every corner in the first cut).
    * - 2
      - sg13_lv varactors tunnel several pA/um2 through their 2.2 nm oxide, which loads the nA output node and takes up to 13 dB off the EMG gain at the fast corner.
      - serious

@@ -1,50 +1,56 @@
 # ingamp
 
-ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where seven of the eight output units per side are switched off. Switched MOS-varactor pairs on the outputs set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement.
+ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where seven of the eight output units per side are switched off. Switched MOS-varactor pairs on the outputs set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement. A 5-bit current DAC into the folding nodes cancels the channel's own input offset, which would otherwise unbalance the single live output unit of each side in EOG mode. Both codes are picked at one test insertion.
 
 ```
-          ibias (PTAT)          trim[3:0]          mode
-               |                    |                |
-          +----v----+         +-----v-----+          |
-          |  bias   |         |    dac    |          |
-          +---------+         +--+-----+--+          |
-    tails, folds, cascodes         |vctrl|vref       |
-        +--------------------------v-----v-----------v----------------+
+          ibias (PTAT)      trim[3:0]      offset[4:0]        mode
+               |                |               |               |
+          +----v----+     +-----v-----+   +-----v-----+         |
+          |  bias   |     |    dac    |   |  offset   |         |
+          +---------+     +--+-----+--+   +--+-----+--+         |
+    tails, folds, cascodes   |vctrl|vref     |fold_p|fold_n     |
+        +--------------------v-----v---------v------v-----------v-----+
  inp -->| inverter pairs --> folded cascodes --+--> outp, outn         |--> outp
  inn -->|   (23 uS per side)                   |    output units 8/1   |--> outn
         |                                      |    varactors CH, CL   |
         |          fold sinks <-- cmfb <-- pseudo-R sense             |
-        +------------------------ ingamp_core ------------------------+
+        +------------------------ ingamp_core (drawn) ----------------+
 ```
 
 ## Results
 
-Every figure below is from the schematic (with the kit's wire-load capacitors), from `signoff run signoff/ingamp.toml` on this revision. Mismatch rows use four fixed-seed samples (sixteen for CMRR). The core is not drawn yet, so no figure is from an extracted layout, and none is from the model, which does not exist yet.
+The figures below come from `make test` (`signoff run` on both configurations) on a clean clone of this revision. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, parallel fingers merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. No figure is from the model, which does not exist yet. Mismatch rows use 20 fixed-seed samples (both trimmed band edges) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's supply and temperature.
 
-| row | limit | result | where |
-|---|---|---|---|
-| supply current | at most 10 uA | 3.43 uA (EMG), 3.38 uA (EOG) | tt |
-| supply current at the corners | reported | 2.98 to 4.03 uA | both modes, every corner |
-| EMG gain | 34 +- 1.5 dB | 33.98 to 34.09 dB | tt, slow, fast |
-| EMG band edge, trimmed | 2 kHz +- 15% | 1997 to 2019 Hz | tt, 4 samples |
-| EMG band edge, untrimmed (code 8) | reported | 1961 to 2000 Hz | tt, slow, fast |
-| EMG noise, 20 Hz to 2 kHz | at most 4 uVrms | 2.23 to 2.50 uVrms | tt, slow, fast |
-| EMG THD, 1 mV peak | at most 1% | 0.24 to 0.37% | tt, 4 samples |
-| EOG band edge, trimmed | 20 Hz +- 25% | 19.1 to 22.6 Hz | tt, 4 samples |
-| EOG gain at 1 Hz | reported | 49.8 to 51.6 dB | tt, slow, fast |
-| CMFB phase margin | at least 55 deg | 61.4 to 88.8 deg | both modes, every corner |
-| start-up common-mode error at 20 ms | at most 30 mV | 1.0 to 15.1 mV | both modes, every corner |
-| whole-channel EMG gain (transient) | 34 +- 1.5 dB | 33.97 to 34.07 dB | tt, slow, fast |
-| PSRR at 50 Hz (stretch) | at least 60 dB | 185 to 199 dB | tt, slow, fast, no mismatch |
-| CMRR at 50 Hz (stretch) | at least 80 dB | 90.9 to 130.6 dB | tt, 16 samples |
-| CMRR at 50 Hz without mismatch | reported | 185 to 237 dB | tt, slow, fast |
-| EMG gain, inputs 0.1 mV apart | 34 +- 1.5 dB | 33.97 to 34.09 dB | tt, slow, fast |
-| EMG THD, inputs 0.1 mV apart | at most 1% | 0.13 to 0.50% | tt, slow, fast |
-| EOG gain, inputs 0.1 mV apart | reported | 49.1 to 50.6 dB | tt, slow, fast |
+| row | limit | result | corners and samples | source |
+|---|---|---|---|---|
+| supply current | at most 10 uA | 3.37 uA (EOG), 3.43 uA (EMG) | tt | extracted core |
+| supply current at the corners | reported | 2.98 to 4.03 uA | both modes, every corner | extracted core |
+| EMG gain | 34 +- 1.5 dB | 33.94 to 34.06 dB | every corner | extracted core |
+| EMG band edge, trimmed | 2 kHz +- 15% | 1884 to 2025 Hz | every corner, 20 samples | extracted core |
+| EMG band edge, untrimmed (code 8) | reported | 1961 to 2006 Hz nominal, 1855 to 2055 Hz over the samples | every corner | extracted core |
+| EMG noise, 20 Hz to 2 kHz | at most 4 uVrms | 2.23 to 2.50 uVrms | every corner | extracted core |
+| EMG THD, 1 mV peak | at most 1% | 0.16 to 0.48% | every corner, 16 samples, no offset trim | extracted core |
+| EOG band edge, trimmed | 20 Hz +- 25% | 17.9 to 22.3 Hz | every corner, 20 samples | extracted core |
+| EOG gain at 1 Hz | reported | 49.6 to 51.5 dB | every corner | extracted core |
+| CMFB phase margin | at least 55 deg | 57.6 to 89.5 deg | both modes, every corner | schematic |
+| start-up common-mode error at 20 ms | at most 30 mV | 2.2 to 17.9 mV | both modes, every corner | extracted core |
+| whole-channel EMG gain (transient) | 34 +- 1.5 dB | 33.94 to 34.10 dB | every corner | extracted core |
+| core alone, EMG gain | 34 +- 1.5 dB | 34.04 to 34.14 dB | every corner | extracted core (`ingamp_core.toml`) |
+| EMG gain, electrodes 0.1 mV apart | 34 +- 1.5 dB | 33.94 to 34.05 dB | every corner | extracted core |
+| EMG THD, electrodes 0.1 mV apart | at most 1% | 0.20 to 0.46% | every corner | extracted core |
+| EOG band edge, trimmed, electrodes 0.1 mV apart | 15 to 25 Hz | 21.8 to 23.7 Hz | every corner | extracted core |
+| EOG band edge, 3-sigma part (0.23 mV) | 15 to 25 Hz | 18.6 to 21.8 Hz | every corner | extracted core |
+| EMG THD, 3-sigma part | at most 1% | 0.18 to 0.36% | every corner | extracted core |
+| EOG output offset before trim | reported | up to 32 mV over the samples | every corner, 20 samples | extracted core |
+| held offset residue | reported | at most 1.06 DAC steps | every corner, 20 samples and the 3-sigma part | extracted core |
+| PSRR at 50 Hz (stretch) | at least 60 dB | 87.2 to 112.6 dB | every corner, 16 samples | extracted core |
+| CMRR at 50 Hz (stretch) | at least 80 dB | 89.5 to 130.0 dB | every corner, 16 samples | extracted core |
 
-The mismatch rows are run at tt only by the sign-off. `signoff sim signoff/ingamp.toml BENCH --corner slow` (or fast) runs the same four samples at the other corners. There the trimmed EOG band edge is 18.6 to 23.8 Hz (slow) and 21.3 to 24.1 Hz (fast), and the EMG THD 0.10 to 0.16% (slow) and 0.39 to 0.55% (fast). The EOG band edge is the tightest row: the worst sample has 0.14 mV of input offset and reaches 24.1 Hz of the 25 Hz allowed, because that offset current unbalances the single live output unit of each side. The PSRR figure and the CMRR figure without mismatch come from a perfectly symmetric schematic and say little on their own.
+`signoff run signoff/ingamp.toml` ends SIGNOFF OPEN: every row above is met, and only the model and logic rows fail, each on the pending list. `signoff run signoff/ingamp_core.toml` ends SIGNOFF PASS with zero DRC errors, an LVS match of 104 devices and 15 ports, and the core's own gain row. Both planted faults (a bias mirror drawn at the wrong length, and a cascode wired to the wrong output in the layout script) are caught. The CMFB phase margin is measured on a schematic copy of the core, because the two-injection break sits inside the drawn block.
 
-The model, the configuration logic with its flow, the drawn core and the planted faults are not built yet. `signoff/pending` lists each of them with its reason, and `make test` prints that list.
+One step of the offset DAC is 0.25 nA per side at 27 C, about 5% of the live EOG unit's current (4.6 nA at tt), so the held residue of at most 1.06 steps stays near 5% of that current, within the 10% that the EOG band edge tolerates. A part with 0.23 mV of input offset (3 sigma of the measured 0.075 mV) needs offset code 10 or 11 of 15.
+
+The model, the configuration logic with its flow, the datasheet and the multiplexer are not built yet. `signoff/pending` lists each of them with its reason, and `make test` prints that list.
 
 ![Passband in both modes](doc/ac_response.png)
 
@@ -52,11 +58,19 @@ The model, the configuration logic with its flow, the drawn core and the planted
 
 ![Whole channel from power-up](doc/top_transient.png)
 
-The plots are drawn by `make plots` (doc/plots.tcl) from `signoff sim` runs of the ac_emg, ac_eog, noise_emg and top benches on the schematic.
+The plots are drawn by `make plots` (doc/plots.tcl) from `signoff sim` runs of the ac_emg, ac_eog, noise_emg and top benches. They were drawn on the first-cut schematic and have not been redrawn on the extracted core yet.
+
+## Layout
+
+![Drawn core](doc/layout.png)
+
+`layout/ingamp_core.py` places the kit's PCells one at a time and wires them with straight metal, and `make layout` writes `build/gds/ingamp_core.gds`. The core is 1382 by 1154 um (1.60 mm2), of which the varactor gate is 0.54 mm2. The bank is rows of 20-finger pmosHV units with the two output sides alternating, and CH sits in the rows next to its switches. The input pairs are 2 by 2 common-centroid quads with shorted dummies, the folding devices, sinks and output units alternate side by side, and every row has a substrate tie strip. The core is well above the 0.40 mm2 aimed at, because the wiring tracks between the 11 um tall bank rows take more area than the gate itself. A MIM over the bank was not added.
+
+`make merge` extracts the core with Magic through signoff and merges parallel identical fingers back into one device with ng (`scripts/merge_fingers.tcl`), which brings 5712 MOS fingers down to 78 devices and keeps every capacitor. `make rules` measures LU.b and the wide-metal spacing rules on the GDS with our own script (`layout/rules.py`), and finds no violation.
 
 ## Ports
 
-The top subcircuit is `ingamp` in `circuits/ingamp.spice`, with the ports in this order: inp inn outp outn ibias mode trim3 trim2 trim1 trim0 vdd vss.
+The top subcircuit is `ingamp` in `circuits/ingamp.spice`, with the ports in this order: inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd vss.
 
 | port | direction | description |
 |---|---|---|
@@ -66,15 +80,16 @@ The top subcircuit is `ingamp` in `circuits/ingamp.spice`, with the ports in thi
 | ibias | analog in | PTAT reference current sunk into the block, 200 nA at 27 C |
 | mode | digital in | 0 selects EMG (34 dB, 2 kHz), 1 selects EOG (about 51 dB, 20 Hz) |
 | trim[3:0] | digital in | DAC code for the varactor bias, 8 is the untrimmed start |
+| offset[4:0] | digital in | offset correction, two's complement -16 to 15 in steps of 0.25 nA per side, 0 is no correction |
 
-The inputs are DC coupled, and the channel has no offset correction, so the electrodes' DC difference must stay within 0.1 mV. At 0.2 mV the EOG gain drops by 2.2 dB, and at 0.25 mV the EMG THD reaches 0.85% at the fast corner. Electrodes with a larger half-cell mismatch, which is usual for wet electrodes, must be AC coupled with their own bias to vdd/2 ahead of ingamp.
+The inputs are DC coupled. After the offset trim, each mode tolerates 0.1 mV of DC difference between the electrodes, and the rows at that limit hold at every corner (EMG gain and THD, trimmed EOG band edge). The EOG band edge is the tightest of them: it reaches 23.7 Hz of the 25 Hz allowed at the fast corner. Electrodes with a larger half-cell mismatch, which is usual for wet electrodes, must be AC coupled with their own bias to vdd/2 ahead of ingamp.
 
 ## Blocks
 
 | file | block |
 |---|---|
-| `circuits/ingamp.spice` | top level: bias, DAC and core |
-| `circuits/ingamp_core.spice` | the amplifier with its varactor bank, the part that will be drawn |
+| `circuits/ingamp.spice` | top level: bias, DACs, core and the varactor well's junction estimate |
+| `circuits/ingamp_core.spice` | the amplifier with its varactor bank, the drawn part |
 | `circuits/ingamp_input.spice` | inverter pairs, folding sources and sinks, cascodes |
 | `circuits/ingamp_output.spice` | eight common-drain units per side, their sinks, the vg3 replica and the unit enables |
 | `circuits/ingamp_cmfb.spice` | pseudo-resistor common-mode sense and the CMFB amplifier |
@@ -82,16 +97,20 @@ The inputs are DC coupled, and the channel has no offset correction, so the elec
 | `circuits/ingamp_mode.spice` | break-before-make enables from the mode pin |
 | `circuits/ingamp_bias.spice` | PTAT reference mirrors and cascode gate bias |
 | `circuits/ingamp_dac.spice` | 16-segment rhigh string, 4-level transmission-gate tree, vref tap |
+| `circuits/ingamp_offset.spice` | offset DAC: thick-oxide unit cells steered between the PMOS folding nodes |
 
-Each bench in `benches/` is a plain ngspice deck that `signoff` runs at every corner, except the trim bench (`benches/trim.tcl`), which runs the trim procedure between its simulations. The trim procedure is `trim/trim.tcl`. It reads one EMG band edge measured at code 8, 27 C and 1.2 V, and picks the code whose predicted band edge is nearest 2 kHz from `trim/fc_ratio_table.tcl`, which `make trim-table` generates at tt. The design notes are in `doc/design_notes.rst` and the review findings in `doc/design_review.rst`.
+Each bench in `benches/` is a plain ngspice deck that `signoff` runs at every corner, except the trim benches (`benches/trim.tcl`), which run the trim procedure between their simulations. The trim procedure is `trim/trim.tcl`. With the inputs shorted through their source resistors, in EOG mode, it bisects the offset code on the sign of the output offset, from the ends of the range inwards, and keeps the best of the final pair and their neighbours (nine or ten DC readings; the bench simulates all 32 codes in one ngspice run and the search reads only those it asks for) and rejects a part whose offset keeps one sign over the whole range. It then reads one EMG band edge measured at code 8 with that offset code applied, and picks the code whose predicted band edge is nearest 2 kHz from `trim/fc_ratio_table.tcl`, which `make trim-table` generates at tt on the extracted core. A part whose predicted band edge after trim lies outside 1802 to 2162 Hz (the specification's window less a 6% drift budget for the held code) is rejected, never clamped to an end code. Every trim runs at 27 C and 1.2 V. The design notes are in `doc/design_notes.rst` and the review findings in `doc/design_review.rst`.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the chip machines, together with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and Tcl 8.6 with tcltest. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list, and the channel is not signed off.
+The project needs `signoff`, the sign-off command installed on the chip machines, together with ngspice 45, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` and Tcl 8.6 with tcltest. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list, and the channel is not signed off.
 
 | command | what it does |
 |---|---|
 | `make sim` | runs the whole-channel bench at tt and prints its results table |
-| `make test` | what CI runs: the tcltest cases, `signoff run` on every configuration in `signoff/`, the bench run times and `signoff/pending` |
-| `make trim-table` | regenerates the trim table at tt |
+| `make test` | what CI runs: the drawn core and its merged extraction, `signoff run` on every configuration in `signoff/`, the bench run times, the own rule check, `signoff/pending` and the tcltest cases |
+| `make layout`, `make merge`, `make rules` | the core's GDS, its merged extraction, and our own LU.b and wide-metal check |
+| `make trim-table` | regenerates the trim table at tt on the extracted core |
+| `make crossings` | each block's shortest bench once at the crossings of the corners' ranges (outside CI, results in `doc/design_notes.rst`) |
+| `make layout-plot` | redraws `doc/layout.png` |
 | `make plots` | redraws the datasheet plots (needs gnuplot) |
