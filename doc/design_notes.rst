@@ -106,3 +106,56 @@ Steering switches off during start-up
 
 Sine on a DC source
    The first trim bench that measured THD wrote its electrode sources as ``dc {vdd/2} sin(0 0.5m f0)``. A transient takes the sine's own offset and ignores the dc value, so the inputs sat at 0 V and the THD read 3.3% at tt. The sine now carries the common mode as its offset.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once, outside CI, at five points that the three sign-off corners leave out, with the core extracted: ss at 0 C and 1.14 V with typical passives (ss_cold_low), ff at 70 C and 1.14 V (ff_hot_low), ff at 0 C and 1.26 V (ff_cold_high), ss at 0 C and 1.14 V with bcs passives (ss_bcs), and ff at 70 C and 1.26 V with wcs passives (ff_wcs). The benches were supply, ac_emg, ac_eog, margins, stb_cmfb, startup and trim (nominal part). All 35 runs completed, and every figure that has a row met it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - supply (uA)
+     - EMG gain (dB)
+     - trimmed EMG / EOG band edge (Hz)
+     - CMFB margin (deg)
+     - start-up error (mV)
+     - smallest Vds margin (V)
+   * - ss_cold_low
+     - 3.09 to 3.14
+     - 34.06
+     - 2016 / 18.5
+     - 62.4
+     - 4.5
+     - 0.096 (PMOS tail)
+   * - ff_hot_low
+     - 3.62 to 3.67
+     - 33.83
+     - 1899 / 22.1
+     - 58.6
+     - 19.7
+     - 0.129 (CMFB sink)
+   * - ff_cold_high
+     - 3.06 to 3.11
+     - 33.91
+     - 2038 / 20.3
+     - 60.6
+     - 6.6
+     - 0.091 (CMFB sink)
+   * - ss_bcs
+     - 3.28 to 3.33
+     - 34.05
+     - 2022 / 18.5
+     - 61.9
+     - 3.6
+     - 0.096 (PMOS tail)
+   * - ff_wcs
+     - 3.58 to 3.64
+     - 33.94
+     - 1902 / 21.6
+     - 58.7
+     - 18.9
+     - 0.130 (CMFB sink)
+
+The tightest point is the CMFB-controlled NMOS folding sink at ff, 0 C and 1.26 V, with 91 mV above its saturation voltage, which is still out of triode. No block stopped working or missed a row, so no crossing was added as a row.
