@@ -97,7 +97,7 @@ Second review
      - The input offset (0.25 mV, 1 sigma) pushes about 3 nA into each output in opposite directions, which is most of the single live EOG unit's current, so the EOG band edge moves and THD grows under mismatch.
      - serious
      - Held. With the first sizes, mismatch sample 2 had 0.24 mV of offset and gave 29.3 Hz in EOG and 0.97% THD in EMG at tt. Two offset servos at the folding nodes fixed both at tt, but neither had an operating point at the slow corner. Four times the area in every device that sets the offset (input pairs, folding devices, mirrors and unit sinks) halved the offset (0.14 mV in that sample), and the EOG band edge was centred at 19.4 Hz at tt. The sample now gives 22.6 Hz at tt and 24.1 Hz at fast, against 25 Hz. A part at 3 sigma (about 0.2 mV, from the device areas) would still miss, so an offset correction remains the fix for the product.
-     - ``eog_band_edge_trimmed`` and ``emg_thd`` with four samples. The 3-sigma case is open on the pending list (``ingamp_review_offset``).
+     - ``eog_band_edge_trimmed`` and ``emg_thd`` with four samples at the time. Closed later by the offset DAC (case 14 below), with the 3-sigma rows ``eog_band_edge_3sigma`` and ``emg_thd_3sigma``.
    * - 2
      - DC-coupled electrodes a few millivolts apart cut the output stage off, and no bench applied a DC difference.
      - serious
@@ -107,7 +107,7 @@ Second review
      - Followers parked at vref turn on again when an EOG output swings below vref.
      - minor
      - Held, but small within the stated input limits. At fast, with the low output 60 mV below vref, each parked unit carried 1% of the live unit's current. The case grows with the offset of case 1 and is closed with it.
-     - Open with case 1 (pending row ``ingamp_review_parked_units``).
+     - Closed with the offset DAC. After trim, the held EOG output offset is at most about one DAC step (8 mV differential, 4 mV per side) over 20 samples at every corner, against the 60 mV of the failing case, and a parked unit's current falls by about e for every 38 mV less, so each now carries under 0.3% of the live unit's current (estimated from the failing case, not simulated). Covered by ``offset_residue_steps`` (reported).
    * - 4
      - A serial clock that stops while cs_n is high would lose the frame if the update waited for a clock edge.
      - minor
