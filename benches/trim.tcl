@@ -121,9 +121,8 @@ try {
         "fc_eog_dc_limit_hz = [format %.6g [dict get $held_eog_limit fc_hz]]"]
 
     if {$thd} {
-        set deck [ingamp::band_edge::write_text [file join $folder thd_held.sp] \
-            [thd_deck $includes $code $offset $input_dc $f0]]
-        ingamp::band_edge::simulate $folder thd_held [ingamp::band_edge::read_text $deck] thd_done
+        ingamp::band_edge::simulate $folder thd_held \
+            [thd_deck $includes $code $offset $input_dc $f0] thd_done
         set columns [ingamp::spectrum::read_wrdata [file join $folder thd_held_wave.txt]]
         set times [ingamp::spectrum::column $columns time]
         set harmonics [ingamp::spectrum::harmonics $times \

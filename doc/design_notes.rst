@@ -81,6 +81,9 @@ Timestep too small on the bias line
 Operating point at the slow corner
    Without a shunt conductance the operating point failed at ss under mismatch, mostly through the nodes behind off switches. The sign-off runs with ``rshunt=1e13`` (0.1 pS on every node), three thousand times below the smallest conductance in the design.
 
+Planted circuit fault in a drawn block
+   The first planted circuit fault patched the input stage's schematic. Once the sign-off simulated the core from its extraction, that patch no longer reached any simulation, so it could not be caught. The planted circuit fault now sits in the bias block, which stays a schematic (a mirror drawn at the wrong length, caught by ``emg_gain``), and the drawn core has its own fault in the layout script, caught by LVS.
+
 Offset correction
 -----------------
 

@@ -15,6 +15,19 @@ namespace eval ::ingamp::band_edge {
     # Largest distance of the output common mode from mid-supply in a valid operating point.
     # At the end offset codes one EOG output clips and the common mode moves by 60 mV.
     variable common_tolerance 0.15
+    # offset pins, two's complement
+    variable offset_lowest -16
+    variable offset_highest 15
+}
+
+proc ::ingamp::band_edge::offset_codes {} {
+    variable offset_lowest
+    variable offset_highest
+    set codes {}
+    for {set offset $offset_lowest} {$offset <= $offset_highest} {incr offset} {
+        lappend codes $offset
+    }
+    return $codes
 }
 
 proc ::ingamp::band_edge::read_text {path} {
@@ -87,13 +100,15 @@ proc ::ingamp::band_edge::retarget_header {text temp vdd} {
 # Settings: offset (code -16 to 15, 0 by default) and input_dc (V between the
 # electrodes, in series with inp, 0 by default)
 proc ::ingamp::band_edge::settings {settings} {
+    variable offset_lowest
+    variable offset_highest
     set offset 0
     set input_dc 0
     dict for {key value} $settings {
         switch -- $key {
             offset {
-                if {![string is integer -strict $value] || $value < -16 || $value > 15} {
-                    error "band edge: offset code \"$value\" is not -16 to 15"
+                if {![string is integer -strict $value] || $value < $offset_lowest || $value > $offset_highest} {
+                    error "band edge: offset code \"$value\" is not $offset_lowest to $offset_highest"
                 }
                 set offset $value
             }
@@ -204,7 +219,7 @@ proc ::ingamp::band_edge::offset_deck {includes code {settings {}}} {
         "let supply_v = v(vdd)" \
         "echo \"supply_v = \$&supply_v\"" \
         "set supply = \"\$&supply_v\""
-    for {set offset -16} {$offset <= 15} {incr offset} {
+    foreach offset [offset_codes] {
         set bits [expr {$offset & 31}]
         for {set bit 4} {$bit >= 0} {incr bit -1} {
             set level [expr {($bits >> $bit) & 1 ? "\$supply" : "0"}]
@@ -309,7 +324,7 @@ proc ::ingamp::band_edge::run {folder name includes mode code {settings {}}} {
 # Output offset in V for each offset code, as a dict
 proc ::ingamp::band_edge::offset_run {folder name includes code {settings {}}} {
     set names supply_v
-    for {set offset -16} {$offset <= 15} {incr offset} {
+    foreach offset [offset_codes] {
         lappend names [offset_name $offset] [common_name $offset]
     }
     set values [simulate $folder $name [offset_deck $includes $code $settings] $names]
@@ -319,7 +334,7 @@ proc ::ingamp::band_edge::offset_run {folder name includes code {settings {}}} {
 # Readings of the offset deck, each checked for a valid operating point
 proc ::ingamp::band_edge::offset_outputs {values where} {
     set outputs [dict create]
-    for {set offset -16} {$offset <= 15} {incr offset} {
+    foreach offset [offset_codes] {
         try {
             check_common [dict get $values [common_name $offset]] [dict get $values supply_v] \
                 "at offset code $offset"

@@ -19,7 +19,7 @@ ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP S
 
 ## Results
 
-The figures below come from `make test` (`signoff run` on both configurations) on a clean clone of this revision. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, parallel fingers merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. No figure is from the model, which does not exist yet. Mismatch rows use 20 fixed-seed samples (both trimmed band edges) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's supply and temperature.
+The figures below come from one `make test` run (`signoff run` on both configurations), made by `.ci/run` on a clean clone of this revision on 2026-12-24. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, parallel fingers merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. No figure is from the model, which does not exist yet. Mismatch rows use 20 fixed-seed samples (both trimmed band edges) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's supply and temperature.
 
 | row | limit | result | corners and samples | source |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below come from `make test` (`signoff run` on both configurations) o
 | CMFB phase margin | at least 55 deg | 57.6 to 89.5 deg | both modes, every corner | schematic |
 | start-up common-mode error at 20 ms | at most 30 mV | 2.2 to 17.9 mV | both modes, every corner | extracted core |
 | whole-channel EMG gain (transient) | 34 +- 1.5 dB | 33.94 to 34.10 dB | every corner | extracted core |
-| core alone, EMG gain | 34 +- 1.5 dB | 34.04 to 34.14 dB | every corner | extracted core (`ingamp_core.toml`) |
+| core alone, EMG gain | 34 +- 1.5 dB | 33.94 to 34.06 dB | every corner | extracted core (`ingamp_core.toml`) |
 | EMG gain, electrodes 0.1 mV apart | 34 +- 1.5 dB | 33.94 to 34.05 dB | every corner | extracted core |
 | EMG THD, electrodes 0.1 mV apart | at most 1% | 0.20 to 0.46% | every corner | extracted core |
 | EOG band edge, trimmed, electrodes 0.1 mV apart | 15 to 25 Hz | 21.8 to 23.7 Hz | every corner | extracted core |
