@@ -36,7 +36,7 @@ signoff: layout merge
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ingamp_core.py
 
-# Magic gives every drawn finger its own device. With the 5868 varactor fingers apart, ac_core
+# Magic gives every drawn finger its own device. With the 5380 varactor fingers apart, ac_core
 # took 71 s at tt instead of 2 s, so the sign-off simulates the core with parallel fingers merged.
 .PHONY: merge
 merge: layout
