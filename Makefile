@@ -8,6 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim test tcltest signoff pending trim-table plots clean
 
+# targets of the model, the logic and the datasheet
+include $(wildcard mk/*.mk)
+
 # whole channel at tt, then the results table of that run
 sim:
 	$(SIGNOFF) sim signoff/ingamp.toml top --corner tt --out build/sim
@@ -19,7 +22,7 @@ test: signoff rules pending tcltest
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: layout merge
+signoff: layout merge cosim
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
@@ -42,6 +45,12 @@ layout:
 merge: layout
 	$(SIGNOFF) extract -D merged= signoff/ingamp_core.toml ingamp_core
 	$(TCLSH) scripts/merge_fingers.tcl build/extracted/ingamp_core.spice build/extracted/ingamp_core_merged.spice
+
+# configuration logic for the whole-channel bench's d_cosim (Icarus)
+.PHONY: cosim
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/ingamp_ctrl_top.vvp -s ingamp_ctrl_top benches/top_ctrl.sv logic/ingamp_ctrl.sv
 
 pending:
 	@echo "== signoff/pending"

@@ -14,17 +14,24 @@ vdifference electrode_dc cm_in dc 0
 rsp sp inp 10k
 rsn sn inn 10k
 
-* two periods to settle and four to analyse, 10 us maximum step
+* five periods to settle, 10 us maximum step; fourier takes the last period
 .tran 10u {6/f0} 0 10u
 
 .control
+set nfreqs=10
+set fourgridsize=4096
 run
+let thd_out = v(outp,outn)
+let thd_in = v(inp,inn)
+fourier 101.318359375 thd_out thd_in
 set wr_singlescale
 set wr_vecnames
 wrdata thd_wave.txt v(outp,outn) v(inp,inn)
 
 alter vdifference dc = 0.1m
 run
-wrdata thd_wave_dc_limit.txt v(outp,outn) v(inp,inn)
+let thd_dc_limit_out = v(outp,outn)
+let thd_dc_limit_in = v(inp,inn)
+fourier 101.318359375 thd_dc_limit_out thd_dc_limit_in
 .endc
 .end

@@ -1,19 +1,21 @@
-# thd_emg post-processing: THD and gain of the differential output over its last four periods,
-# without and with the electrodes' DC difference
+# thd_emg post-processing: THD and gain from ngspice's fourier tables, without and with the
+# electrodes' DC difference
 
 set root [pwd]
-source [file join $root benches lib spectrum.tcl]
+source [file join $root benches lib fourier.tcl]
 
-set f0 101.318359375
 try {
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set; signoff runs this script after the deck"
+    }
+    set log [ingamp::fourier::read_log [file join $env(SIGNOFF_DIR) run.log]]
     set figures {}
-    foreach {file suffix} {thd_wave.txt "" thd_wave_dc_limit.txt _dc_limit} {
-        set columns [ingamp::spectrum::read_run_file $file]
-        set times [ingamp::spectrum::column $columns time]
-        set output [ingamp::spectrum::harmonics $times [ingamp::spectrum::column $columns v(outp,outn)] $f0 4 9]
-        set input [ingamp::spectrum::harmonics $times [ingamp::spectrum::column $columns v(inp,inn)] $f0 4 1]
-        lappend figures "thd${suffix}_pct = [format %.4g [ingamp::spectrum::thd_percent $output]]"
-        lappend figures "gain${suffix}_db = [format %.4f [expr {20 * log10([lindex $output 0 0] / [lindex $input 0 0])}]]"
+    foreach {run suffix} {thd "" thd_dc_limit _dc_limit} {
+        set output [ingamp::fourier::analysis $log ${run}_out]
+        set input [ingamp::fourier::analysis $log ${run}_in]
+        set gain [expr {20 * log10([ingamp::fourier::fundamental $output] / [ingamp::fourier::fundamental $input])}]
+        lappend figures "thd${suffix}_pct = [format %.4g [dict get $output thd_pct]]"
+        lappend figures "gain${suffix}_db = [format %.4f $gain]"
     }
 } on error message {
     puts stderr "thd_emg: $message"

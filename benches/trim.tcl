@@ -5,7 +5,7 @@
 
 set root [pwd]
 source [file join $root benches lib band_edge.tcl]
-source [file join $root benches lib spectrum.tcl]
+source [file join $root benches lib fourier.tcl]
 source [file join $root trim trim.tcl]
 
 # electrodes' DC difference for the rows at the ports' limit
@@ -43,17 +43,18 @@ proc options {arguments} {
     return [list $input_dc $thd]
 }
 
-# EMG distortion at the held codes, 1 mV peak, two periods to settle and four to analyse
+# EMG distortion at the held codes, 1 mV peak, five periods to settle; fourier takes the last
 proc thd_deck {includes code offset input_dc f0} {
     set lines [ingamp::band_edge::circuit "* ingamp EMG distortion, code $code, offset $offset" \
         $includes emg $code $offset $input_dc $f0]
     lappend lines ".tran 10u [expr {6 / $f0}] 0 10u" \
         ".control" \
         "set num_threads=1" \
+        "set nfreqs=10" \
+        "set fourgridsize=4096" \
         "run" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata thd_held_wave.txt v(outp,outn) v(inp,inn)" \
+        "let thd_held_out = v(outp,outn)" \
+        "fourier $f0 thd_held_out" \
         "echo \"thd_done = 1\"" \
         ".endc" \
         ".end"
@@ -123,11 +124,9 @@ try {
     if {$thd} {
         ingamp::band_edge::simulate $folder thd_held \
             [thd_deck $includes $code $offset $input_dc $f0] thd_done
-        set columns [ingamp::spectrum::read_wrdata [file join $folder thd_held_wave.txt]]
-        set times [ingamp::spectrum::column $columns time]
-        set harmonics [ingamp::spectrum::harmonics $times \
-            [ingamp::spectrum::column $columns v(outp,outn)] $f0 4 9]
-        lappend figures "thd_pct = [format %.4g [ingamp::spectrum::thd_percent $harmonics]]"
+        set analysis [ingamp::fourier::analysis \
+            [ingamp::fourier::read_log [file join $folder thd_held.log]] thd_held_out]
+        lappend figures "thd_pct = [format %.4g [dict get $analysis thd_pct]]"
     }
 } on error message {
     puts stderr "trim bench: $message"
