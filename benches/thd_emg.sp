@@ -24,9 +24,6 @@ run
 let thd_out = v(outp,outn)
 let thd_in = v(inp,inn)
 fourier 101.318359375 thd_out thd_in
-set wr_singlescale
-set wr_vecnames
-wrdata thd_wave.txt v(outp,outn) v(inp,inn)
 
 alter vdifference dc = 0.1m
 run

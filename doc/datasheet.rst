@@ -1,0 +1,346 @@
+ingamp datasheet
+================
+
+ingamp is one fully differential biopotential channel for EMG and EOG electrodes on IHP SG13G2. It runs from 1.2 V, draws about 3.4 uA at tt, and has two modes: EMG with 34 dB of gain and a 2 kHz band edge, and EOG with about 51 dB and a 20 Hz band edge. The amplifier is an inverter-based current-mode instrumentation amplifier. Each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage, so the gain is set by the ratio of input transconductance to output conductance. EOG mode switches off seven of the eight output units of each side. Switched MOS-varactor pairs on the outputs set the band edge, a 4-bit rhigh string DAC biases the varactors, and a 5-bit current DAC cancels the channel's own input offset. Both codes are picked by production trim at one test insertion and then held. The configuration logic ``ingamp_ctrl`` loads the mode and both codes from a serial port (clk, cs_n and sdi) and has its own reset (rst_n).
+
+The inputs are DC coupled. Each mode tolerates 0.1 mV of DC difference between the electrodes, so electrodes with a larger half-cell mismatch (wet electrodes, as a rule) must be AC coupled, with their own bias to vdd/2, ahead of ingamp.
+
+Block diagram
+-------------
+
+::
+
+                        clk   rst_n  cs_n   sdi
+                         |      |      |      |
+                      +--v------v------v------v--+
+                      |       ingamp_ctrl        |  ten-bit frame, applied on cs_n rising
+                      +---+--------+--------+----+
+                          |mode    |trim    |offset
+                          |        |[3:0]   |[4:0]
+      ibias (PTAT)        |   +----v----+ +-v---------+
+           |              |   |   dac   | |  offset   |
+      +----v----+         |   +--+----+-+ +-+-------+-+
+      |  bias   |         |      |    |     |       |
+      +----+----+         |  vctrl    vref  fold_p  fold_n
+           |              |      |    |     |       |
+        +--v--------------v------v----v-----v-------v------------+
+ inp -->| inverter pairs --> folded cascodes --+--> output units  |--> outp
+ inn -->|   (23 uS per side)                   |    8 or 1 a side |--> outn
+        |                                      |    varactors     |
+        |        fold sinks <-- cmfb <-- pseudo-R sense           |
+        +--------------------- ingamp_core (drawn) ---------------+
+
+The drawn core (``ingamp_core``) contains the input stage, the output units, the common-mode loop, the varactor bank and the mode switches. The bias, the trim DAC and the offset DAC are not drawn yet and are simulated from their schematics with the kit's wire loads.
+
+Pins
+----
+
+The analog channel is the subcircuit ``ingamp`` in ``circuits/ingamp.spice``, with its ports in this order: inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal
+   * - inp, inn
+     - analog in
+     - electrode inputs, DC coupled
+   * - outp, outn
+     - analog out
+     - differential output, common mode at vdd/2, for a capacitive load with no DC path
+   * - ibias
+     - analog in
+     - PTAT reference current sunk into the block
+   * - mode
+     - digital in
+     - 0 selects EMG, 1 selects EOG
+   * - trim3 to trim0
+     - digital in
+     - band-edge code, unsigned, 8 is the untrimmed start
+   * - offset4 to offset0
+     - digital in
+     - offset code, two's complement from -16 to 15, 0 is no correction
+
+In the chip the digital pins of ``ingamp`` are driven by ``ingamp_ctrl`` (``logic/ingamp_ctrl.sv``), whose own pins are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - clk
+     - in
+     - serial clock, may stop whenever cs_n is high
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - cs_n
+     - in
+     - frame select, active low; its rising edge applies the frame
+   * - sdi
+     - in
+     - serial data, sampled on the rising edge of clk while cs_n is low
+   * - mode, trim[3:0], offset[4:0]
+     - out
+     - to the pins of the same names on ``ingamp``
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - condition
+   * - supply vdd
+     - 1.14 to 1.26 V
+   * - temperature
+     - 0 to 70 C
+   * - ibias
+     - 200 nA at 27 C, proportional to absolute temperature (200 nA x T / 300.15 K)
+   * - input common mode
+     - vdd/2 within 50 mV, set by the system's reference electrode
+   * - electrode DC difference
+     - at most 0.1 mV after the offset trim
+   * - electrode source impedance
+     - 10 kOhm per electrode in every bench
+   * - output load
+     - 1 pF per pin, no DC load
+   * - digital pins
+     - full-swing CMOS levels (the benches drive them through 1 kOhm with 5 ns edges)
+
+Configuration
+-------------
+
+A frame is ten bits, sent mode first and then each code MSB first. sdi is sampled on every rising clk edge while cs_n is low, and the rising edge of cs_n copies the frame to the outputs with no further clk edge. The outputs take the frame only if exactly ten bits arrived since cs_n fell. A short or long frame changes nothing, and the outputs never glitch. clk may stop between frames. Reset (rst_n low) gives EMG mode, trim code 8 and offset code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bit
+     - field
+     - meaning
+   * - 1 (first)
+     - mode
+     - 0 EMG, 1 EOG
+   * - 2 to 5
+     - trim3 to trim0
+     - band-edge code 0 to 15
+   * - 6 to 10 (last)
+     - offset4 to offset0
+     - offset code -16 to 15, two's complement
+
+For example, EOG mode with trim code 11 and offset code -3 is sent as ``1 1011 11101``.
+
+Because the varactor bias takes 25 to 60 us to settle after a code step (vref dips by up to 180 mV while the string charges the varactor well), codes should only be changed at reset and at trim, not while the channel records.
+
+Trim
+----
+
+Every part is trimmed once, at 27 C and 1.2 V, and both codes are then held over supply and temperature. The procedure is ``trim/trim.tcl`` and runs in two steps at the same test insertion:
+
+1. With the inputs shorted through their source resistors and the channel in EOG mode, the offset code is found by bisection on the sign of the differential output, from the ends of the range inwards. The best of the final pair and their neighbours is kept, which takes nine or ten DC readings. A part whose output offset keeps one sign over the whole range is rejected.
+2. With that offset code applied, the EMG band edge is measured once at code 8. The procedure predicts the band edge of every code from the fc-against-code ratio table (``trim/fc_ratio_table.tcl``, generated at tt on the extracted core by ``make trim-table``) and picks the code nearest 2 kHz. A part whose predicted band edge lies outside 1802 to 2162 Hz is rejected, never clamped to an end code, because the held code must still leave room for 6% of drift over supply and temperature.
+
+The insertion needs a supply at 1.2 V, the PTAT reference, the part at 27 C, a DC reading of outp minus outn, and one EMG band-edge measurement, and each code is loaded through the serial port before its reading. The procedure refuses a missing, non-numeric or out-of-range reading with an error.
+
+One offset step is 0.25 nA per side at 27 C, about 5% of the current of the live EOG output unit. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 or 11. The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
+
+The EMG band-edge step between codes is 1.4 to 4.4%, largest at the low codes. The codes span these band edges on the extracted core with schematic bias and DACs (runs ``ac_codes_tt``, ``ac_codes_slow`` and ``ac_codes_fast``, offset code 0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode and code
+     - tt
+     - slow
+     - fast
+     - unit
+   * - EMG, code 0
+     - 1569
+     - 1610
+     - 1429
+     - Hz
+   * - EMG, code 8
+     - 2006
+     - 2009
+     - 1876
+     - Hz
+   * - EMG, code 15
+     - 2241
+     - 2229
+     - 2112
+     - Hz
+   * - EOG, code 0
+     - 14.4
+     - 14.3
+     - 15.5
+     - Hz
+   * - EOG, code 8
+     - 19.0
+     - 18.5
+     - 21.2
+     - Hz
+   * - EOG, code 15
+     - 21.7
+     - 20.8
+     - 24.3
+     - Hz
+
+These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so the table shows the tuning range rather than the codes that the trim would pick.
+
+Results
+-------
+
+Every figure comes from ``signoff`` runs of the benches in ``benches/``, at three corners: tt (27 C, 1.2 V), slow (ss, 0 C, 1.14 V, high resistors and capacitors) and fast (ff, 70 C, 1.26 V, low resistors and capacitors). Rows with mismatch run fixed-seed samples at each corner. In the ingamp configuration the drawn core is simulated from its extracted netlist (Magic, with wiring capacitance and parallel fingers merged), and the bias, trim DAC and offset DAC from their schematics. ``signoff`` labels such a row schematic, because part of its netlist is a schematic. The CMFB phase margin runs on a schematic copy of the core, because its break sits inside the drawn block. The ingamp_core configuration simulates the drawn core alone and labels its row extracted. No figure below comes from the model yet.
+
+The table below is written by ``make datasheet-table`` from the sign-offs in ``build/signoff``, and it says which runs it comes from.
+
+.. include:: datasheet_results.rst
+
+The sections below give the figures of the datasheet benches (``zin_emg``, ``thd_eog``, ``recovery`` and ``ac_codes``) from single ``signoff sim`` runs at each corner, each named by its output folder (for example ``zin_emg_slow``). They were made on the extracted core of this revision before any sign-off included these benches, and the results table will carry their rows from the next one.
+
+Input impedance
+---------------
+
+The inputs see the gates of the input inverters, which are large (2000 um2 or more) thin-oxide devices, so the input is mostly capacitive with a small gate-tunnelling leak. The ``zin_emg`` bench drives both electrodes through their 10 kOhm, reads the current into each pin, and takes the capacitance from the admittance at 100 Hz in EMG mode. The differential capacitance is the current into inp over the voltage across the pins with the two electrodes driven in antiphase. The common-mode capacitance is the current into each pin over its own voltage with both electrodes in phase. The leakage is the DC current into each pin with both electrodes at the common mode, positive into the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt (27 C)
+     - slow (0 C)
+     - fast (70 C)
+     - unit
+   * - capacitance across inp and inn
+     - 21.2
+     - 20.7
+     - 21.9
+     - pF
+   * - capacitance from inp to ground, common mode
+     - 11.0
+     - 11.0
+     - 11.1
+     - pF
+   * - capacitance from inn to ground, common mode
+     - 11.0
+     - 11.0
+     - 11.1
+     - pF
+   * - DC current into inp
+     - -133
+     - -83
+     - -100
+     - pA
+   * - DC current into inn
+     - -134
+     - -83
+     - -100
+     - pA
+
+These figures come from the extracted core with schematic bias and DACs, in runs ``zin_tt``, ``zin_emg_slow`` and ``zin_emg_fast``. The common-mode figure is the smaller, as expected where the shared tail node of each input pair follows a common-mode signal and so bootstraps the gate-source capacitance. With 10 kOhm per electrode, 21 pF across the inputs puts a pole near 380 kHz, far above both band edges. The leak of 0.08 to 0.13 nA out of each pin drops at most 1.3 uV across the electrode resistance and is equal on both pins to within 1%, so its difference is far inside the 0.1 mV of DC difference that the channel tolerates.
+
+EOG input range
+---------------
+
+We state the EOG input range as 0.1 mV peak differential, which covers EOG signals of 0.01 to 0.1 mV. The ``thd_eog`` bench applies a 5 Hz sine through the 10 kOhm electrodes in EOG mode at code 8 with no offset correction, settles for one period (25 time constants of the 20 Hz band edge) and takes the THD over the next four periods from the harmonics of the differential output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input, peak differential
+     - THD at tt (%)
+     - THD at slow (%)
+     - THD at fast (%)
+   * - 0.1 mV (the stated range)
+     - 0.55
+     - 0.53
+     - 0.47
+   * - 0.2 mV
+     - 1.71
+     - 1.61
+     - 1.66
+
+These figures come from the extracted core with schematic bias and DACs (runs ``thd_eog_tt2``, ``thd_eog_slow`` and ``thd_eog_fast``). The third harmonic dominates, so THD grows about as the square of the amplitude, and 1% is reached near 0.14 mV at tt. The first estimate, 1% at 0.2 mV, was optimistic by that factor, which is why the stated range is 0.1 mV.
+
+Electrode DC difference
+-----------------------
+
+A DC difference between the electrodes is amplified like the signal and shifts the outputs apart, by about 5 mV per 0.1 mV in EMG mode and 35 mV per 0.1 mV in EOG mode. In EOG mode it also unbalances the single live output unit of each side, which moves the band edge. After the offset trim, each mode tolerates 0.1 mV, and the rows ``emg_gain_at_dc_limit``, ``emg_thd_at_dc_limit``, ``eog_gain_at_dc_limit`` and ``eog_band_edge_at_dc_limit`` hold the channel to the specification's limits at that difference. The EOG band edge is the tightest of them.
+
+Recovery times
+--------------
+
+The ``recovery`` bench ramps the supply from 0 V in 100 us without an operating point, with the PTAT reference ramping alongside, code 8 and the electrodes 0.1 mV apart at DC. It switches the mode pin through 1 kOhm with 5 ns edges to EOG at 40 ms and back to EMG at 100 ms. A recovery time is the time from the event until the output common mode stays within 5 mV and the differential output within 1 mV of the values that they hold at the end of the interval.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - tt
+     - slow
+     - fast
+     - unit
+   * - power-up, EMG
+     - 3.0
+     - 3.8
+     - 1.6
+     - ms
+   * - EMG to EOG
+     - 26.8
+     - 25.6
+     - 23.8
+     - ms
+   * - EOG to EMG
+     - 0.25
+     - 0.33
+     - 0.14
+     - ms
+
+These figures come from the extracted core with schematic bias and DACs (runs ``recovery_tt3``, ``recovery_slow`` and ``recovery_fast``). The switch to EOG is the slow one because the 0.1 mV difference moves the differential output by about 35 mV in EOG mode, and the output follows with the time constant of the 20 Hz band edge (8 ms), so it takes about 3.5 time constants to come within 1 mV. A part whose electrodes sit at the same DC level settles much faster: with no DC difference, the same bench at tt (run ``recovery_tt``, 10 us steps) gave 2.9 ms from power-up, 0.013 ms to EOG and 0.12 ms back to EMG, set by the glitch of the mode switches alone. The switch back to EMG is fast in both cases because the EMG time constant is 80 us.
+
+Spread before trim
+------------------
+
+The EMG band edge at the start code 8, before trim, is reported at every corner by the row ``emg_band_edge_untrimmed``, and the EOG output offset at offset code 0 over the corners and mismatch samples by ``offset_before_trim``. Their ranges are in the results table above and in the band-edge plot below.
+
+Model
+-----
+
+The real-number model ``ingamp_model`` reproduces the gain, band edge and noise of each mode from block simulations at the same corner, for the chip's own simulations. Its agreement with the transistors on the trimmed EMG band edge (row ``model_agreement``, at most 5%) will be entered here from the first sign-off that runs the model bench.
+
+Layout
+------
+
+The drawn core is 1382 by 1154 um (1.60 mm2), of which the varactor gate is 0.54 mm2. ``layout/ingamp_core.py`` places the kit's PCells and wires them, and ``make layout`` writes the GDS. The input pairs are 2 by 2 common-centroid quads with shorted dummies, and the two sides of the varactor bank alternate row by row.
+
+.. figure:: layout.png
+
+   Drawn core, from ``make layout-plot`` on the GDS of ``layout/ingamp_core.py``.
+
+Plots
+-----
+
+``make datasheet-plots`` redraws every plot below from the sign-off in ``build/signoff/ingamp``, and ``tclsh doc/plots.tcl`` without ``--from-signoff 1`` runs the three tt benches itself, one at a time. Each plot names its run in its title.
+
+.. figure:: ac_response.png
+
+   Differential gain at every trim code in both modes, at tt, from the extracted core with schematic bias and DACs (``signoff sim`` of ``ac_codes`` at tt, run ``plots/ac_codes``).
+
+.. figure:: noise_emg.png
+
+   EMG input-referred noise density at code 8 and tt, from the extracted core with schematic bias and DACs (``signoff sim`` of ``noise_emg`` at tt, run ``plots/noise_emg``). The 10 kOhm electrode resistors are noiseless in this bench, so the figure is the amplifier's own.
+
+.. figure:: thd_emg.png
+
+   EMG output harmonics for a 1 mV peak input at 101.3 Hz, code 8 and tt, from the extracted core with schematic bias and DACs (``signoff sim`` of ``thd_emg`` at tt, run ``plots/thd_emg``). The harmonics are taken over the last period of the record, and the THD in the title is computed from the same nine.
+
+.. figure:: band_edge_spread.png
+
+   EMG band edge before trim (code 8) and after trim with the code held, and the trimmed EOG band edge, over the corners and the mismatch samples. The plot now in the tree comes from the sign-off in ``build/signoff/ingamp`` that was made on the schematic before the core was extracted and before the offset DAC was added, which is why its EOG samples pass 25 Hz. It must be redrawn by ``make datasheet-plots`` from the next sign-off before this datasheet is released.

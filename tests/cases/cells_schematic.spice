@@ -1,0 +1,4 @@
+* The cells of bench ac_codes
+* ingamp_core
+.subckt ingamp_core inp inn outp outn vctrl vref mode nb pb vcn vcp fold_p fold_n vdd vss
+.ends
