@@ -84,6 +84,18 @@ Operating point at the slow corner
 Planted circuit fault in a drawn block
    The first planted circuit fault patched the input stage's schematic. Once the sign-off simulated the core from its extraction, that patch no longer reached any simulation, so it could not be caught. The planted circuit fault now sits in the bias block, which stays a schematic (a mirror drawn at the wrong length, caught by ``emg_gain``), and the drawn core has its own fault in the layout script, caught by LVS.
 
+Measurement
+-----------
+
+Two harmonic analyses
+   The THD benches used a DFT of our own over four periods, while ngspice has its own ``fourier`` command. On the same thd_emg record at tt (extracted core), ``fourier`` over the last period gave 0.2293% and our DFT 0.2302%, a difference of 0.001 percentage points against the 0.005 to which the THD tests read. THD and the harmonic gains now come from ``fourier`` in every bench (thd_emg, thd_eog and the trim bench's held THD run) and in the THD plot, and the DFT is gone. A test runs ngspice's ``fourier`` on a known waveform (2% third harmonic) with the decks' own settings.
+
+Co-simulated logic that does not load
+   When d_cosim cannot open the compiled logic, or its ports differ from the instance's, ngspice prints a warning and simulates on with the outputs unknown, and the whole-channel gain still passes because reset and an absent frame both mean EMG. The top bench now reads the configuration pins between the frames (code 9 loaded, the nine-bit frame ignored, EOG and EMG after the last two frames) and fails on either warning. Icarus also needs a time scale, because without one every event of the serial frames fell at time 0 and no frame arrived.
+
+EOG input range
+   The plan put 1% EOG THD at about 0.2 mV peak. The thd_eog bench reads 1.6 to 1.7% there at every corner and 0.47 to 0.55% at 0.1 mV, because the third harmonic grows as the square of the amplitude, so 1% falls near 0.14 mV at tt. The stated EOG input range is 0.1 mV peak, which still covers EOG signals of 0.01 to 0.1 mV. No circuit was changed.
+
 Offset correction
 -----------------
 
