@@ -26,7 +26,9 @@ actrl [clk_l rst_l cs_l sdi_l] [mode_l trim3_l trim2_l trim1_l trim0_l offset4_l
 aconfig [mode_l trim3_l trim2_l trim1_l trim0_l offset4_l offset3_l offset2_l offset1_l offset0_l]
 + [mode_d trim3_d trim2_d trim1_d trim0_d offset4_d offset3_d offset2_d offset1_d offset0_d] pin_driver
 .model pin_driver dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
-.model pin_receiver adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
+* One threshold: between two, adc_bridge passes an unknown level, and Icarus counts 0-x-1 as two
+* rising clk edges.
+.model pin_receiver adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n
 rmode mode_d mode 1k
 rtrim3 trim3_d trim3 1k
 rtrim2 trim2_d trim2 1k

@@ -1,6 +1,6 @@
 # logic targets, included by the Makefile
 
-.PHONY: logic-bench logic-flow logic-cosim
+.PHONY: logic-bench logic-flow
 
 # self-checking bench around the model and the reset test
 logic-bench:
@@ -9,10 +9,3 @@ logic-bench:
 # ingamp_ctrl through the stock OpenROAD flow, timed at the slow and fast corners
 logic-flow:
 	$(SIGNOFF) sim signoff/ingamp.toml flow --corner tt --out build/logic-flow
-
-# ingamp_ctrl alone for d_cosim (simulation="ivlng")
-logic-cosim: build/cosim/ingamp_ctrl
-
-build/cosim/ingamp_ctrl: logic/ingamp_ctrl.sv
-	mkdir -p build/cosim
-	iverilog -g2012 -o $@ logic/ingamp_ctrl.sv

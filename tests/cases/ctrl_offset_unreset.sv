@@ -1,0 +1,21 @@
+// ingamp_ctrl whose offset register has no reset, for the reset test
+module ingamp_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cs_n,
+    input  logic       sdi,
+    output logic       mode,
+    output logic [3:0] trim,
+    output logic [4:0] offset
+);
+    always_ff @(posedge cs_n or negedge rst_n) begin
+        if (!rst_n) begin
+            mode <= 1'b0;
+            trim <= 4'd8;
+        end
+    end
+
+    always_ff @(posedge cs_n) begin
+        offset <= {offset[3:0], sdi};
+    end
+endmodule
