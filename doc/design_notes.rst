@@ -96,6 +96,21 @@ Co-simulated logic that does not load
 EOG input range
    The plan put 1% EOG THD at about 0.2 mV peak. The thd_eog bench reads 1.6 to 1.7% there at every corner and 0.47 to 0.55% at 0.1 mV, because the third harmonic grows as the square of the amplitude, so 1% falls near 0.14 mV at tt. The stated EOG input range is 0.1 mV peak, which still covers EOG signals of 0.01 to 0.1 mV. No circuit was changed.
 
+Configuration logic
+-------------------
+
+cs_n as clock and enable
+   The first ``ingamp_ctrl`` used cs_n both as the output registers' clock and as the shift enable, so the clock tree builder took the enable logic for clock sinks, added hundreds of delay buffers, and placement failed (DPL-0036). cs_n now reaches the clk registers only through the clear of the frame-start flag, and the shift register shifts on every clk edge.
+
+Reset at time 0
+   A reset that starts low has no falling edge, so the asynchronous reset never fired in Icarus and the outputs stayed unknown. The testbenches start rst_n unknown and then drive it low, and the whole-channel bench's frames start with rst_n high and pull it low at 10 us.
+
+Two clock edges for one
+   Between its two thresholds ``adc_bridge`` passes an unknown level, and Icarus counts 0, x, 1 as two rising edges, so every clk edge of a co-simulation was counted twice. The bridges into the logic now have one threshold at vdd/2.
+
+Unknown gain from the model
+   Icarus 13 reported every concatenation as unknown to ``$isunknown``, so the model read its mode and code as unknown and returned a gain of 0 dB. The model tests each input bit instead.
+
 Offset correction
 -----------------
 
