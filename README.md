@@ -1,6 +1,6 @@
 # ingamp
 
-ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where seven of the eight output units per side are switched off. Switched MOS-varactor pairs on the outputs set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement. A 5-bit current DAC into the folding nodes cancels the channel's own input offset, which would otherwise unbalance the single live output unit of each side in EOG mode. Both codes are picked at one test insertion.
+ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where seven of the eight output units per side are switched off. Switched MOS-varactor pairs on the outputs set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement. A 5-bit current DAC into the folding nodes cancels the channel's own input offset, which would otherwise unbalance the single live output unit of each side in EOG mode. Both codes are picked at one test insertion. The configuration logic `ingamp_ctrl` loads the mode and both codes from a four-wire serial port, and the real-number model `ingamp_model` stands in for the channel in the chip's own simulations. The datasheet for integrators is `doc/datasheet.rst`.
 
 ```
           ibias (PTAT)      trim[3:0]      offset[4:0]        mode
@@ -56,9 +56,11 @@ The model, the configuration logic with its flow, the datasheet and the multiple
 
 ![EMG input-referred noise](doc/noise_emg.png)
 
-![Whole channel from power-up](doc/top_transient.png)
+![EMG output harmonics](doc/thd_emg.png)
 
-The plots are drawn by `make plots` (doc/plots.tcl) from `signoff sim` runs of the ac_emg, ac_eog, noise_emg and top benches. They were drawn on the first-cut schematic and have not been redrawn on the extracted core yet.
+![Band edge before and after trim](doc/band_edge_spread.png)
+
+The plots are drawn by `make datasheet-plots` (`doc/plots.tcl`, with gnuplot) from the waveforms and values of the last `signoff run`, and each names its run in its title. The datasheet has every plot with its caption.
 
 ## Layout
 
@@ -84,6 +86,22 @@ The top subcircuit is `ingamp` in `circuits/ingamp.spice`, with the ports in thi
 
 The inputs are DC coupled. After the offset trim, each mode tolerates 0.1 mV of DC difference between the electrodes, and the rows at that limit hold at every corner (EMG gain and THD, trimmed EOG band edge). The EOG band edge is the tightest of them: it reaches 23.7 Hz of the 25 Hz allowed at the fast corner. Electrodes with a larger half-cell mismatch, which is usual for wet electrodes, must be AC coupled with their own bias to vdd/2 ahead of ingamp.
 
+## Configuration
+
+`ingamp_ctrl` (`logic/ingamp_ctrl.sv`) drives mode, trim[3:0] and offset[4:0] from clk, rst_n, cs_n and sdi. A frame is ten bits, mode first, then trim3 to trim0 and offset4 to offset0. sdi is sampled on the rising edge of clk while cs_n is low, and clk may stop whenever cs_n is high. The rising edge of cs_n copies the frame to the outputs, with no further clk edge, only if exactly ten bits arrived, so a short or long frame changes nothing and no output glitches. rst_n low gives EMG, trim code 8 and offset code 0.
+
+| bit | field | values |
+|---|---|---|
+| 1 (first) | mode | 0 EMG, 1 EOG |
+| 2 to 5 | trim3 to trim0 | band-edge code 0 to 15 |
+| 6 to 10 (last) | offset4 to offset0 | offset code -16 to 15, two's complement |
+
+The `logic` bench runs a self-checking testbench around `ingamp_ctrl` and the model in Icarus (whole, short, long and back-to-back frames, clk stopped between frames, reset inside a frame) and the reset test, which counts every output that is unknown after reset. The `flow` bench takes `ingamp_ctrl` through the kit's stock OpenROAD flow (`flow/`) at 10 MHz with the slow and fast corners and a 5% derate, and times the routed block one corner at a time. The whole-channel bench `top` co-simulates `ingamp_ctrl` through ngspice's d_cosim (`make cosim` compiles it), so the mode and code reach the channel as serial frames through 1 kOhm with 5 ns edges, including a nine-bit frame that must change nothing.
+
+## Model
+
+`model/ingamp_model.sv` is a real-number SystemVerilog model for Icarus. For each mode it has a passband gain, a first-order band edge f = G / (2 pi C(code)) from the output node's whole conductance and capacitance at every trim code, an input noise of white and flicker parts from a seeded generator, and the offset code's step. Its parameters come from a plain file (`+ingamp_params=FILE`). The `model` bench writes that file at its own corner from the transistors (the AC admittance of the output node with its load at every code, the AC gain, `.noise` and two offset codes), trims a transistor channel as the trim bench does, runs the model at the trimmed code and compares its EMG band edge with the transistors' (row `model_agreement`). `model/ingamp_model_tt.params` is the tt file that `make model-params` writes, and `make model-yield` trims 1000 model parts per corner, drawn from the spread before trim, and records their band edges and yield in `doc/model_yield.rst`.
+
 ## Blocks
 
 | file | block |
@@ -103,7 +121,7 @@ Each bench in `benches/` is a plain ngspice deck that `signoff` runs at every co
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the chip machines, together with ngspice 45, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` and Tcl 8.6 with tcltest. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list, and the channel is not signed off.
+The project needs `signoff`, the sign-off command installed on the chip machines, together with ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and Tcl 8.6 with tcltest. The plots need gnuplot. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list, and the channel is not signed off.
 
 | command | what it does |
 |---|---|
@@ -113,4 +131,9 @@ The project needs `signoff`, the sign-off command installed on the chip machines
 | `make trim-table` | regenerates the trim table at tt on the extracted core |
 | `make crossings` | each block's shortest bench once at the crossings of the corners' ranges (outside CI, results in `doc/design_notes.rst`) |
 | `make layout-plot` | redraws `doc/layout.png` |
-| `make plots` | redraws the datasheet plots (needs gnuplot) |
+| `make cosim` | compiles `ingamp_ctrl` for the whole-channel bench's d_cosim |
+| `make logic-bench`, `make logic-flow` | the logic's testbenches and its OpenROAD flow alone |
+| `make model-params` | regenerates `model/ingamp_model_tt.params` from the model bench at tt |
+| `make model-yield` | trims 1000 model parts per corner and writes `doc/model_yield.rst` (outside CI) |
+| `make plots` | redraws the plots from its own `signoff sim` runs at tt, one at a time (needs gnuplot) |
+| `make datasheet` | regenerates the datasheet's results table and plots from the last `make test` (needs gnuplot) |
