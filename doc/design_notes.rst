@@ -109,7 +109,16 @@ Two clock edges for one
    Between its two thresholds ``adc_bridge`` passes an unknown level, and Icarus counts 0, x, 1 as two rising edges, so every clk edge of a co-simulation was counted twice. The bridges into the logic now have one threshold at vdd/2.
 
 Unknown gain from the model
-   Icarus 13 reported every concatenation as unknown to ``$isunknown``, so the model read its mode and code as unknown and returned a gain of 0 dB. The model tests each input bit instead.
+   Icarus 13 reported every concatenation as unknown to ``$isunknown``, so the model read its mode and code as unknown and returned a gain of 0 dB. The model now checks its pins with a reduction XOR compared against x.
+
+Model
+-----
+
+Noise points from the wrong plot
+   After ``.noise``, ngspice makes the totals plot current, so the model bench's read of ``frequency[0]`` failed. The noise deck selects the spectrum plot (``setplot noise1``) before it reads the two noise points.
+
+Supply read from an AC plot
+   The admittance deck first read the supply for its operating-point check from the last AC plot, where it is 0, and so rejected a valid operating point. It now reads the supply from the first operating point.
 
 Offset correction
 -----------------
