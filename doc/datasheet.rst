@@ -151,48 +151,7 @@ The insertion needs a supply at 1.2 V, the PTAT reference, the part at 27 C, a D
 
 One offset step is 0.25 nA per side at 27 C, about 5% of the current of the live EOG output unit. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 or 11. The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
 
-The EMG band-edge step between codes is 1.4 to 4.4%, largest at the low codes. The codes span these band edges on the extracted core with schematic bias and DACs (runs ``ac_codes_tt``, ``ac_codes_slow`` and ``ac_codes_fast``, offset code 0):
-
-.. list-table::
-   :header-rows: 1
-
-   * - mode and code
-     - tt
-     - slow
-     - fast
-     - unit
-   * - EMG, code 0
-     - 1569
-     - 1610
-     - 1429
-     - Hz
-   * - EMG, code 8
-     - 2006
-     - 2009
-     - 1876
-     - Hz
-   * - EMG, code 15
-     - 2241
-     - 2229
-     - 2112
-     - Hz
-   * - EOG, code 0
-     - 14.4
-     - 14.3
-     - 15.5
-     - Hz
-   * - EOG, code 8
-     - 19.0
-     - 18.5
-     - 21.2
-     - Hz
-   * - EOG, code 15
-     - 21.7
-     - 20.8
-     - 24.3
-     - Hz
-
-These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so the table shows the tuning range rather than the codes that the trim would pick.
+The EMG band-edge step between codes is 1.4 to 4.4%, largest at the low codes. The ``ac_codes`` bench sweeps every code in both modes at offset code 0, and the rows ``emg_band_edge_code0``, ``emg_band_edge_code8``, ``emg_band_edge_code15`` and their EOG counterparts in the results table give the tuning range at each corner. These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so they show the tuning range rather than the codes that the trim would pick.
 
 Results
 -------
@@ -203,71 +162,21 @@ The table below is written by ``make datasheet-table`` from the sign-offs in ``b
 
 .. include:: datasheet_results.rst
 
-The sections below give the figures of the datasheet benches (``zin_emg``, ``thd_eog``, ``recovery`` and ``ac_codes``) from single ``signoff sim`` runs at each corner, each named by its output folder (for example ``zin_emg_slow``). They were made on the extracted core of this revision before any sign-off included these benches, and the results table will carry their rows from the next one.
+The sections below explain the figures of the datasheet benches (``zin_emg``, ``thd_eog``, ``recovery`` and ``ac_codes``), whose rows are in the same table and come from the same sign-off.
 
 Input impedance
 ---------------
 
-The inputs see the gates of the input inverters, which are large (2000 um2 or more) thin-oxide devices, so the input is mostly capacitive with a small gate-tunnelling leak. The ``zin_emg`` bench drives both electrodes through their 10 kOhm, reads the current into each pin, and takes the capacitance from the admittance at 100 Hz in EMG mode. The differential capacitance is the current into inp over the voltage across the pins with the two electrodes driven in antiphase. The common-mode capacitance is the current into each pin over its own voltage with both electrodes in phase. The leakage is the DC current into each pin with both electrodes at the common mode, positive into the pin.
+The inputs see the gates of the input inverters, which are large (2000 um2 or more) thin-oxide devices, so the input is mostly capacitive with a small gate-tunnelling leak. The ``zin_emg`` bench drives both electrodes through their 10 kOhm, reads the current into each pin, and takes the capacitance from the admittance at 100 Hz in EMG mode. The differential capacitance is the current into inp over the voltage across the pins with the two electrodes driven in antiphase. The common-mode capacitance is the current into each pin over its own voltage with both electrodes in phase. The leakage is the DC current into each pin with both electrodes at the common mode, positive into the pin. The rows are ``input_capacitance_diff``, ``input_capacitance_cm_inp``, ``input_capacitance_cm_inn``, ``input_leakage_inp`` and ``input_leakage_inn``.
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt (27 C)
-     - slow (0 C)
-     - fast (70 C)
-     - unit
-   * - capacitance across inp and inn
-     - 21.2
-     - 20.7
-     - 21.9
-     - pF
-   * - capacitance from inp to ground, common mode
-     - 11.0
-     - 11.0
-     - 11.1
-     - pF
-   * - capacitance from inn to ground, common mode
-     - 11.0
-     - 11.0
-     - 11.1
-     - pF
-   * - DC current into inp
-     - -133
-     - -83
-     - -100
-     - pA
-   * - DC current into inn
-     - -134
-     - -83
-     - -100
-     - pA
-
-These figures come from the extracted core with schematic bias and DACs, in runs ``zin_tt``, ``zin_emg_slow`` and ``zin_emg_fast``. The common-mode figure is the smaller, as expected where the shared tail node of each input pair follows a common-mode signal and so bootstraps the gate-source capacitance. With 10 kOhm per electrode, 21 pF across the inputs puts a pole near 380 kHz, far above both band edges. The leak of 0.08 to 0.13 nA out of each pin drops at most 1.3 uV across the electrode resistance and is equal on both pins to within 1%, so its difference is far inside the 0.1 mV of DC difference that the channel tolerates.
+In the runs made while the bench was written (extracted core with schematic bias and DACs), the inputs showed about 21 pF across the pins, 11 pF from each pin to ground, and 0.08 to 0.13 nA flowing out of each pin. The common-mode figure is the smaller, as expected where the shared tail node of each input pair follows a common-mode signal and so bootstraps the gate-source capacitance. With 10 kOhm per electrode, 21 pF across the inputs puts a pole near 380 kHz, far above both band edges. A leak of 0.13 nA drops 1.3 uV across the electrode resistance and is equal on both pins to within 1%, so its difference is far inside the 0.1 mV of DC difference that the channel tolerates.
 
 EOG input range
 ---------------
 
-We state the EOG input range as 0.1 mV peak differential, which covers EOG signals of 0.01 to 0.1 mV. The ``thd_eog`` bench applies a 5 Hz sine through the 10 kOhm electrodes in EOG mode at code 8 with no offset correction, settles for one period (25 time constants of the 20 Hz band edge) and takes the THD over the next four periods from the harmonics of the differential output.
+We state the EOG input range as 0.1 mV peak differential, which covers EOG signals of 0.01 to 0.1 mV. The ``thd_eog`` bench applies a 5 Hz sine through the 10 kOhm electrodes in EOG mode at code 8 with no offset correction, settles for four periods, and takes the THD of the differential output over the last period with ngspice's ``fourier``. The row ``eog_thd_input_range`` gives the THD at 0.1 mV peak and ``eog_thd_above_range`` at 0.2 mV.
 
-.. list-table::
-   :header-rows: 1
-
-   * - input, peak differential
-     - THD at tt (%)
-     - THD at slow (%)
-     - THD at fast (%)
-   * - 0.1 mV (the stated range)
-     - 0.55
-     - 0.53
-     - 0.47
-   * - 0.2 mV
-     - 1.71
-     - 1.61
-     - 1.66
-
-These figures come from the extracted core with schematic bias and DACs (runs ``thd_eog_tt2``, ``thd_eog_slow`` and ``thd_eog_fast``). The third harmonic dominates, so THD grows about as the square of the amplitude, and 1% is reached near 0.14 mV at tt. The first estimate, 1% at 0.2 mV, was optimistic by that factor, which is why the stated range is 0.1 mV.
+The third harmonic dominates, so THD grows about as the square of the amplitude. In the bench's first runs it read about 0.5% at 0.1 mV and 1.6 to 1.7% at 0.2 mV at every corner, so 1% is reached near 0.14 mV at tt. The first estimate, 1% at 0.2 mV, was optimistic by that factor, which is why the stated range is 0.1 mV.
 
 Electrode DC difference
 -----------------------
@@ -277,33 +186,9 @@ A DC difference between the electrodes is amplified like the signal and shifts t
 Recovery times
 --------------
 
-The ``recovery`` bench ramps the supply from 0 V in 100 us without an operating point, with the PTAT reference ramping alongside, code 8 and the electrodes 0.1 mV apart at DC. It switches the mode pin through 1 kOhm with 5 ns edges to EOG at 40 ms and back to EMG at 100 ms. A recovery time is the time from the event until the output common mode stays within 5 mV and the differential output within 1 mV of the values that they hold at the end of the interval.
+The ``recovery`` bench ramps the supply from 0 V in 100 us without an operating point, with the PTAT reference ramping alongside, code 8 and the electrodes 0.1 mV apart at DC. It switches the mode pin through 1 kOhm with 5 ns edges to EOG at 10 ms and back to EMG at 50 ms. A recovery time is the time from the event until the output common mode stays within 5 mV and the differential output within 1 mV of the values that they hold at the end of the interval. The rows are ``powerup_recovery``, ``mode_change_to_eog`` and ``mode_change_to_emg``.
 
-.. list-table::
-   :header-rows: 1
-
-   * - event
-     - tt
-     - slow
-     - fast
-     - unit
-   * - power-up, EMG
-     - 3.0
-     - 3.8
-     - 1.6
-     - ms
-   * - EMG to EOG
-     - 26.8
-     - 25.6
-     - 23.8
-     - ms
-   * - EOG to EMG
-     - 0.25
-     - 0.33
-     - 0.14
-     - ms
-
-These figures come from the extracted core with schematic bias and DACs (runs ``recovery_tt3``, ``recovery_slow`` and ``recovery_fast``). The switch to EOG is the slow one because the 0.1 mV difference moves the differential output by about 35 mV in EOG mode, and the output follows with the time constant of the 20 Hz band edge (8 ms), so it takes about 3.5 time constants to come within 1 mV. A part whose electrodes sit at the same DC level settles much faster: with no DC difference, the same bench at tt (run ``recovery_tt``, 10 us steps) gave 2.9 ms from power-up, 0.013 ms to EOG and 0.12 ms back to EMG, set by the glitch of the mode switches alone. The switch back to EMG is fast in both cases because the EMG time constant is 80 us.
+The switch to EOG is the slow one, about 25 ms, because the 0.1 mV difference moves the differential output by about 35 mV in EOG mode, and the output follows with the time constant of the 20 Hz band edge (8 ms), so it takes about 3.5 time constants to come within 1 mV. A part whose electrodes sit at the same DC level settles much faster: with no DC difference, the same bench at tt gave 0.013 ms to EOG and 0.12 ms back to EMG, set by the glitch of the mode switches alone. The switch back to EMG is fast in both cases because the EMG time constant is 80 us. Power-up takes 2 to 4 ms. The whole-channel bench ``top`` also switches modes, through serial frames, and prints the common-mode recovery after its return to EMG (``recovery_ms``).
 
 Spread before trim
 ------------------
