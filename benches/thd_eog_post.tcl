@@ -4,10 +4,7 @@ set root [pwd]
 source [file join $root benches lib fourier.tcl]
 
 try {
-    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set; signoff runs this script after the deck"
-    }
-    set log [ingamp::fourier::read_log [file join $env(SIGNOFF_DIR) run.log]]
+    set log [ingamp::fourier::run_log]
     set figures {}
     foreach suffix {"" _high} {
         set output [ingamp::fourier::analysis $log thd_eog${suffix}_out]

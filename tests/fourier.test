@@ -84,4 +84,25 @@ test fourier-ngspice-mixed {second and fifth add in power: 3% and 4% make 5%} -b
     format %.2f [dict get [ngspice_fourier {1 0.5 2 0.015 5 0.02}] thd_pct]
 } -result 5.00
 
+test fourier-run-log-unset {a post script outside a signoff run fails} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    ingamp::fourier::run_log
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {*SIGNOFF_DIR is not set*}
+
+test fourier-run-log-read {a post script reads the deck's log from its run folder} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set folder [makeDirectory fourier_run_folder]
+    file copy -force [file join $cases fourier_ok.log] [file join $folder run.log]
+    set ::env(SIGNOFF_DIR) $folder
+} -body {
+    dict get [ingamp::fourier::analysis [ingamp::fourier::run_log] thd_out] thd_pct
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result 0.229332
+
 cleanupTests

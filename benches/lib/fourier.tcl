@@ -69,3 +69,11 @@ proc ::ingamp::fourier::read_log {path} {
         close $channel
     }
 }
+
+# The log of the deck that a post script follows in its signoff run folder
+proc ::ingamp::fourier::run_log {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "fourier: SIGNOFF_DIR is not set; signoff runs this script after the deck"
+    }
+    return [read_log [file join $::env(SIGNOFF_DIR) run.log]]
+}
