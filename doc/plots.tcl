@@ -97,10 +97,14 @@ try {
         set lines [lmap point [ingamp::plotdata::corner_points $records $rows $corners] {join $point " "}]
         dict set files $name [write_data [file join $scratch spread_$name.txt] $lines]
     }
-    set netlists [lsort -unique [lmap record $records {dict get $record netlist}]]
+    set plotted [concat {*}[dict values $series]]
+    set netlists [lsort -unique [lmap record $records {
+        if {[dict get $record row] ni $plotted} continue
+        dict get $record netlist
+    }]]
     gnuplot "$terminal
 set output '[file join $root doc band_edge_spread.png]'
-set multiplot layout 1,2 title 'Band edge over corners and mismatch samples, sign-off in $signoff (spec/values.csv, netlist [join $netlists /])'
+set multiplot layout 1,2 title \"Band edge over corners and mismatch samples\\nsign-off in $signoff, netlist [join $netlists /]\"
 set xtics ('tt' 0, 'slow' 1, 'fast' 2)
 set xrange \[-0.6:2.6\]
 set grid ytics

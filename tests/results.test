@@ -69,6 +69,19 @@ test summary-sources {a row from both netlists names both} -body {
     summary cmrr_50hz [records]
 } -result {89.5 130.5 130.5 {schematic and extracted}}
 
+test summary-logic {a row of the logic's command benches comes from the logic} -body {
+    set spec [dict create name logic_setup_slack figure flow.setup_slack_ns min 0 unit ns]
+    set records [list [dict create row logic_setup_slack where tt value 19.08 unit ns netlist configured]]
+    set row [ingamp::results::summarize $spec $records]
+    list [dict get $row min] [dict get $row max] [dict get $row source]
+} -result {19.08 19.08 logic}
+
+test summary-unknown-netlist {a value from a netlist kind not known here is an error} -body {
+    set spec [dict create name logic_setup_slack figure flow.setup_slack_ns min 0 unit ns]
+    set records [list [dict create row logic_setup_slack where tt value 19.08 unit ns netlist rtl]]
+    ingamp::results::summarize $spec $records
+} -returnCodes error -match glob -result {*unknown netlist "rtl"*}
+
 test limit-texts {limits read as the table writes them} -body {
     lmap name {supply_current emg_gain cmrr_50hz eog_gain_at_dc_limit} {
         ingamp::results::limit_text [spec_named $name]

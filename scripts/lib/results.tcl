@@ -206,10 +206,12 @@ proc ::ingamp::results::summarize {spec records} {
             lappend tt_samples $value
         }
         set netlist [dict get $record netlist]
-        if {![dict exists {layout extracted schematic schematic model model} $netlist]} {
+        # signoff names the logic's command benches' netlists "configured"
+        set sources_of {layout extracted schematic schematic model model configured logic}
+        if {![dict exists $sources_of $netlist]} {
             error "results: row $name has a value from an unknown netlist \"$netlist\""
         }
-        set source [dict get {layout extracted schematic schematic model model} $netlist]
+        set source [dict get $sources_of $netlist]
         if {[lindex [split [dict get $spec figure] .] 0] eq "model"} {
             set source model
         }
