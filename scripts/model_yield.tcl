@@ -224,7 +224,7 @@ plot [join $curves {, }]"
         $rule \
         "" \
         "The window is [format %.0f $window_low] to [format %.0f $window_high] Hz. The parameters are\
-        those that the model bench wrote at each corner, in $folder." \
+        those that the model bench wrote at each corner, in [string map [list "[pwd]/" ""] $folder]." \
         "" \
         ".. image:: [file tail $plot]" \
         ""] \n]
