@@ -156,7 +156,7 @@ The EMG band-edge step between codes is 1.4 to 4.4%, largest at the low codes. T
 Results
 -------
 
-Every figure comes from ``signoff`` runs of the benches in ``benches/``, at three corners: tt (27 C, 1.2 V), slow (ss, 0 C, 1.14 V, high resistors and capacitors) and fast (ff, 70 C, 1.26 V, low resistors and capacitors). Rows with mismatch run fixed-seed samples at each corner. In the ingamp configuration the drawn core is simulated from its extracted netlist (Magic, with wiring capacitance and parallel fingers merged), and the bias, trim DAC and offset DAC from their schematics. ``signoff`` labels such a row schematic, because part of its netlist is a schematic. The CMFB phase margin runs on a schematic copy of the core, because its break sits inside the drawn block. The ingamp_core configuration simulates the drawn core alone and labels its row extracted. No figure below comes from the model yet.
+Every figure comes from ``signoff`` runs of the benches in ``benches/``, at three corners: tt (27 C, 1.2 V), slow (ss, 0 C, 1.14 V, high resistors and capacitors) and fast (ff, 70 C, 1.26 V, low resistors and capacitors). Rows with mismatch run fixed-seed samples at each corner. In the ingamp configuration the drawn core is simulated from its extracted netlist (Magic, with wiring capacitance and parallel fingers merged), and the bias, trim DAC and offset DAC from their schematics. ``signoff`` labels such a row schematic, because part of its netlist is a schematic. The CMFB phase margin runs on a schematic copy of the core, because its break sits inside the drawn block. The ingamp_core configuration simulates the drawn core alone and labels its row extracted. The row ``model_agreement`` compares the model with the extracted core, and the logic rows come from Icarus and the OpenROAD flow.
 
 The table below is written by ``make datasheet-table`` from the sign-offs in ``build/signoff``, and it says which runs it comes from.
 
@@ -169,14 +169,14 @@ Input impedance
 
 The inputs see the gates of the input inverters, which are large (2000 um2 or more) thin-oxide devices, so the input is mostly capacitive with a small gate-tunnelling leak. The ``zin_emg`` bench drives both electrodes through their 10 kOhm, reads the current into each pin, and takes the capacitance from the admittance at 100 Hz in EMG mode. The differential capacitance is the current into inp over the voltage across the pins with the two electrodes driven in antiphase. The common-mode capacitance is the current into each pin over its own voltage with both electrodes in phase. The leakage is the DC current into each pin with both electrodes at the common mode, positive into the pin. The rows are ``input_capacitance_diff``, ``input_capacitance_cm_inp``, ``input_capacitance_cm_inn``, ``input_leakage_inp`` and ``input_leakage_inn``.
 
-In the runs made while the bench was written (extracted core with schematic bias and DACs), the inputs showed about 21 pF across the pins, 11 pF from each pin to ground, and 0.08 to 0.13 nA flowing out of each pin. The common-mode figure is the smaller, as expected where the shared tail node of each input pair follows a common-mode signal and so bootstraps the gate-source capacitance. With 10 kOhm per electrode, 21 pF across the inputs puts a pole near 380 kHz, far above both band edges. A leak of 0.13 nA drops 1.3 uV across the electrode resistance and is equal on both pins to within 1%, so its difference is far inside the 0.1 mV of DC difference that the channel tolerates.
+In the sign-off of the results table (extracted core with schematic bias and DACs), the inputs show 20.7 to 21.9 pF across the pins, 11.0 to 11.1 pF from each pin to ground, and 0.08 to 0.13 nA flowing out of each pin. The common-mode figure is the smaller, as expected where the shared tail node of each input pair follows a common-mode signal and so bootstraps the gate-source capacitance. With 10 kOhm per electrode, 21 pF across the inputs puts a pole near 380 kHz, far above both band edges. A leak of 0.13 nA drops 1.3 uV across the electrode resistance and is equal on both pins to within 1%, so its difference is far inside the 0.1 mV of DC difference that the channel tolerates.
 
 EOG input range
 ---------------
 
 We state the EOG input range as 0.1 mV peak differential, which covers EOG signals of 0.01 to 0.1 mV. The ``thd_eog`` bench applies a 5 Hz sine through the 10 kOhm electrodes in EOG mode at code 8 with no offset correction, settles for four periods, and takes the THD of the differential output over the last period with ngspice's ``fourier``. The row ``eog_thd_input_range`` gives the THD at 0.1 mV peak and ``eog_thd_above_range`` at 0.2 mV.
 
-The third harmonic dominates, so THD grows about as the square of the amplitude. In the bench's first runs it read about 0.5% at 0.1 mV and 1.6 to 1.7% at 0.2 mV at every corner, so 1% is reached near 0.14 mV at tt. The first estimate, 1% at 0.2 mV, was optimistic by that factor, which is why the stated range is 0.1 mV.
+The third harmonic dominates, so THD grows about as the square of the amplitude. In the sign-off of the results table it reads 0.47 to 0.55% at 0.1 mV and 1.61 to 1.71% at 0.2 mV over the corners, so 1% is reached near 0.14 mV at tt. The first estimate, 1% at 0.2 mV, was optimistic by that factor, which is why the stated range is 0.1 mV.
 
 Electrode DC difference
 -----------------------
@@ -188,7 +188,7 @@ Recovery times
 
 The ``recovery`` bench ramps the supply from 0 V in 100 us without an operating point, with the PTAT reference ramping alongside, code 8 and the electrodes 0.1 mV apart at DC. It switches the mode pin through 1 kOhm with 5 ns edges to EOG at 10 ms and back to EMG at 50 ms. A recovery time is the time from the event until the output common mode stays within 5 mV and the differential output within 1 mV of the values that they hold at the end of the interval. The rows are ``powerup_recovery``, ``mode_change_to_eog`` and ``mode_change_to_emg``.
 
-The switch to EOG is the slow one, about 25 ms, because the 0.1 mV difference moves the differential output by about 35 mV in EOG mode, and the output follows with the time constant of the 20 Hz band edge (8 ms), so it takes about 3.5 time constants to come within 1 mV. A part whose electrodes sit at the same DC level settles much faster: with no DC difference, the same bench at tt gave 0.013 ms to EOG and 0.12 ms back to EMG, set by the glitch of the mode switches alone. The switch back to EMG is fast in both cases because the EMG time constant is 80 us. Power-up takes 2 to 4 ms. The whole-channel bench ``top`` also switches modes, through serial frames, and prints the common-mode recovery after its return to EMG (``recovery_ms``).
+In the sign-off of the results table, power-up takes 1.0 to 1.9 ms, the switch back to EMG 0.14 to 0.24 ms, and the switch to EOG 23 to 26 ms. The switch to EOG is the slow one because the 0.1 mV difference moves the differential output by about 35 mV in EOG mode, and the output follows with the time constant of the 20 Hz band edge (8 ms), so it takes about 3.5 time constants to come within 1 mV. A part whose electrodes sit at the same DC level settles much faster, because only the glitch of the mode switches is left to settle. The switch back to EMG is fast in both cases because the EMG time constant is 80 us. The whole-channel bench ``top`` also switches modes, through serial frames, and prints the common-mode recovery after its return to EMG (``recovery_ms``).
 
 Spread before trim
 ------------------
@@ -198,7 +198,7 @@ The EMG band edge at the start code 8, before trim, is reported at every corner 
 Model
 -----
 
-The real-number model ``ingamp_model`` reproduces the gain, band edge and noise of each mode from block simulations at the same corner, for the chip's own simulations. Its agreement with the transistors on the trimmed EMG band edge (row ``model_agreement``, at most 5%) will be entered here from the first sign-off that runs the model bench.
+The real-number model ``ingamp_model`` reproduces the gain, band edge and noise of each mode from block simulations at the same corner, for the chip's own simulations. Its parameters come from a plain file that the ``model`` bench writes at each corner from the transistors (``model/ingamp_model_tt.params`` is the tt file). In the sign-off of the results table, its trimmed EMG band edge lies 0.05 to 0.35% from the transistors' (row ``model_agreement``, at most 5%), and its gain matches the AC bench's to the digits printed. The model's own trim yield over 1000 parts per corner is in ``doc/model_yield.rst``: every part lands inside 1700 to 2300 Hz. Its input noise is 50 nV/sqrt(Hz) white with a flicker part of 312 nV/sqrt(Hz) at 1 Hz (EMG, tt), as fitted from ``.noise`` at two frequencies.
 
 Layout
 ------
@@ -212,20 +212,24 @@ The drawn core is 1382 by 1154 um (1.60 mm2), of which the varactor gate is 0.54
 Plots
 -----
 
-``make datasheet-plots`` redraws every plot below from the sign-off in ``build/signoff/ingamp``, and ``tclsh doc/plots.tcl`` without ``--from-signoff 1`` runs the three tt benches itself, one at a time. Each plot names its run in its title.
+``make datasheet-plots`` redraws every plot below from the sign-off in ``build/signoff/ingamp``, here the clean-clone sign-off of revision 33330fe that also made the results table, and ``make plots`` draws them from its own ``signoff sim`` runs at tt instead. Each plot names its run and netlist in its title.
 
 .. figure:: ac_response.png
 
-   Differential gain at every trim code in both modes, at tt, from the extracted core with schematic bias and DACs (``signoff sim`` of ``ac_codes`` at tt, run ``plots/ac_codes``).
+   Differential gain at every trim code in both modes at tt, offset code 0, from the ``ac_codes`` bench of the sign-off (extracted core with schematic bias and DACs).
 
 .. figure:: noise_emg.png
 
-   EMG input-referred noise density at code 8 and tt, from the extracted core with schematic bias and DACs (``signoff sim`` of ``noise_emg`` at tt, run ``plots/noise_emg``). The 10 kOhm electrode resistors are noiseless in this bench, so the figure is the amplifier's own.
+   EMG input-referred noise density at code 8 and tt, from the ``noise_emg`` bench of the sign-off (extracted core with schematic bias and DACs). The 10 kOhm electrode resistors are noiseless in this bench, so the figure is the amplifier's own.
 
 .. figure:: thd_emg.png
 
-   EMG output harmonics for a 1 mV peak input at 101.3 Hz, code 8 and tt, from the extracted core with schematic bias and DACs (``signoff sim`` of ``thd_emg`` at tt, run ``plots/thd_emg``). The harmonics are taken over the last period of the record, and the THD in the title is computed from the same nine.
+   EMG output harmonics for a 1 mV peak input at 101.3 Hz, code 8 and tt, from ngspice's ``fourier`` table in the ``thd_emg`` run of the sign-off (extracted core with schematic bias and DACs). The harmonics are taken over the last of six periods, and the THD in the title is computed from harmonics 2 to 9.
 
 .. figure:: band_edge_spread.png
 
-   EMG band edge before trim (code 8) and after trim with the code held, and the trimmed EOG band edge, over the corners and the mismatch samples. The plot now in the tree comes from the sign-off in ``build/signoff/ingamp`` that was made on the schematic before the core was extracted and before the offset DAC was added, which is why its EOG samples pass 25 Hz. It must be redrawn by ``make datasheet-plots`` from the next sign-off before this datasheet is released.
+   EMG band edge before trim (code 8, nominal part at each corner) and after trim with the code held, and the trimmed EOG band edge, over the corners and the 20 mismatch samples of the sign-off (extracted core with schematic bias and DACs).
+
+.. figure:: model_yield.png
+
+   Trimmed EMG band edge of 1000 model parts per corner (``make model-yield``), drawn from the spread before trim of the same sign-off.

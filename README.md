@@ -19,7 +19,7 @@ ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP S
 
 ## Results
 
-The figures below come from one `make test` run (`signoff run` on both configurations), made by `.ci/run` on a clean clone of this revision on 2026-12-24. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, parallel fingers merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. No figure is from the model, which does not exist yet. Mismatch rows use 20 fixed-seed samples (both trimmed band edges) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's supply and temperature.
+The figures below come from one `make test` run (`signoff run` on both configurations), made by `.ci/run` on a clean clone of revision 33330fe on 2026-12-24, which took 28 minutes on 8 cores. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, parallel fingers merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. Mismatch rows use 20 fixed-seed samples (both trimmed band edges) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's supply and temperature. `doc/datasheet_results.rst` has every row of that run with its minimum, typical and maximum.
 
 | row | limit | result | corners and samples | source |
 |---|---|---|---|---|
@@ -29,28 +29,33 @@ The figures below come from one `make test` run (`signoff run` on both configura
 | EMG band edge, trimmed | 2 kHz +- 15% | 1884 to 2025 Hz | every corner, 20 samples | extracted core |
 | EMG band edge, untrimmed (code 8) | reported | 1961 to 2006 Hz nominal, 1855 to 2055 Hz over the samples | every corner | extracted core |
 | EMG noise, 20 Hz to 2 kHz | at most 4 uVrms | 2.23 to 2.50 uVrms | every corner | extracted core |
-| EMG THD, 1 mV peak | at most 1% | 0.16 to 0.48% | every corner, 16 samples, no offset trim | extracted core |
+| EMG THD, 1 mV peak | at most 1% | 0.15 to 0.48% | every corner, 16 samples, no offset trim | extracted core |
 | EOG band edge, trimmed | 20 Hz +- 25% | 17.9 to 22.3 Hz | every corner, 20 samples | extracted core |
 | EOG gain at 1 Hz | reported | 49.6 to 51.5 dB | every corner | extracted core |
 | CMFB phase margin | at least 55 deg | 57.6 to 89.5 deg | both modes, every corner | schematic |
 | start-up common-mode error at 20 ms | at most 30 mV | 2.2 to 17.9 mV | both modes, every corner | extracted core |
-| whole-channel EMG gain (transient) | 34 +- 1.5 dB | 33.94 to 34.10 dB | every corner | extracted core |
+| whole-channel EMG gain (transient, `ingamp_ctrl` co-simulated) | 34 +- 1.5 dB | 33.95 to 34.19 dB | every corner | extracted core |
+| model against transistors, trimmed EMG band edge | at most 5% | 0.05 to 0.35% | every corner | model and extracted core |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic |
+| routed logic: setup slack, hold slack, route violations | at least 0 ns, at least 0 ns, 0 | 19.08 ns, 0.19 ns, 0 | slow and fast Liberty, 5% derate | logic |
 | core alone, EMG gain | 34 +- 1.5 dB | 33.94 to 34.06 dB | every corner | extracted core (`ingamp_core.toml`) |
 | EMG gain, electrodes 0.1 mV apart | 34 +- 1.5 dB | 33.94 to 34.05 dB | every corner | extracted core |
-| EMG THD, electrodes 0.1 mV apart | at most 1% | 0.20 to 0.46% | every corner | extracted core |
+| EMG THD, electrodes 0.1 mV apart | at most 1% | 0.19 to 0.46% | every corner | extracted core |
 | EOG band edge, trimmed, electrodes 0.1 mV apart | 15 to 25 Hz | 21.8 to 23.7 Hz | every corner | extracted core |
 | EOG band edge, 3-sigma part (0.23 mV) | 15 to 25 Hz | 18.6 to 21.8 Hz | every corner | extracted core |
-| EMG THD, 3-sigma part | at most 1% | 0.18 to 0.36% | every corner | extracted core |
+| EMG THD, 3-sigma part | at most 1% | 0.16 to 0.36% | every corner | extracted core |
 | EOG output offset before trim | reported | up to 32 mV over the samples | every corner, 20 samples | extracted core |
 | held offset residue | reported | at most 1.06 DAC steps | every corner, 20 samples and the 3-sigma part | extracted core |
+| EOG THD, 0.1 mV peak at 5 Hz | reported | 0.47 to 0.55% | every corner | extracted core |
+| input capacitance across the pins, each pin to ground | reported | 20.7 to 21.9 pF, 11.0 to 11.1 pF | every corner | extracted core |
 | PSRR at 50 Hz (stretch) | at least 60 dB | 87.2 to 112.6 dB | every corner, 16 samples | extracted core |
 | CMRR at 50 Hz (stretch) | at least 80 dB | 89.5 to 130.0 dB | every corner, 16 samples | extracted core |
 
-`signoff run signoff/ingamp.toml` ends SIGNOFF OPEN: every row above is met, and only the model and logic rows fail, each on the pending list. `signoff run signoff/ingamp_core.toml` ends SIGNOFF PASS with zero DRC errors, an LVS match of 104 devices and 15 ports, and the core's own gain row. Both planted faults (a bias mirror drawn at the wrong length, and a cascode wired to the wrong output in the layout script) are caught. The CMFB phase margin is measured on a schematic copy of the core, because the two-injection break sits inside the drawn block.
+Both `signoff run signoff/ingamp.toml` and `signoff run signoff/ingamp_core.toml` end SIGNOFF PASS. The core's run has zero DRC errors, an LVS match of 104 devices and 15 ports, and the core's own gain row. All four planted faults are caught: a bias mirror drawn at the wrong length (`emg_gain`), the NMOS reference drawn with half its fingers (`emg_gain`; in a `signoff sim` of the model bench at tt with the patch applied by hand, it moved the model's EMG gain from 33.9 to 35.9 dB and the band edge at code 8 from 2006 to 2922 Hz, so that the bench's trim rejected the part), a frame loaded on any count of ten or more bits (`logic_bench`), and a cascode wired to the wrong output in the layout script (LVS). `signoff/pending` holds only the channel multiplexer, which is later work. The CMFB phase margin is measured on a schematic copy of the core, because the two-injection break sits inside the drawn block. signoff labels the channel's rows "schematic" because the bias and DACs around the extracted core are schematics.
 
 One step of the offset DAC is 0.25 nA per side at 27 C, about 5% of the live EOG unit's current (4.6 nA at tt), so the held residue of at most 1.06 steps stays near 5% of that current, within the 10% that the EOG band edge tolerates. A part with 0.23 mV of input offset (3 sigma of the measured 0.075 mV) needs offset code 10 or 11 of 15.
 
-The model, the configuration logic with its flow, the datasheet and the multiplexer are not built yet. `signoff/pending` lists each of them with its reason, and `make test` prints that list.
+The model's trim yield (`make model-yield`, 1000 parts per corner drawn from that run's spread before trim) is 100% at every corner, with trimmed band edges of 1892 to 2043 Hz (`doc/model_yield.rst`).
 
 ![Passband in both modes](doc/ac_response.png)
 
