@@ -8,13 +8,6 @@ source [file join $root benches lib band_edge.tcl]
 source [file join $root benches lib model.tcl]
 source [file join $root trim trim.tcl]
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; signoff runs this bench"
-    }
-    return $::env($name)
-}
-
 # one program, stopped on a non-zero exit or a fatal message
 proc run_program {folder name arguments} {
     set log [file join $folder $name.log]
@@ -31,10 +24,10 @@ proc run_program {folder name arguments} {
 }
 
 try {
-    set folder [file normalize [environment SIGNOFF_DIR]]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    set corner [environment SIGNOFF_CORNER]
+    set folder [file normalize [ingamp::band_edge::environment SIGNOFF_DIR]]
+    set header [ingamp::band_edge::environment SIGNOFF_HEADER]
+    set netlist [ingamp::band_edge::environment SIGNOFF_NETLIST]
+    set corner [ingamp::band_edge::environment SIGNOFF_CORNER]
     set top [ingamp::band_edge::top_file $root]
     set fixture [ingamp::band_edge::fixture_file $root]
     set includes [list $header $netlist $top $fixture]

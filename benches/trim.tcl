@@ -12,13 +12,6 @@ source [file join $root trim trim.tcl]
 set dc_limit 0.1e-3
 set f0 101.318359375
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set; signoff runs this bench"
-    }
-    return $::env($name)
-}
-
 proc options {arguments} {
     set input_dc 0
     set thd 0
@@ -63,9 +56,9 @@ proc thd_deck {includes code offset input_dc f0} {
 
 try {
     lassign [options $argv] input_dc thd
-    set folder [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
+    set folder [ingamp::band_edge::environment SIGNOFF_DIR]
+    set header [ingamp::band_edge::environment SIGNOFF_HEADER]
+    set netlist [ingamp::band_edge::environment SIGNOFF_NETLIST]
     set top [ingamp::band_edge::top_file $root]
     set fixture [ingamp::band_edge::fixture_file $root]
 

@@ -6,6 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib band_edge.tcl]
 source [file join $root benches lib model.tcl]
+source [file join $root scripts lib results.tcl]
 source [file join $root trim trim.tcl]
 source [file join $root trim fc_ratio_table.tcl]
 
@@ -29,15 +30,16 @@ proc read_file {path what} {
 
 # Spread of a row at a corner's mismatch samples. The values table keeps rows without samples
 # at the nominal corner only, so the trim bench's own runs beside it are read in that case.
-proc spread {values row figure corner} {
+proc spread {records row figure corner} {
     global values_path
-    if {[catch {ingamp::model::spread $values $row $corner} result]} {
+    set samples [ingamp::model::row_samples $records $row $corner]
+    if {[llength $samples] < 2} {
         set runs [file join [file dirname $values_path] trim]
-        if {[catch {ingamp::model::mean_sigma [ingamp::model::sample_figures $runs $corner $figure]} result]} {
-            error "no spread of $row at $corner in $values_path or its trim runs: $result"
+        if {[catch {ingamp::model::sample_figures $runs $corner $figure} samples]} {
+            error "no spread of $row at $corner in $values_path or its trim runs: $samples"
         }
     }
-    return $result
+    return [ingamp::model::mean_sigma $samples]
 }
 
 proc run_model {folder program parameters name lines options} {
@@ -143,7 +145,10 @@ try {
         error "usage: tclsh scripts/model_yield.tcl VALUES_CSV RUNS DOC PLOT CORNER..."
     }
     set corners [lassign $argv values_path folder doc plot]
-    set values [read_file $values_path "a full signoff run of signoff/ingamp.toml writes it"]
+    if {![file isfile $values_path]} {
+        error "$values_path does not exist; a full signoff run of signoff/ingamp.toml writes it"
+    }
+    set values [ingamp::results::read_values $values_path]
     set folder [file normalize $folder]
 
     set program [file join $folder ingamp_model.vvp]

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib band_edge.tcl]
 source [file join $root benches lib model.tcl]
+source [file join $root scripts lib results.tcl]
 set cases [file join $root tests cases]
 
 # a full parameter set: 2 kHz (EMG) and 20 Hz (EOG) at code 0, G rising 2% a code with C fixed,
@@ -141,18 +142,19 @@ test model-error-1.2 {a missing transistor figure fails} -body {
 
 # spread before trim
 test model-spread-1.1 {mean and sample deviation of one corner's samples only} {
-    lassign [ingamp::model::spread [viewFile model_values.csv $cases] emg_band_edge_before_trim slow] mean sigma count
+    lassign [ingamp::model::mean_sigma [ingamp::model::row_samples \
+        [ingamp::results::read_values [file join $cases model_values.csv]] emg_band_edge_untrimmed slow]] \
+        mean sigma count
     list [format %.6g $mean] [format %.6g $sigma] $count
 } {2000 20 3}
-test model-spread-1.2 {a row with no samples at the corner fails} -body {
-    ingamp::model::spread [viewFile model_values.csv $cases] offset_before_trim fast
-} -returnCodes error -match glob -result {*has 0 mismatch samples of offset_before_trim at fast*}
-test model-spread-1.3 {a garbled value fails} -body {
-    ingamp::model::spread "row,where,value,unit,netlist\nx,tt sample 1,2e3Hz,Hz,extracted" x tt
-} -returnCodes error -match glob -result {*is not a number}
-test model-spread-1.4 {a table without its header fails} -body {
-    ingamp::model::spread "x,tt sample 1,2000,Hz,extracted" x tt
-} -returnCodes error -match glob -result {*does not start with*}
+test model-spread-1.2 {a row with no samples at the corner gives none} {
+    ingamp::model::row_samples [ingamp::results::read_values [file join $cases model_values.csv]] \
+        offset_before_trim fast
+} {}
+test model-spread-1.3 {one sample gives no spread} -body {
+    ingamp::model::mean_sigma [ingamp::model::row_samples \
+        [ingamp::results::read_values [file join $cases model_values.csv]] offset_before_trim slow]
+} -returnCodes error -match glob -result {*1 values give no spread}
 
 test model-samples-1.1 {one figure from each mismatch run of the corner, the nominal run left out} {
     lassign [ingamp::model::mean_sigma \

@@ -30,6 +30,14 @@ proc ::ingamp::band_edge::offset_codes {} {
     return $codes
 }
 
+# A variable that signoff sets for a command bench
+proc ::ingamp::band_edge::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; signoff runs this bench"
+    }
+    return $::env($name)
+}
+
 proc ::ingamp::band_edge::read_text {path} {
     set channel [open $path r]
     try {

@@ -302,33 +302,16 @@ proc ::ingamp::model::error_pct {model transistor} {
     return [expr {100.0 * abs($model - $transistor) / $transistor}]
 }
 
-# Mean, sample standard deviation and count of a row's values at one corner's
-# mismatch samples, from a sign-off values.csv (row,where,value,unit,netlist)
-proc ::ingamp::model::spread {text row corner} {
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "model: the values table does not start with row,where,value,unit,netlist"
-    }
+# Values of a row at one corner's mismatch samples, from the records of a sign-off's values.csv
+# (ingamp::results::read_values); empty where the table keeps the row at the nominal corner only
+proc ::ingamp::model::row_samples {records row corner} {
     set samples {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "model: the values line \"$line\" does not have five fields"
+    foreach record $records {
+        if {[dict get $record row] eq $row && [regexp "^$corner sample \[0-9\]+\$" [dict get $record where]]} {
+            lappend samples [expr {double([dict get $record value])}]
         }
-        lassign $fields name where value
-        if {$name ne $row || ![regexp "^$corner sample \[0-9\]+\$" $where]} {
-            continue
-        }
-        if {![is_number $value]} {
-            error "model: the value \"$value\" of $row at $where is not a number"
-        }
-        lappend samples [expr {double($value)}]
     }
-    if {[llength $samples] < 2} {
-        error "model: the values table has [llength $samples] mismatch samples of $row at $corner,\
-            so there is no spread to draw from"
-    }
-    return [mean_sigma $samples]
+    return $samples
 }
 
 # Counts of values in bins of width from low, as {centre count} pairs; values outside go uncounted
