@@ -96,6 +96,30 @@ Co-simulated logic that does not load
 EOG input range
    The plan put 1% EOG THD at about 0.2 mV peak. The thd_eog bench reads 1.6 to 1.7% there at every corner and 0.47 to 0.55% at 0.1 mV, because the third harmonic grows as the square of the amplitude, so 1% falls near 0.14 mV at tt. The stated EOG input range is 0.1 mV peak, which still covers EOG signals of 0.01 to 0.1 mV. No circuit was changed.
 
+Datasheet benches
+-----------------
+
+Recovery bench lost its step at power-up
+   With the electrodes 0.1 mV apart, the recovery bench stopped with "timestep too small" at ibias during the supply ramp. It now takes at most 5 us steps with gear integration, as the start-up bench does.
+
+Power-up counted from a sample that is not there
+   The recovery script expected a sample at t = 0, but ngspice writes its first one 0.1 us into the ramp, so the power-up interval had no start. It now counts from the first sample.
+
+Code pins that never switched
+   In the code sweep, ``$code-2`` was read by ngspice as the name of a variable, so the lowest trim pin never switched and pairs of codes gave the same band edge. The code is now written ``{$code}``.
+
+Test scratch folder named like a project folder
+   A tcltest scratch folder called ``logic``, made from the project root, was removed by tcltest's cleanup together with the project's own ``logic/``. The logic tests now use a system temporary folder.
+
+Model tests
+-----------
+
+Test parameters at 0.18 Hz
+   The first model test parameters put the band edge at 0.18 Hz, so one Icarus case settled for minutes and timed out under load. The cases now use 2 kHz and 20 Hz band edges.
+
+A garbled values table hidden by the fallback
+   The yield script read the spread before trim from values.csv with a parser of its own and, on any error, fell back to the trim bench's runs, so a garbled table would have gone unnoticed. It now reads the table with the results reader of the datasheet, which fails on a garbled line, and falls back only where the table has fewer than two samples of the row.
+
 Configuration logic
 -------------------
 
