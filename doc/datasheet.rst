@@ -137,7 +137,7 @@ A frame is ten bits, sent mode first and then each code MSB first. sdi is sample
 
 For example, EOG mode with trim code 11 and offset code -3 is sent as ``1 1011 11101``.
 
-Because the varactor bias takes 25 to 60 us to settle after a code step (vref dips by up to 180 mV while the string charges the varactor well), codes should only be changed at reset and at trim, not while the channel records.
+Because the varactor bias takes 25 to 60 us to settle after a code step (vref dipped by up to 180 mV while the string charged the varactor well, in the whole-channel bench on the first-cut schematic), codes should only be changed at reset and at trim, not while the channel records.
 
 Trim
 ----
@@ -149,9 +149,9 @@ Every part is trimmed once, at 27 C and 1.2 V, and both codes are then held over
 
 The insertion needs a supply at 1.2 V, the PTAT reference, the part at 27 C, a DC reading of outp minus outn, and one EMG band-edge measurement, and each code is loaded through the serial port before its reading. The procedure refuses a missing, non-numeric or out-of-range reading with an error.
 
-One offset step is 0.25 nA per side at 27 C, about 5% of the current of the live EOG output unit. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 or 11. The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
+One offset step is 0.25 nA per side at 27 C by design, about 5% of the current of the live EOG output unit. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 or 11 (``trim_3sigma`` bench of the sign-off in the results table, extracted core). The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
 
-The EMG band-edge step between codes is 1.4 to 4.4%, largest at the low codes. The ``ac_codes`` bench sweeps every code in both modes at offset code 0, and the rows ``emg_band_edge_code0``, ``emg_band_edge_code8``, ``emg_band_edge_code15`` and their EOG counterparts in the results table give the tuning range at each corner. These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so they show the tuning range rather than the codes that the trim would pick.
+The EMG band-edge step between codes is 1.3 to 4.9% over the corners, largest at the low codes (``ac_codes`` bench of the sign-off in the results table, extracted core with schematic bias and DACs). The ``ac_codes`` bench sweeps every code in both modes at offset code 0, and the rows ``emg_band_edge_code0``, ``emg_band_edge_code8``, ``emg_band_edge_code15`` and their EOG counterparts in the results table give the tuning range at each corner. These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so they show the tuning range rather than the codes that the trim would pick.
 
 Results
 -------
