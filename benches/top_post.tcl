@@ -1,7 +1,7 @@
 # top post-processing: the logic's pins between the frames, and recovery after EOG
 
 set root [pwd]
-source [file join $root benches lib spectrum.tcl]
+source [file join $root benches lib wrdata.tcl]
 source [file join $root benches lib band_edge.tcl]
 
 # level of each configuration pin between the frames (code 9, short frame ignored)
@@ -39,11 +39,11 @@ try {
     set f0 101.318359375
     set period [expr {1.0 / $f0}]
     set stop [expr {3 * $period}]
-    set columns [ingamp::spectrum::read_run_file top_wave.txt]
-    set times [ingamp::spectrum::column $columns time]
-    set before [ingamp::spectrum::window $times $columns [expr {$stop - $period}] $stop]
-    set reference [ingamp::spectrum::mean [dict get $before ocm]]
-    set recovery [ingamp::spectrum::recovery_time $times [ingamp::spectrum::column $columns ocm] 40e-3 $reference 5e-3]
+    set columns [ingamp::wrdata::read_run_file top_wave.txt]
+    set times [ingamp::wrdata::column $columns time]
+    set before [ingamp::wrdata::window $times $columns [expr {$stop - $period}] $stop]
+    set reference [ingamp::wrdata::mean [dict get $before ocm]]
+    set recovery [ingamp::wrdata::recovery_time $times [ingamp::wrdata::column $columns ocm] 40e-3 $reference 5e-3]
 } on error message {
     puts stderr "top: $message"
     exit 1

@@ -1,14 +1,14 @@
 # ingamp waveform measures: ngspice wrdata records, windows, means, recovery time
 
 package require Tcl 8.6
-package provide ingamp::spectrum 1.0
+package provide ingamp::wrdata 1.0
 
-namespace eval ::ingamp::spectrum {}
+namespace eval ::ingamp::wrdata {}
 
 # Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
-proc ::ingamp::spectrum::read_wrdata {path} {
+proc ::ingamp::wrdata::read_wrdata {path} {
     if {![file isfile $path]} {
-        error "spectrum: waveform file $path does not exist"
+        error "wrdata: waveform file $path does not exist"
     }
     set channel [open $path r]
     set text [read $channel]
@@ -16,11 +16,11 @@ proc ::ingamp::spectrum::read_wrdata {path} {
 
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 2} {
-        error "spectrum: $path has no samples"
+        error "wrdata: $path has no samples"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[llength $names] < 2} {
-        error "spectrum: $path has no column names on its first line"
+        error "wrdata: $path has no column names on its first line"
     }
     foreach name $names {
         dict set columns $name {}
@@ -31,11 +31,11 @@ proc ::ingamp::spectrum::read_wrdata {path} {
         incr row
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != [llength $names]} {
-            error "spectrum: $path line $row has [llength $fields] fields, not [llength $names]"
+            error "wrdata: $path line $row has [llength $fields] fields, not [llength $names]"
         }
         foreach name $names value $fields {
             if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-                error "spectrum: $path line $row has \"$value\", not a number"
+                error "wrdata: $path line $row has \"$value\", not a number"
             }
             dict lappend columns $name $value
         }
@@ -43,20 +43,20 @@ proc ::ingamp::spectrum::read_wrdata {path} {
     return $columns
 }
 
-proc ::ingamp::spectrum::column {columns name} {
+proc ::ingamp::wrdata::column {columns name} {
     if {![dict exists $columns $name]} {
-        error "spectrum: no column \"$name\" (there are [dict keys $columns])"
+        error "wrdata: no column \"$name\" (there are [dict keys $columns])"
     }
     return [dict get $columns $name]
 }
 
 # Time after `edge` until the signal last lies outside reference +- tolerance; 0 if it never leaves
-proc ::ingamp::spectrum::recovery_time {times values edge reference tolerance} {
+proc ::ingamp::wrdata::recovery_time {times values edge reference tolerance} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "spectrum: [llength $times] times and [llength $values] values do not make a waveform"
+        error "wrdata: [llength $times] times and [llength $values] values do not make a waveform"
     }
     if {$edge < [lindex $times 0] || $edge > [lindex $times end]} {
-        error "spectrum: the edge at $edge s is outside the record"
+        error "wrdata: the edge at $edge s is outside the record"
     }
     set last_outside {}
     foreach t $times value $values {
@@ -68,15 +68,15 @@ proc ::ingamp::spectrum::recovery_time {times values edge reference tolerance} {
         return 0.0
     }
     if {$last_outside == [lindex $times end]} {
-        error "spectrum: the signal has not recovered by the end of the record"
+        error "wrdata: the signal has not recovered by the end of the record"
     }
     return [expr {$last_outside - $edge}]
 }
 
 # Every column restricted to from <= time <= to
-proc ::ingamp::spectrum::window {times columns from to} {
+proc ::ingamp::wrdata::window {times columns from to} {
     if {$from >= $to} {
-        error "spectrum: window $from to $to s is empty"
+        error "wrdata: window $from to $to s is empty"
     }
     set keep {}
     set index 0
@@ -87,7 +87,7 @@ proc ::ingamp::spectrum::window {times columns from to} {
         incr index
     }
     if {[llength $keep] < 4} {
-        error "spectrum: the record has [llength $keep] samples between $from and $to s"
+        error "wrdata: the record has [llength $keep] samples between $from and $to s"
     }
     set result {}
     dict for {name values} $columns {
@@ -100,9 +100,9 @@ proc ::ingamp::spectrum::window {times columns from to} {
     return $result
 }
 
-proc ::ingamp::spectrum::mean {values} {
+proc ::ingamp::wrdata::mean {values} {
     if {[llength $values] == 0} {
-        error "spectrum: the mean of no values"
+        error "wrdata: the mean of no values"
     }
     set sum 0.0
     foreach value $values {
@@ -112,9 +112,9 @@ proc ::ingamp::spectrum::mean {values} {
 }
 
 # A waveform that the deck wrote in its signoff run folder
-proc ::ingamp::spectrum::read_run_file {name} {
+proc ::ingamp::wrdata::read_run_file {name} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        error "spectrum: SIGNOFF_DIR is not set; signoff runs this script after the deck"
+        error "wrdata: SIGNOFF_DIR is not set; signoff runs this script after the deck"
     }
     return [read_wrdata [file join $::env(SIGNOFF_DIR) $name]]
 }
