@@ -8,11 +8,22 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim test tcltest signoff pending trim-table plots clean
 
+# A failed recipe must not leave a file that looks up to date
+.DELETE_ON_ERROR:
+
+# built views that the benches read
+GDS := build/gds/ingamp_core.gds
+EXTRACTED := build/extracted/ingamp_core.spice
+MERGED := build/extracted/ingamp_core_merged.spice
+COSIM := build/cosim/ingamp_ctrl_top.vvp
+LAYOUT_SOURCES := $(filter-out layout/rules.py,$(wildcard layout/*.py))
+CORE_SCHEMATIC := circuits/ingamp_core.spice $(shell sed -n 's/^\.include[ \t]*"\{0,1\}\([^" \t]*\).*/\1/p' circuits/ingamp_core.spice)
+
 # targets of the model, the logic and the datasheet
 include $(wildcard mk/*.mk)
 
 # whole channel at tt, then the results table of that run
-sim:
+sim: $(MERGED) $(COSIM)
 	$(SIGNOFF) sim signoff/ingamp.toml top --corner tt --out build/sim
 	cat build/sim/spec/table.md
 
@@ -22,7 +33,7 @@ test: signoff rules pending tcltest
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: layout merge cosim
+signoff: $(MERGED) $(COSIM)
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
@@ -36,28 +47,34 @@ signoff: layout merge cosim
 
 # drawn core, from the kit's PCells (build/gds is never committed)
 .PHONY: layout
-layout:
+layout: $(GDS)
+
+$(GDS): $(LAYOUT_SOURCES)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ingamp_core.py
 
 # Magic gives every drawn finger its own device. With the 5380 varactor fingers apart, ac_core
 # took 71 s at tt instead of 2 s, so the sign-off simulates the core with parallel fingers merged.
 .PHONY: merge
-merge: layout
+merge: $(MERGED)
+
+$(MERGED): $(GDS) $(CORE_SCHEMATIC) signoff/ingamp_core.toml scripts/merge_fingers.tcl
 	$(SIGNOFF) extract -D merged= signoff/ingamp_core.toml ingamp_core
-	$(TCLSH) scripts/merge_fingers.tcl build/extracted/ingamp_core.spice build/extracted/ingamp_core_merged.spice
+	$(TCLSH) scripts/merge_fingers.tcl $(EXTRACTED) $@
 
 # configuration logic for the whole-channel bench's d_cosim (Icarus)
 .PHONY: cosim
-cosim:
-	mkdir -p build/cosim
-	iverilog -g2012 -o build/cosim/ingamp_ctrl_top.vvp -s ingamp_ctrl_top benches/top_ctrl.sv logic/ingamp_ctrl.sv
+cosim: $(COSIM)
+
+$(COSIM): benches/top_ctrl.sv logic/ingamp_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s ingamp_ctrl_top benches/top_ctrl.sv logic/ingamp_ctrl.sv
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # EMG band edge against code at tt, for the trim procedure
-trim-table: merge
+trim-table: $(MERGED)
 	$(TCLSH) trim/make_table.tcl
 
 # datasheet plots (needs gnuplot)
@@ -66,8 +83,8 @@ plots:
 
 # LU.b and wide-metal spacing on the drawn core, alongside the kit's deck
 .PHONY: rules
-rules: layout
-	$(PYTHON_EXE) layout/rules.py build/gds/ingamp_core.gds ingamp_core
+rules: $(GDS)
+	$(PYTHON_EXE) layout/rules.py $(GDS) ingamp_core
 
 clean:
 	rm -rf build
@@ -77,7 +94,7 @@ clean:
 CROSSINGS := ss_cold_low ff_hot_low ff_cold_high ss_bcs ff_wcs
 CROSSING_BENCHES := supply ac_emg ac_eog margins stb_cmfb startup trim
 .PHONY: crossings
-crossings: merge
+crossings: $(MERGED)
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
@@ -92,5 +109,5 @@ crossings: merge
 
 # picture of the drawn core for the README
 .PHONY: layout-plot
-layout-plot: layout
+layout-plot: $(GDS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) doc/layout_png.py
