@@ -8,7 +8,7 @@ MODEL_CORNERS := tt slow fast
 .PHONY: model-params model-yield
 
 # parameter file of the logic testbench, from the model bench at tt
-model-params:
+model-params: $(MERGED)
 	rm -rf $(MODEL_BUILD)/model-params
 	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner tt --out $(MODEL_BUILD)/model-params
 	@test -f $(MODEL_BUILD)/model-params/spec/model/tt/ingamp_model.params || \
@@ -17,7 +17,7 @@ model-params:
 		tail -n +2 $(MODEL_BUILD)/model-params/spec/model/tt/ingamp_model.params; } > model/ingamp_model_tt.params
 
 # trimmed band edge of 1000 model parts per corner, from the last sign-off's spread before trim
-model-yield:
+model-yield: $(MERGED)
 	@test -f $(MODEL_VALUES) || { echo "$(MODEL_VALUES) is missing; run the sign-off first"; exit 1; }
 	@set -e; for corner in $(MODEL_CORNERS); do \
 		rm -rf $(MODEL_BUILD)/model-yield/$$corner; \
