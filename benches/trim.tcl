@@ -74,10 +74,21 @@ try {
         [ingamp::band_edge::retarget_header [ingamp::band_edge::read_text $header] 27 1.2]
     set trim_includes [list $trim_header $netlist $top $fixture]
     set start $ingamp::trim::start_code
-    set outputs [ingamp::band_edge::offset_run $folder trim_offset $trim_includes $start \
+    set session [ingamp::band_edge::offset_session $folder trim_offset $trim_includes $start \
         [list input_dc $input_dc]]
-    set offset_trim [ingamp::trim::choose_offset [list dict get $outputs]]
-    set offset [dict get $offset_trim code]
+    try {
+        set offset_trim [ingamp::trim::choose_offset [list ingamp::band_edge::offset_reading $session]]
+        set offset [dict get $offset_trim code]
+
+        # both neighbours of the chosen code, for the residue's slope
+        set lower [expr {max($offset - 1, $ingamp::trim::offset_lowest)}]
+        set upper [expr {min($offset + 1, $ingamp::trim::offset_highest)}]
+        set step [expr {abs([ingamp::band_edge::offset_reading $session $upper]
+            - [ingamp::band_edge::offset_reading $session $lower]) / double($upper - $lower)}]
+        set operating_points [dict size [ingamp::band_edge::offset_readings $session]]
+    } finally {
+        ingamp::band_edge::offset_close $session
+    }
 
     # then the band-edge code, with that offset code applied
     set untrimmed [dict get [ingamp::band_edge::run $folder trim_emg $trim_includes emg $start \
@@ -93,9 +104,6 @@ try {
         [list offset $offset input_dc [expr {$input_dc + $dc_limit}]]]
 
     # residue in DAC steps, from the slope of the trim readings around the chosen code
-    set lower [expr {max($offset - 1, $ingamp::trim::offset_lowest)}]
-    set upper [expr {min($offset + 1, $ingamp::trim::offset_highest)}]
-    set step [expr {abs([dict get $outputs $upper] - [dict get $outputs $lower]) / double($upper - $lower)}]
     if {!($step > 0)} {
         error "the trim readings do not change around offset code $offset"
     }
@@ -104,6 +112,7 @@ try {
     set figures [list \
         "offset_code = $offset" \
         "offset_readings = [dict get $offset_trim measurements]" \
+        "offset_operating_points = $operating_points" \
         "offset_out_untrimmed_mv = [format %.4g [expr {1e3 * [dict get $offset_trim untrimmed]}]]" \
         "offset_out_trimmed_mv = [format %.4g [expr {1e3 * [dict get $offset_trim offset]}]]" \
         "fc_emg_untrimmed_hz = [format %.6g $untrimmed]" \

@@ -329,7 +329,7 @@ proc ::ingamp::band_edge::run {folder name includes mode code {settings {}}} {
     return $values
 }
 
-# Output offset in V for each offset code, as a dict
+# Output offset in V for each offset code, as a dict, from one deck that solves every code
 proc ::ingamp::band_edge::offset_run {folder name includes code {settings {}}} {
     set names supply_v
     foreach offset [offset_codes] {
@@ -352,4 +352,172 @@ proc ::ingamp::band_edge::offset_outputs {values where} {
         dict set outputs $offset [dict get $values [offset_name $offset]]
     }
     return $outputs
+}
+
+# Offset session: one ngspice kept open in pipe mode on the offset circuit, which solves
+# only the codes that the trim search asks for. We keep it open because loading the kit's
+# models and the extracted core takes longer than one operating point.
+namespace eval ::ingamp::band_edge {
+    # by handle: log, channel, supply and the readings so far
+    variable sessions [dict create]
+    variable session_count 0
+    # lines that one command may print before its end marker
+    variable session_lines 100000
+}
+
+proc ::ingamp::band_edge::session_deck {includes code {settings {}}} {
+    check_code $code
+    lassign [settings $settings] offset input_dc
+    set lines [circuit "* ingamp output offset, one offset code at a time, EOG mode, code $code" \
+        $includes eog $code 0 $input_dc]
+    lappend lines ".end"
+    return "[join $lines \n]\n"
+}
+
+proc ::ingamp::band_edge::offset_session {folder name includes code {settings {}}} {
+    variable sessions
+    variable session_count
+
+    set folder [file normalize $folder]
+    set deck [write_text [file join $folder $name.sp] [session_deck $includes $code $settings]]
+    set log [file join $folder $name.log]
+    write_text $log ""
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open "|[list stdbuf -oL ngspice -p $deck] 2>@1" r+]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -buffering line -translation lf
+    set session "offset_session[incr session_count]"
+    dict set sessions $session [dict create log $log channel $channel supply {} readings [dict create]]
+
+    try {
+        set values [session_command $session [list "set num_threads=1" \
+            "let supply_v = @vsupply\[dc\]" "echo \"supply_v = \$&supply_v\""] supply_v]
+    } on error message {
+        catch {offset_close $session}
+        error $message
+    }
+    dict set sessions $session supply [dict get $values supply_v]
+    return $session
+}
+
+# Send commands, read up to their end marker, and return the named values
+proc ::ingamp::band_edge::session_command {session commands names} {
+    variable sessions
+    variable session_lines
+
+    if {![dict exists $sessions $session]} {
+        error "band edge: no open offset session \"$session\""
+    }
+    set channel [dict get $sessions $session channel]
+    set log [dict get $sessions $session log]
+    set marker "end_of_command_[clock clicks]"
+    try {
+        foreach command $commands {
+            puts $channel $command
+        }
+        puts $channel "echo $marker"
+        flush $channel
+    } on error message {
+        error "ngspice stopped before it took its commands ($message); see $log"
+    }
+
+    set text {}
+    set done 0
+    for {set count 0} {$count < $session_lines} {incr count} {
+        if {[gets $channel line] < 0} {
+            break
+        }
+        if {[string trim $line] eq $marker} {
+            set done 1
+            break
+        }
+        append text $line \n
+    }
+    set output [open $log a]
+    puts -nonewline $output $text
+    close $output
+    if {!$done && [eof $channel]} {
+        error "ngspice ended before it finished its commands; see $log"
+    }
+    if {!$done} {
+        error "ngspice printed $count lines without finishing its commands; see $log"
+    }
+    try {
+        return [measures $text $names]
+    } on error message {
+        error "$message; see $log"
+    }
+}
+
+# Output offset in V at one offset code, checked for a valid operating point; a code
+# already solved is not solved again
+proc ::ingamp::band_edge::offset_reading {session offset} {
+    variable sessions
+    variable offset_lowest
+    variable offset_highest
+
+    if {![dict exists $sessions $session]} {
+        error "band edge: no open offset session \"$session\""
+    }
+    if {![string is integer -strict $offset] || $offset < $offset_lowest || $offset > $offset_highest} {
+        error "band edge: offset code \"$offset\" is not $offset_lowest to $offset_highest"
+    }
+    if {[dict exists $sessions $session readings $offset]} {
+        return [dict get $sessions $session readings $offset]
+    }
+
+    set supply [dict get $sessions $session supply]
+    set bits [expr {$offset & 31}]
+    set commands {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend commands "alter voffset$bit dc = [expr {($bits >> $bit) & 1 ? $supply : 0}]"
+    }
+    set name [offset_name $offset]
+    set common [common_name $offset]
+    lappend commands "op" \
+        "let $name = v(outp) - v(outn)" \
+        "let $common = (v(outp) + v(outn)) / 2" \
+        "echo \"$name = \$&$name\"" \
+        "echo \"$common = \$&$common\""
+    set values [session_command $session $commands [list $name $common]]
+    try {
+        check_common [dict get $values $common] $supply "at offset code $offset"
+    } on error message {
+        error "$message; see [dict get $sessions $session log]"
+    }
+    dict set sessions $session readings $offset [dict get $values $name]
+    return [dict get $values $name]
+}
+
+# Readings so far, as a dict of offset code and output offset
+proc ::ingamp::band_edge::offset_readings {session} {
+    variable sessions
+    if {![dict exists $sessions $session]} {
+        error "band edge: no open offset session \"$session\""
+    }
+    return [dict get $sessions $session readings]
+}
+
+proc ::ingamp::band_edge::offset_close {session} {
+    variable sessions
+    if {![dict exists $sessions $session]} {
+        return
+    }
+    set channel [dict get $sessions $session channel]
+    set log [dict get $sessions $session log]
+    dict unset sessions $session
+    catch {
+        puts $channel quit
+        flush $channel
+    }
+    set output [open $log a]
+    catch {puts -nonewline $output [read $channel]}
+    close $output
+    if {[catch {close $channel} message]} {
+        error "ngspice did not end cleanly ($message); see $log"
+    }
 }
