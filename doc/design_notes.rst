@@ -96,6 +96,45 @@ Co-simulated logic that does not load
 EOG input range
    The plan put 1% EOG THD at about 0.2 mV peak. The thd_eog bench reads 1.6 to 1.7% there at every corner and 0.47 to 0.55% at 0.1 mV, because the third harmonic grows as the square of the amplitude, so 1% falls near 0.14 mV at tt. The stated EOG input range is 0.1 mV peak, which still covers EOG signals of 0.01 to 0.1 mV. No circuit was changed.
 
+Offset search time
+   The trim bench's offset deck solved all 32 offset codes in one ngspice run (35 s of a 47 s trim run at tt on the extracted core) before the bisection read about nine of them. Every ngspice start loads the kit and the extracted core, and one operating point takes about 1.3 s because it runs gmin stepping every time, so separate runs per code would not have been faster. The search now drives one ngspice kept open in pipe mode (``ngspice -p``), which loads once (1.7 s) and solves only the codes that the bisection and the residue's two neighbours ask for (8 or 9 operating points, 8 s at tt). On the same part the trim figures were identical (code 8, 2005.9 Hz, EOG 19.02 Hz, residue 0.0084 steps), and ``offset_session.test`` reads four recorded parts both ways and gets the same code from each.
+
+THD settling
+   The THD benches settle five periods of 101.318359375 Hz and analyse the sixth, at a 10 us maximum step. Shorter settling was tried by rerunning the thd_emg deck with only the ``.tran`` stop time changed, on the extracted core before the compact bank, at tt and slow (THD without and with 0.1 mV of electrode DC):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - settling periods
+        - tt (%)
+        - slow (%)
+      * - 1
+        - 0.2533 / 0.3321
+        - not run
+      * - 2
+        - 0.2322 / 0.3117
+        - 0.2024 / 0.2285
+      * - 3
+        - 0.2296 / 0.3094
+        - 0.1781 / 0.2047
+      * - 4
+        - not run
+        - 0.1658 / 0.1930
+      * - 5 (kept)
+        - 0.2293 / 0.3091
+        - 0.1595 / 0.1868
+      * - 7
+        - not run
+        - 0.1544 / 0.1821
+
+   At tt two periods agree with five within 1.3%, but at slow four periods still read 3.9% high, so no cut meets 2% at every corner and the decks keep five. At slow the figure is still falling at five periods (3.3% above seven), which errs on the pessimistic side of the 1% row.
+
+``make sim`` on a fresh clone
+   The whole-channel bench needs the merged extraction and the compiled logic, but ``sim`` had no prerequisites and ``layout``, ``merge`` and ``cosim`` were phony targets, so ``make sim`` stopped within a second on a fresh clone. The GDS, the merged extraction and the co-simulation object are now file targets with their sources as prerequisites, built once per make run, and CI runs ``make sim`` before ``make test``.
+
+Hand-made decks and the kit's models
+   A deck run outside ``signoff`` found no PSP model (``Unknown model type psp103va``). The script that records offset sweeps for the tests points ``SPICE_USERINIT_DIR`` at signoff's own ``.spiceinit``.
+
 Datasheet benches
 -----------------
 
