@@ -8,10 +8,17 @@
 * set on the extracted core.
 .param varactor_finger_width=10u
 .param varactor_length=10u
-* 26 pF at code 8, for 2 kHz on the EMG node's conductance once extracted
+* provisional sizes for the compact bank, about half of the former CL
 .param varactor_ch_fingers=150
-* 460 pF at code 8, for 19.4 Hz (the middle of 15 to 25 Hz on a log scale) on the EOG node's 60 nS
-.param varactor_cl_fingers=2540
+.param varactor_cl_fingers=1300
+
+* MIM in parallel with each varactor, top plate on the switched gate, bottom plate on vctrl
+* The kit's deck holds all MIM to 174800 um2 (MIM.gR), so CH and CL share about 168000 um2 in
+* the ratio of their fingers. The layout draws each as equal tiles of the same total area.
+.param mim_ch_width=93u
+.param mim_ch_length=93u
+.param mim_cl_width=274u
+.param mim_cl_length=274u
 
 .subckt ingamp_varactor outp outn vctrl vref en en_b park park_b vss
 
@@ -38,5 +45,11 @@ xvaractor_ch_p vss gate_ch_p vss vctrl sg13_hv_pmos w={varactor_ch_fingers*varac
 xvaractor_ch_n vss gate_ch_n vss vctrl sg13_hv_pmos w={varactor_ch_fingers*varactor_finger_width} l={varactor_length} ng={varactor_ch_fingers}
 xvaractor_cl_p vss gate_cl_p vss vctrl sg13_hv_pmos w={varactor_cl_fingers*varactor_finger_width} l={varactor_length} ng={varactor_cl_fingers}
 xvaractor_cl_n vss gate_cl_n vss vctrl sg13_hv_pmos w={varactor_cl_fingers*varactor_finger_width} l={varactor_length} ng={varactor_cl_fingers}
+
+* MIM, one per varactor
+xmim_ch_p gate_ch_p vctrl cap_cmim w={mim_ch_width} l={mim_ch_length}
+xmim_ch_n gate_ch_n vctrl cap_cmim w={mim_ch_width} l={mim_ch_length}
+xmim_cl_p gate_cl_p vctrl cap_cmim w={mim_cl_width} l={mim_cl_length}
+xmim_cl_n gate_cl_n vctrl cap_cmim w={mim_cl_width} l={mim_cl_length}
 
 .ends ingamp_varactor

@@ -1,6 +1,8 @@
-"""Drawn ingamp core: device rows over net channels, varactor bank below, trunks on the right."""
+"""Drawn ingamp core: abutted varactor rows under a MIM array, amplifier rows above, trunks on the right."""
 
+import math
 import os
+import re
 import sys
 
 kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
@@ -10,6 +12,7 @@ import pya
 import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
 
 OUTPUT = "build/gds/ingamp_core.gds"
+VARACTOR_CIRCUIT = "circuits/ingamp_varactor.spice"
 PORTS = "inp inn outp outn vctrl vref mode nb pb vcn vcp fold_p fold_n vdd vss".split()
 
 LAYERS = {
@@ -22,10 +25,77 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
-ROW_WIDTH = 1300.0
+CORE_WIDTH = 1000.0
 DEVICE_GAP = 2.0
 TRACK_PITCH = 0.7
 TRUNK_PITCH = 0.8
+
+# varactor rows, in um from the active edge
+BAR_HEIGHT = 0.5
+TAP_SPACE = 0.45
+ROW_GAP = 0.3
+TRACK_SLOTS = [1.0, 2.5, 4.0, 5.5, 7.0, 8.5]
+GATES = ["gate_cl_p", "gate_cl_n", "gate_ch_p", "gate_ch_n"]
+
+# MIM tiles: the kit allows 5625 um2 a device. A vertical gap holds one drop to each tile's top plate.
+MIM_MAX_SIDE = 75.0
+MIM_MAX_AREA = 5600.0
+MIM_GAP_X = 3.0
+MIM_GAP_Y = 4.6
+
+
+class SizeError(Exception):
+    pass
+
+
+# sizes from the circuit
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", text.strip(), re.I)
+    if not match:
+        raise SizeError(f"'{text}' is not a number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+    return float(match[1]) * scale.get((match[2] or "").lower(), 1.0)
+
+
+def circuit_sizes(path):
+    """Finger counts and MIM sides (um) from the varactor circuit's .param lines."""
+    if not os.path.isfile(path):
+        raise SizeError(f"{path} does not exist")
+    found = {}
+    with open(path) as netlist:
+        for line in netlist:
+            match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
+            if match:
+                found[match[1].lower()] = match[2]
+    sizes = {}
+    for name in ("varactor_ch_fingers", "varactor_cl_fingers"):
+        if name not in found:
+            raise SizeError(f"{path} has no .param {name}")
+        value = spice_number(found[name])
+        if value < 1 or value != int(value):
+            raise SizeError(f"{path}: {name}={found[name]} is not a whole number of fingers")
+        sizes[name] = int(value)
+    for name in ("varactor_finger_width", "varactor_length", "mim_ch_width", "mim_ch_length", "mim_cl_width", "mim_cl_length"):
+        if name not in found:
+            raise SizeError(f"{path} has no .param {name}")
+        value = spice_number(found[name]) * 1e6
+        if value <= 0:
+            raise SizeError(f"{path}: {name}={found[name]} is not a positive length")
+        sizes[name] = round(value, 3)
+    return sizes
+
+
+try:
+    if os.path.exists(OUTPUT):
+        os.remove(OUTPUT)
+    SIZES = circuit_sizes(VARACTOR_CIRCUIT)
+except SizeError as error:
+    raise SystemExit(f"ingamp_core.py: {error}; no GDS written")
+
+FINGER_WIDTH = SIZES["varactor_finger_width"]
+FINGER_LENGTH = SIZES["varactor_length"]
+FINGER_PITCH = FINGER_LENGTH + 0.38
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -102,14 +172,6 @@ def draw_mos(dev, x, y, row):
     rect("GatPoly", x - 0.6, poly_top, polys[-1][2], poly_top + 0.3)
     rect("Cont", x - 0.53, poly_top + 0.07, x - 0.37, poly_top + 0.23)
     rect("Metal1", x - 0.6, poly_top, x - 0.3, poly_top + 0.3)
-    if shorted and dev["w"] >= 1:
-        # a long bank gate is strapped along its whole length
-        rect("Metal1", polys[0][0], poly_top + 0.02, polys[-1][2], poly_top + 0.28)
-        rect("Metal1", x - 0.6, poly_top + 0.02, polys[0][0], poly_top + 0.28)
-        xc = polys[0][0] + 0.2
-        while xc + 0.36 < polys[-1][2]:
-            rect("Cont", xc, poly_top + 0.07, xc + 0.16, poly_top + 0.23)
-            xc += 2.0
     pin(dev["g"], x - 0.45, poly_top + 0.15, 1, row)
 
     # source bar below, drain bar above
@@ -134,8 +196,6 @@ def draw_mos(dev, x, y, row):
         far = right + 1.6
         well_top = max(bbox.top, poly_top + 0.7)
         rect("NWell", x - 4.3, y - 3.7, far, well_top)
-        if kind == "pmosHV":
-            rect("ThickGateOx", x - 4.3, y - 3.7, far, well_top)
     return max(far, bbox.right)
 
 
@@ -162,12 +222,36 @@ def cmim(size, top_net, bottom_net):
     return dict(kind="cmim", w=size, top=top_net, bottom=bottom_net)
 
 
-# rows and channels
+def footprint(dev):
+    """Width that a device takes in a row, for packing."""
+    if dev["kind"] == "cmim":
+        return left_offset(dev) + dev["w"] + 3.8 + DEVICE_GAP
+    pitch = max(dev["l"], 0.13) + 0.38 if dev["l"] >= 0.5 else dev["l"] + 0.62
+    far = 1.6 if dev["kind"].startswith("pmos") and dev["b"] else 1.0
+    return left_offset(dev) + dev["ng"] * pitch + 0.3 + far + DEVICE_GAP
 
-def draw_row(devices, y, row, substrate_tie=True, well=None):
-    """Places devices left to right on one baseline, then the row's channel of net tracks.
 
-    Returns the channel's top edge and the row's right end.
+# amplifier rows and their tracks
+
+def free_tracks(row, low, count):
+    """Track heights from low upwards that clear every Metal2 pad of the row's pins."""
+    blocked = [jy for _, _, jy, r in jumpers if r == row]
+    heights = []
+    y = low
+    for _ in range(100000):
+        if len(heights) == count:
+            return heights
+        if all(abs(y - jy) >= 0.62 for jy in blocked) and (not heights or y - heights[-1] >= TRACK_PITCH - 1e-9):
+            heights.append(round(y, 3))
+        y += 0.05
+    raise SystemExit(f"ingamp_core.py: no room for the tracks of row {row}")
+
+
+def draw_row(devices, y, row):
+    """Places devices left to right on one baseline over a substrate tie, then the net tracks.
+
+    Tracks go over the devices wherever they clear the pins' pads, and above them otherwise.
+    Returns the row's top edge and right end.
     """
     x = 3.0
     top_edge = y + 1.0
@@ -181,32 +265,29 @@ def draw_row(devices, y, row, substrate_tie=True, well=None):
             right = draw_mos(dev, x, y, row)
             top_edge = max(top_edge, y + dev["w"] + 1.3)
         x = right + DEVICE_GAP
-    if substrate_tie:
-        pcell("ptap1", {"w": "%gu" % round(x - first + 1.0, 1), "l": "1u"}, first - 2.5, y - 5.6)
-        pin("vss", first - 1.85, y - 5.1, 1, row)
-    if well:
-        rect("NWell", first, y - 3.7, x - DEVICE_GAP, y + well)
-        rect("ThickGateOx", first, y - 3.7, x - DEVICE_GAP, y + well)
+    pcell("ptap1", {"w": "%gu" % round(x - first + 1.0, 1), "l": "1u"}, first - 2.5, y - 5.6)
+    pin("vss", first - 1.85, y - 5.1, 1, row)
 
     nets = []
     for net, _, _, r in jumpers:
         if r == row and net not in nets:
             nets.append(net)
-    track_y = {net: top_edge + 0.8 + i * TRACK_PITCH for i, net in enumerate(nets)}
+    heights = free_tracks(row, y - 4.3, len(nets))
+    track_y = dict(zip(nets, heights))
     for net, jx, jy, r in jumpers:
         if r != row:
             continue
         ty = track_y[net]
-        rect("Metal3", jx - 0.15, jy, jx + 0.15, ty + 0.15)
+        rect("Metal3", jx - 0.15, min(jy, ty - 0.15), jx + 0.15, max(jy, ty + 0.15))
         rect("Via2", jx - 0.095, ty - 0.095, jx + 0.095, ty + 0.095)
     for net in nets:
         x_left = min(jx for n, jx, _, r in jumpers if r == row and n == net)
         tracks.append((net, track_y[net], x_left))
-    return top_edge + 0.8 + len(nets) * TRACK_PITCH, x
+    return max(top_edge, max(heights) + 0.6), x
 
 
 def draw_trunks(x0):
-    """One vertical Metal3 trunk per net, fed by every channel track of that net."""
+    """One vertical Metal3 trunk per net, fed by every track of that net."""
     nets = []
     for net, _, _ in tracks:
         if net not in nets:
@@ -231,28 +312,188 @@ def draw_trunks(x0):
     return x0 + len(nets) * TRUNK_PITCH
 
 
-# varactor bank, CH and CL of both sides interleaved
+# varactor bank
 
 def varactor_units():
-    """2540 CL and 150 CH fingers per side, the sides alternating.
+    """CL in 20-finger and CH in 10-finger units, the two sides alternating.
 
-    CH goes last, into the rows next to its switches. Spread over every row, it brought a
-    full-width gate track into each, and the extracted EMG band edge fell by 7%.
+    CH comes last, into the rows next to the amplifier and its switches. Spread over every row,
+    it brought a full-width gate track into each, and the extracted EMG band edge fell by 7%.
     """
-    units = [("gate_cl_p", 20), ("gate_cl_n", 20)] * 127
-    return units + [("gate_ch_p", 10), ("gate_ch_n", 10)] * 15
+    units = []
+    for gate_p, gate_n, fingers, unit in (("gate_cl_p", "gate_cl_n", SIZES["varactor_cl_fingers"], 20),
+                                         ("gate_ch_p", "gate_ch_n", SIZES["varactor_ch_fingers"], 10)):
+        left = fingers
+        while left > 0:
+            units += [(gate_p, min(unit, left)), (gate_n, min(unit, left))]
+            left -= unit
+    return units
 
 
-def bank_rows():
-    rows, row, width = [], [], 0.0
+def bank_rows(row_fingers):
+    """Units packed into rows of row_fingers, a unit split where a row ends: [[(gate, count)]]."""
+    rows, row, used = [], [], 0
     for gate, fingers in varactor_units():
-        span = fingers * 10.38 + 4.0
-        if row and width + span > ROW_WIDTH:
-            rows.append(row)
-            row, width = [], 0.0
-        row.append(mos("pmosHV", 10, 10, fingers, "vss", gate, "vss", "vctrl"))
-        width += span
-    return rows + [row]
+        while fingers:
+            take = min(fingers, row_fingers - used)
+            row.append((gate, take))
+            used += take
+            fingers -= take
+            if used == row_fingers:
+                rows.append(row)
+                row, used = [], 0
+    return rows + ([row] if row else [])
+
+
+def draw_bank_row(segments, x0, y, bar_below):
+    """One pmosHV PCell with a finger per gate, the fingers of each unit joined by a poly bar.
+
+    Sources and drains all go to vss on a track over the gates. Each unit's bar goes to its
+    gate track through one Metal1 strap over its middle finger. Returns {net: track y}.
+    """
+    fingers = sum(count for _, count in segments)
+    params = {"w": "%gu" % round(FINGER_WIDTH * fingers, 3), "l": "%gu" % FINGER_LENGTH, "ng": str(fingers)}
+    shapes, _ = pcell("pmosHV", params, x0, y)
+    strips = sorted((x0 + a, y + b, x0 + c, y + e) for a, b, c, e in shapes["Metal1"])
+    polys = sorted((x0 + a, y + b, x0 + c, y + e) for a, b, c, e in shapes["GatPoly"])
+    poly_low, poly_high = min(p[1] for p in polys), max(p[3] for p in polys)
+
+    nets = ["vss"] + [gate for gate in GATES if any(g == gate for g, _ in segments)]
+    slots = TRACK_SLOTS if bar_below else [FINGER_WIDTH - s for s in TRACK_SLOTS]
+    track_y = {net: y + slots[i] for i, net in enumerate(nets)}
+
+    for strip in strips:
+        xc = (strip[0] + strip[2]) / 2
+        rect("Metal1", xc - 0.15, track_y["vss"] - 0.25, xc + 0.15, track_y["vss"] + 0.25)
+        rect("Via1", xc - 0.095, track_y["vss"] - 0.095, xc + 0.095, track_y["vss"] + 0.095)
+
+    bar_low = poly_low - BAR_HEIGHT if bar_below else poly_high
+    bar_mid = bar_low + BAR_HEIGHT / 2
+    start = 0
+    for gate, count in segments:
+        chosen = polys[start:start + count]
+        left, right = chosen[0][0], chosen[-1][2]
+        rect("GatPoly", left, bar_low, right, bar_low + BAR_HEIGHT)
+        rect("Metal1", left, bar_mid - 0.17, right, bar_mid + 0.17)
+        for poly in chosen:
+            for offset in (2.5, 5.0, 7.5):
+                xc = poly[0] + offset * FINGER_LENGTH / 10.0
+                rect("Cont", xc - 0.08, bar_mid - 0.08, xc + 0.08, bar_mid + 0.08)
+        middle = chosen[len(chosen) // 2]
+        xj = (middle[0] + middle[2]) / 2
+        ty = track_y[gate]
+        rect("Metal1", xj - 0.15, min(bar_mid, ty - 0.25), xj + 0.15, max(bar_mid, ty + 0.25))
+        rect("Via1", xj - 0.095, ty - 0.095, xj + 0.095, ty + 0.095)
+        start += count
+
+    for net, ty in track_y.items():
+        tracks.append((net, ty, x0 - 0.5))
+    return track_y
+
+
+def draw_bank(y0, row_fingers):
+    """Rows in pairs about a shared ntap strip, bars on the outer sides, one well for all.
+
+    Returns the bank's box, the tracks of each gate net and the ntap strips' heights.
+    """
+    rows = bank_rows(row_fingers)
+    x0 = 3.0
+    width = row_fingers * FINGER_PITCH + 0.3
+    gate_tracks = {gate: [] for gate in GATES}
+    taps = []
+    y = y0 + BAR_HEIGHT + 0.18
+    for pair in range(0, len(rows), 2):
+        below = draw_bank_row(rows[pair], x0, y, True)
+        tap_y = y + FINGER_WIDTH + TAP_SPACE
+        pcell("ntap1", {"w": "%gu" % round(width, 2), "l": "1u"}, x0, tap_y)
+        taps.append(tap_y + 0.5)
+        tracks.append(("vctrl", tap_y + 0.5, x0 - 0.5))
+        upper = tap_y + 1.0 + TAP_SPACE
+        found = [below]
+        if pair + 1 < len(rows):
+            found.append(draw_bank_row(rows[pair + 1], x0, upper, False))
+        for track_y in found:
+            for gate in GATES:
+                if gate in track_y:
+                    gate_tracks[gate].append(track_y[gate])
+        y = upper + FINGER_WIDTH + 0.18 + BAR_HEIGHT + ROW_GAP + BAR_HEIGHT + 0.18
+    top_edge = y - ROW_GAP - BAR_HEIGHT - 0.18
+    box = pya.DBox(x0, y0, x0 + width, top_edge)
+    rect("NWell", box.left - 1.0, box.bottom - 0.8, box.right + 1.0, box.top + 0.8)
+    rect("ThickGateOx", box.left - 1.0, box.bottom - 0.8, box.right + 1.0, box.top + 0.8)
+    return box, gate_tracks, taps
+
+
+# MIM array over the bank
+
+def mim_tiles(area, tile_width, tile_area):
+    """Equal tiles of one width whose areas add up to area: (count, length)."""
+    count = max(1, math.ceil(area / tile_area - 1e-9))
+    return count, round(area / (count * tile_width), 2)
+
+
+def draw_mim_array(box, gate_tracks, taps):
+    """Tiles with the bottom plate on vctrl and the top plate on a gate net, CH nearest the amplifier.
+
+    Each tile's top plate drops to its gate net's nearest bank track in the gap below the tile,
+    and its bottom plate goes down to every ntap strip under it. Returns the MIM area per net.
+    """
+    columns = max(1, math.ceil((box.width() + MIM_GAP_X) / (MIM_MAX_SIDE + MIM_GAP_X)))
+    tile_width = math.floor(((box.width() + MIM_GAP_X) / columns - MIM_GAP_X) * 100) / 100
+    cell_height = min(MIM_MAX_SIDE, math.floor(MIM_MAX_AREA / tile_width * 100) / 100)
+    levels = int((box.height() - MIM_GAP_Y) // (cell_height + MIM_GAP_Y))
+
+    wanted = []
+    for net, width, length in (("gate_ch_p", "mim_ch_width", "mim_ch_length"), ("gate_ch_n", "mim_ch_width", "mim_ch_length"),
+                               ("gate_cl_p", "mim_cl_width", "mim_cl_length"), ("gate_cl_n", "mim_cl_width", "mim_cl_length")):
+        count, length_each = mim_tiles(SIZES[width] * SIZES[length], tile_width, tile_width * cell_height)
+        wanted.append((net, count, length_each))
+    order = []
+    for side_p, side_n in ((wanted[0], wanted[1]), (wanted[2], wanted[3])):
+        for k in range(max(side_p[1], side_n[1])):
+            order += [(net, length) for net, count, length in (side_p, side_n) if k < count]
+    if len(order) > columns * levels:
+        raise SystemExit(f"ingamp_core.py: the MIM needs {len(order)} tiles and the bank holds {columns * levels}; "
+                         "no GDS written")
+
+    drawn = {net: 0.0 for net in GATES}
+    tap_vias = {}
+    for number, (net, length) in enumerate(order):
+        level, column = divmod(number, columns)
+        x = box.left + column * (tile_width + MIM_GAP_X)
+        y_top = box.top - MIM_GAP_Y - level * (cell_height + MIM_GAP_Y)
+        y = y_top - length
+        pcell("cmim", {"w": "%gu" % tile_width, "l": "%gu" % length}, x, y)
+        drawn[net] += tile_width * length
+
+        # top plate down to the gate net
+        drop_x = x + 3.0 + 3.0 * GATES.index(net)
+        drop_y = y - MIM_GAP_Y / 2
+        rect("TopMetal1", drop_x - 1.0, drop_y - 0.65, drop_x + 1.0, y + 1.5)
+        rect("TopVia1", drop_x - 0.21, drop_y - 0.21, drop_x + 0.21, drop_y + 0.21)
+        rect("Metal5", drop_x - 1.0, drop_y - 1.0, drop_x + 1.0, drop_y + 1.0)
+        via_stack(drop_x, drop_y, 3, 5)
+        if not gate_tracks[net]:
+            raise SystemExit(f"ingamp_core.py: no bank row carries {net}; no GDS written")
+        ty = min(gate_tracks[net], key=lambda t: abs(t - drop_y))
+        rect("Metal3", drop_x - 0.15, min(drop_y, ty) - 0.15, drop_x + 0.15, max(drop_y, ty) + 0.15)
+        via_stack(drop_x, ty, 2, 3)
+
+        # bottom plate down to the ntap strips under it
+        under = [t for t in taps if y + 1.0 < t < y + length - 1.0]
+        if not under:
+            raise SystemExit(f"ingamp_core.py: a {length} um MIM tile covers no ntap strip; no GDS written")
+        for tap in under:
+            for xv in (x + tile_width * 0.4, x + tile_width * 0.8):
+                via_stack(xv, tap, 1, 5)
+                tap_vias.setdefault(tap, []).append(xv)
+
+    # every strip on its vctrl track, also where no tile covers it
+    for tap in taps:
+        for xv in [box.left + 5.0 + k * 50.0 for k in range(int(box.width() // 50.0))]:
+            if all(abs(xv - used) > 2.0 for used in tap_vias.get(tap, [])):
+                via_stack(xv, tap, 1, 2)
+    return drawn
 
 
 # amplifier rows
@@ -262,56 +503,18 @@ def dummy(kind, w, l):
     return mos(kind, w, l, 1, net, net, net, net if kind == "pmos" else None)
 
 
-def amplifier_rows():
+def amplifier_groups():
+    """Device groups in drawing order. A group stays in one row, a lone large device may be split."""
     nin1 = mos("nmos", 10, 40, 10, "tn", "inp", "fold_n")
     nin2 = mos("nmos", 10, 40, 10, "tn", "inn", "fold_p")
     pin1 = mos("pmos", 10, 20, 20, "tp", "inp", "fnn", "tp")
     pin2 = mos("pmos", 10, 20, 20, "tp", "inn", "fnp", "tp")
     pfold1 = mos("pmos", 6, 80, 6, "vdd", "pb", "fold_n", "vdd")
     pfold2 = mos("pmos", 6, 80, 6, "vdd", "pb", "fold_p", "vdd")
-    ptail = mos("pmos", 6, 80, 14, "vdd", "pb", "tp", "vdd")
-    cmfb_tail = mos("pmos", 6, 80, 8, "vdd", "pb", "ta", "vdd")
     nd, pd = dummy("nmos", 10, 40), dummy("pmos", 10, 20)
 
-    rows = [
-        [nd, nin1, nin2, nd],
-        [nd, nin2, nin1, nd],
-        [pd, pin1, pin2, pd],
-        [pd, pin2, pin1, pd],
-        [mos("nmos", 4, 80, 14, "vss", "nb", "tn")],
-        [ptail], [ptail],
-        [pfold1, pfold2], [pfold2, pfold1], [pfold1, pfold2],
-        # folding sinks and cascodes
-        [mos("nmos", 4, 80, 3, "vss", "nb", "fnn"), mos("nmos", 4, 80, 3, "vss", "ncm", "fnn"),
-         mos("nmos", 4, 80, 3, "vss", "ncm", "fnp"), mos("nmos", 4, 80, 3, "vss", "nb", "fnp"),
-         mos("nmos", 10, 2, 1, "fnn", "vcn", "outn"), mos("nmos", 10, 2, 1, "fnp", "vcn", "outp"),
-         mos("pmos", 10, 2, 1, "fold_n", "vcp", "outn", "vdd"),
-         mos("pmos", 10, 2, 1, "fold_p", "vcp", "outp", "vdd")],
-        # common-mode amplifier
-        [cmfb_tail, mos("pmos", 10, 2, 1, "ta", "cm", "da", "ta"), mos("pmos", 10, 2, 1, "ta", "vref", "ncm", "ta"),
-         mos("nmos", 4, 80, 2, "vss", "da", "da"), mos("nmos", 4, 80, 2, "vss", "ncm", "ncm")],
-        # common-mode sense
-        [cmfb_tail, mos("nmos", 0.3, 80, 1, "vss", "nb", "vpr"), mos("pmos", 15, 15, 3, "vref", "vpr", "vpr", "vref"),
-         mos("pmos", 0.15, 15, 1, "outp", "vpr", "mp", "mp"), mos("pmos", 0.15, 15, 1, "mp", "vpr", "cm", "mp"),
-         mos("pmos", 0.15, 15, 1, "outn", "vpr", "mn", "mn"), mos("pmos", 0.15, 15, 1, "mn", "vpr", "cm", "mn"),
-         cmim(25.8, "outp", "cm"), cmim(25.8, "outn", "cm")],
-    ]
-
-    # output followers, the two sides alternating
-    followers = []
-    for unit in range(1, 9):
-        gate = "vg3" if unit == 1 else "g3sw"
-        followers += [mos("nmos", 0.15, 150, 1, "outp", gate, "vdd"), mos("nmos", 0.15, 150, 1, "outn", gate, "vdd")]
-    rows += [followers[:8], followers[8:]]
-    sinks = []
-    for unit in range(1, 9):
-        gate = "nu" if unit == 1 else "nusw"
-        sinks += [mos("nmos", 0.6, 40, 1, "vss", gate, "outp"), mos("nmos", 0.6, 40, 1, "vss", gate, "outn")]
-    rows.append(sinks + [mos("nmos", 0.6, 40, 10, "vss", "nu", "nu"),
-                         mos("nmos", 0.6, 40, 1, "vss", "nu", "rd"), mos("nmos", 0.6, 40, 1, "vss", "nu", "rd")])
-
-    # replica, unit enables and varactor switches
-    rows.append([
+    # replica, unit enables and varactor switches, next to the bank's CH rows
+    groups = [[
         mos("nmos", 0.15, 150, 1, "vref", "vg3", "vg3"), mos("nmos", 0.15, 150, 1, "vref", "vg3", "vg3"),
         mos("pmos", 9, 80, 1, "vdd", "pb", "nu", "vdd"),
         mos("pmos", 1, 10, 1, "vdd", "rd", "rd", "vdd"), mos("pmos", 1, 10, 1, "vdd", "rd", "vg3", "vdd"),
@@ -326,7 +529,17 @@ def amplifier_rows():
         mos("pmos", 1, 0.5, 1, "vref", "en", "gate_ch_n", "vref"),
         mos("pmos", 1, 0.5, 1, "vref", "park", "gate_cl_p", "vref"),
         mos("pmos", 1, 0.5, 1, "vref", "park", "gate_cl_n", "vref"),
-    ])
+    ]]
+
+    # output followers and their sinks, the two sides alternating
+    for unit in range(1, 9):
+        gate = "vg3" if unit == 1 else "g3sw"
+        groups.append([mos("nmos", 0.15, 150, 1, "outp", gate, "vdd"), mos("nmos", 0.15, 150, 1, "outn", gate, "vdd")])
+    for unit in range(1, 9):
+        gate = "nu" if unit == 1 else "nusw"
+        groups.append([mos("nmos", 0.6, 40, 1, "vss", gate, "outp"), mos("nmos", 0.6, 40, 1, "vss", gate, "outn")])
+    groups.append([mos("nmos", 0.6, 40, 10, "vss", "nu", "nu"),
+                   mos("nmos", 0.6, 40, 1, "vss", "nu", "rd"), mos("nmos", 0.6, 40, 1, "vss", "nu", "rd")])
 
     # mode driver
     inverters = [("mode", "mode_b"), ("en", "en_b"), ("en_b", "en_d"), ("park", "park_b"), ("park_b", "park_d")]
@@ -339,20 +552,79 @@ def amplifier_rows():
         mos("pmos", 1.2, 0.13, 1, "vdd", "mode_b", "pp", "vdd"), mos("pmos", 1.2, 0.13, 1, "pp", "en_d", "park", "vdd"),
         mos("nmos", 0.3, 0.13, 1, "vss", "mode_b", "park"), mos("nmos", 0.3, 0.13, 1, "vss", "en_d", "park"),
     ]
-    rows.append(logic)
-    return rows
+    groups.append(logic)
+
+    # cascodes, common-mode sense and amplifier
+    groups += [
+        [mos("nmos", 10, 2, 1, "fnn", "vcn", "outn"), mos("nmos", 10, 2, 1, "fnp", "vcn", "outp"),
+         mos("pmos", 10, 2, 1, "fold_n", "vcp", "outn", "vdd"),
+         mos("pmos", 10, 2, 1, "fold_p", "vcp", "outp", "vdd")],
+        [mos("pmos", 10, 2, 1, "ta", "cm", "da", "ta"), mos("pmos", 10, 2, 1, "ta", "vref", "ncm", "ta")],
+        [mos("nmos", 0.3, 80, 1, "vss", "nb", "vpr"), mos("pmos", 15, 15, 3, "vref", "vpr", "vpr", "vref")],
+        [mos("pmos", 0.15, 15, 1, "outp", "vpr", "mp", "mp"), mos("pmos", 0.15, 15, 1, "mp", "vpr", "cm", "mp"),
+         mos("pmos", 0.15, 15, 1, "outn", "vpr", "mn", "mn"), mos("pmos", 0.15, 15, 1, "mn", "vpr", "cm", "mn")],
+        [cmim(25.8, "outp", "cm"), cmim(25.8, "outn", "cm")],
+        [mos("nmos", 4, 80, 2, "vss", "da", "da"), mos("nmos", 4, 80, 2, "vss", "ncm", "ncm")],
+        [mos("pmos", 6, 80, 16, "vdd", "pb", "ta", "vdd")],
+    ]
+
+    # folding sinks, tails and folding sources
+    groups += [
+        [mos("nmos", 4, 80, 3, "vss", "nb", "fnn"), mos("nmos", 4, 80, 3, "vss", "ncm", "fnn"),
+         mos("nmos", 4, 80, 3, "vss", "ncm", "fnp"), mos("nmos", 4, 80, 3, "vss", "nb", "fnp")],
+        [mos("nmos", 4, 80, 14, "vss", "nb", "tn")],
+        [mos("pmos", 6, 80, 28, "vdd", "pb", "tp", "vdd")],
+        [pfold1, pfold2], [pfold2, pfold1], [pfold1, pfold2],
+    ]
+
+    # input pairs, each a common-centroid quad with dummies
+    groups += [[nd, nin1, nin2, nd], [nd, nin2, nin1, nd], [pd, pin1, pin2, pd], [pd, pin2, pin1, pd]]
+    return groups
+
+
+def pack_rows(groups, width):
+    """Fills rows up to width in order. A lone device that does not fit is split across rows."""
+    rows, row, used = [], [], 0.0
+    for group in groups:
+        size = sum(footprint(dev) for dev in group)
+        if used + size <= width:
+            row += group
+            used += size
+            continue
+        if len(group) == 1 and group[0]["kind"] != "cmim" and group[0]["ng"] > 1:
+            dev = group[0]
+            base = footprint(dict(dev, ng=0))
+            step = footprint(dict(dev, ng=1)) - base
+            left = dev["ng"]
+            while left:
+                fit = min(left, max(0, int((width - used - base) // step)))
+                if fit == 0:
+                    if not row:
+                        raise SystemExit(f"ingamp_core.py: one finger of {step:.0f} um is wider than the core")
+                    rows.append(row)
+                    row, used = [], 0.0
+                    continue
+                row.append(dict(dev, ng=fit))
+                used += footprint(dict(dev, ng=fit))
+                left -= fit
+            continue
+        if size > width:
+            raise SystemExit(f"ingamp_core.py: a row group of {size:.0f} um is wider than the core's {width:.0f} um")
+        rows.append(row)
+        row, used = list(group), size
+    return [r for r in rows + [row] if r]
 
 
 # build
 
-y = 0.0
-right = 0.0
+row_fingers = int((CORE_WIDTH - 0.3) // FINGER_PITCH)
+bank, gate_tracks, taps = draw_bank(0.0, row_fingers)
+mim_area = draw_mim_array(bank, gate_tracks, taps)
+
+y = bank.top + 3.0
+right = bank.right
 row = 0
-for devices in bank_rows():
-    y, x = draw_row(devices, y + 2.6, row, substrate_tie=False, well=10.9)
-    right, row = max(right, x), row + 1
-y += 3.0
-for devices in amplifier_rows():
+for devices in pack_rows(amplifier_groups(), CORE_WIDTH):
     y, x = draw_row(devices, y + 5.6, row)
     right, row = max(right, x), row + 1
 draw_trunks(right + 2.0)
@@ -360,4 +632,7 @@ draw_trunks(right + 2.0)
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 box = top.dbbox()
-print("%s: %.1f x %.1f um, %.0f um2" % (OUTPUT, box.width(), box.height(), box.width() * box.height()))
+print("%s: %.1f x %.1f um, %.0f um2 (%.3f mm2)" % (OUTPUT, box.width(), box.height(), box.width() * box.height(),
+                                                    box.width() * box.height() * 1e-6))
+print("varactor rows: %d of %d fingers; MIM per gate net (um2): %s" % (
+    len(bank_rows(row_fingers)), row_fingers, ", ".join("%s %.0f" % (net, area) for net, area in mim_area.items())))

@@ -60,6 +60,33 @@ proc ::merge_fingers::device {line} {
     return [dict create name [lindex $words 0] terminals [lrange $words 1 4] model $model params $params]
 }
 
+# MIM tile line, checked and kept as it is: 1 for a MIM, 0 for any other line
+proc ::merge_fingers::mim {line} {
+    set words [regexp -all -inline {\S+} $line]
+    if {![string match -nocase x* [lindex $words 0]] || [lsearch -exact -nocase $words cap_cmim] < 0} {
+        return 0
+    }
+    if {[llength $words] < 4 || [string tolower [lindex $words 3]] ne "cap_cmim"} {
+        error "merge_fingers: '$line' is not a two-terminal cap_cmim"
+    }
+    set sizes {}
+    foreach word [lrange $words 4 end] {
+        if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
+            error "merge_fingers: '$word' in '$line' is not a parameter"
+        }
+        dict set sizes [string tolower $key] $value
+    }
+    foreach key {w l} {
+        if {![dict exists $sizes $key]} {
+            error "merge_fingers: '$line' has no $key"
+        }
+        if {[number [dict get $sizes $key]] <= 0} {
+            error "merge_fingers: '$line' has a $key that is not above zero"
+        }
+    }
+    return 1
+}
+
 # Devices in parallel share the model, every parameter but the summed ones, gate, bulk and the
 # drain and source in either order
 proc ::merge_fingers::key {device} {
@@ -83,6 +110,10 @@ proc ::merge_fingers::merge {text} {
         }
         if {[regexp -nocase {^\s*\.ends} $line]} {
             incr ends
+        }
+        if {[mim $line]} {
+            lappend out [list line $line]
+            continue
         }
         set device [device $line]
         if {$device eq {}} {
@@ -156,7 +187,8 @@ proc ::merge_fingers::main {input output} {
     close $channel
     set before [llength [regexp -all -inline -line {^X\S*\s.*\ssg13_(?:lv|hv)_(?:nmos|pmos)\s} $text]]
     set after [llength [regexp -all -inline -line {^X\S*\s.*\ssg13_(?:lv|hv)_(?:nmos|pmos)\s} $merged]]
-    puts "merge_fingers: $before MOS fingers merged into $after devices, $output"
+    set tiles [llength [regexp -all -inline -line -nocase {^X\S*\s+\S+\s+\S+\s+cap_cmim\s} $merged]]
+    puts "merge_fingers: $before MOS fingers merged into $after devices, $tiles MIM kept apart, $output"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -35,6 +35,26 @@ test merge-keeps-capacitors {every capacitor and the MIM pass through unchanged}
     list [regexp -line {^C0 gate vss 2.5e-15$} $merged] [regexp -line {^X3 gate vss cap_cmim l=25.8u w=25.8u$} $merged]
 } -result {1 1}
 
+test merge-keeps-mim-tiles {every MIM tile stays a device of its own, whatever its size} -body {
+    set netlist {.subckt tiles gate vctrl vss
+X0 vss gate vss vctrl sg13_hv_pmos w=10u l=10u
+X1 gate vctrl cap_cmim l=72.57u w=73.9u
+X2 gate vctrl cap_cmim l=72.57u w=73.9u
+X3 gate vctrl cap_cmim l=58.5u w=73.9u
+.ends tiles}
+    set merged [merge_fingers::merge $netlist]
+    list [llength [regexp -all -inline -line {^X\S* gate vctrl cap_cmim .*$} $merged]] \
+        [regexp -line {^X3 gate vctrl cap_cmim l=58.5u w=73.9u$} $merged]
+} -result {3 1}
+
+test merge-garbled-mim {a MIM line with a size missing, garbled or zero, or one terminal, fails} -body {
+    lmap tile {"X1 gate vctrl cap_cmim l=72.57u" "X1 gate vctrl cap_cmim l=72.57u w=" "X1 gate vctrl cap_cmim l=0 w=7u"
+               "X1 gate cap_cmim l=1u w=1u"} {
+        catch {merge_fingers::merge ".subckt one gate vctrl vss\nX0 vss gate vss vctrl sg13_hv_pmos w=10u l=10u\n$tile\n.ends one"} message
+        lindex [regexp -inline {has no w|is not a parameter|not above zero|not a two-terminal} $message] 0
+    }
+} -result {{has no w} {is not a parameter} {not above zero} {not a two-terminal}}
+
 test merge-different-stay-apart {a finger of another length or gate is not merged} -body {
     set netlist {.subckt pair a b c vss
 X0 a b c vss sg13_lv_nmos w=1u l=1u
@@ -95,6 +115,6 @@ test merge-command {the command writes the merged netlist and counts the devices
     list $message [llength [devices $merged]]
 } -cleanup {
     file delete $output
-} -match glob -result {{merge_fingers: 3 MOS fingers merged into 1 devices, *} 1}
+} -match glob -result {{merge_fingers: 3 MOS fingers merged into 1 devices, 1 MIM kept apart, *} 1}
 
 cleanupTests
