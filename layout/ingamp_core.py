@@ -25,10 +25,10 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
-CORE_WIDTH = 1000.0
+CORE_WIDTH = 1100.0
 DEVICE_GAP = 2.0
-TRACK_PITCH = 0.7
-TRUNK_PITCH = 0.8
+TRACK_PITCH = 0.55
+TRUNK_PITCH = 0.6
 
 # varactor rows, in um from the active edge
 BAR_HEIGHT = 0.5
@@ -42,6 +42,7 @@ MIM_MAX_SIDE = 75.0
 MIM_MAX_AREA = 5600.0
 MIM_GAP_X = 3.0
 MIM_GAP_Y = 4.6
+MIM_MIN_LENGTH = 50.0
 
 
 class SizeError(Exception):
@@ -109,12 +110,19 @@ jumpers = []  # (net, x, y_pin, row)
 
 # drawing primitives
 
+def snap(value):
+    """Nearest point of the kit's 5 nm drawing grid."""
+    return round(value / 0.005) * 0.005
+
+
 def rect(name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
     top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def via_stack(x, y, first, last):
     """Vias between two metals (1 is Metal1), centred on x, y."""
+    x, y = snap(x), snap(y)
     low, high = min(first, last), max(first, last)
     for metal in range(low, high + 1):
         if metal == low or metal == 1:
@@ -200,32 +208,27 @@ def draw_mos(dev, x, y, row):
 
 
 def left_offset(dev):
-    if dev["kind"] == "cmim":
-        return 2.2
     return 4.3 if dev["kind"].startswith("pmos") and dev["b"] else 1.6
 
 
-def draw_cmim(dev, x, y, row):
-    """MIM with its bottom plate taken out on the left and its top plate on the right."""
-    pcell("cmim", {"w": "%gu" % dev["w"], "l": "%gu" % dev["w"]}, x, y)
-    size = dev["w"]
-    rect("Metal5", x - 2.0, y, x - 0.6, y + 1.0)
-    pin(dev["bottom"], x - 1.3, y + 0.5, 5, row)
-    rect("TopMetal1", x + size - 0.3, y + 0.3, x + size + 3.8, y + 3.3)
-    rect("Metal5", x + size + 1.6, y - 1.5, x + size + 3.6, y + 2.8)
-    rect("TopVia1", x + size + 2.39, y + 1.59, x + size + 2.81, y + 2.01)
-    pin(dev["top"], x + size + 2.6, y - 1.0, 5, row)
-    return x + size + 3.8
+def draw_bypass(size, top_net, bottom_net, x, y):
+    """A CMFB bypass MIM over the amplifier rows, both plates taken to the trunks on Metal4.
 
-
-def cmim(size, top_net, bottom_net):
-    return dict(kind="cmim", w=size, top=top_net, bottom=bottom_net)
+    Returns the two reaches: the bottom plate from its left edge, the top plate from a drop
+    beside its right edge.
+    """
+    pcell("cmim", {"w": "%gu" % size, "l": "%gu" % size}, x, y)
+    rect("Metal4", x - 0.45, y + 1.0, x - 0.15, y + 1.5)
+    rect("Via4", x - 0.395, y + 1.155, x - 0.205, y + 1.345)
+    rect("TopMetal1", x + size - 0.3, y + size - 3.3, x + size + 3.8, y + size - 0.3)
+    rect("Metal5", x + size + 1.6, y + size - 2.8, x + size + 3.6, y + size - 0.8)
+    rect("TopVia1", x + size + 2.39, y + size - 2.01, x + size + 2.81, y + size - 1.59)
+    via_stack(x + size + 2.6, y + size - 1.8, 4, 5)
+    return [(bottom_net, y + 1.25, x - 0.3), (top_net, y + size - 1.8, x + size + 2.6)]
 
 
 def footprint(dev):
     """Width that a device takes in a row, for packing."""
-    if dev["kind"] == "cmim":
-        return left_offset(dev) + dev["w"] + 3.8 + DEVICE_GAP
     pitch = max(dev["l"], 0.13) + 0.38 if dev["l"] >= 0.5 else dev["l"] + 0.62
     far = 1.6 if dev["kind"].startswith("pmos") and dev["b"] else 1.0
     return left_offset(dev) + dev["ng"] * pitch + 0.3 + far + DEVICE_GAP
@@ -247,6 +250,11 @@ def free_tracks(row, low, count):
     raise SystemExit(f"ingamp_core.py: no room for the tracks of row {row}")
 
 
+def tie_offset(devices):
+    """Depth of the row's substrate tie under its baseline: below the PMOS wells, or close under NMOS."""
+    return 5.6 if any(dev["kind"].startswith("pmos") and dev["b"] for dev in devices) else 2.2
+
+
 def draw_row(devices, y, row):
     """Places devices left to right on one baseline over a substrate tie, then the net tracks.
 
@@ -256,23 +264,20 @@ def draw_row(devices, y, row):
     x = 3.0
     top_edge = y + 1.0
     first = x
+    tie = tie_offset(devices)
     for dev in devices:
         x += left_offset(dev)
-        if dev["kind"] == "cmim":
-            right = draw_cmim(dev, x, y, row)
-            top_edge = max(top_edge, y + dev["w"] + 0.6)
-        else:
-            right = draw_mos(dev, x, y, row)
-            top_edge = max(top_edge, y + dev["w"] + 1.3)
+        right = draw_mos(dev, x, y, row)
+        top_edge = max(top_edge, y + dev["w"] + 1.3)
         x = right + DEVICE_GAP
-    pcell("ptap1", {"w": "%gu" % round(x - first + 1.0, 1), "l": "1u"}, first - 2.5, y - 5.6)
-    pin("vss", first - 1.85, y - 5.1, 1, row)
+    pcell("ptap1", {"w": "%gu" % round(x - first + 1.0, 1), "l": "1u"}, first - 2.5, y - tie)
+    pin("vss", first - 1.85, y - tie + 0.5, 1, row)
 
     nets = []
     for net, _, _, r in jumpers:
         if r == row and net not in nets:
             nets.append(net)
-    heights = free_tracks(row, y - 4.3, len(nets))
+    heights = free_tracks(row, y - tie + 1.3, len(nets))
     track_y = dict(zip(nets, heights))
     for net, jx, jy, r in jumpers:
         if r != row:
@@ -286,8 +291,11 @@ def draw_row(devices, y, row):
     return max(top_edge, max(heights) + 0.6), x
 
 
-def draw_trunks(x0):
-    """One vertical Metal3 trunk per net, fed by every track of that net."""
+def draw_trunks(x0, reaches=()):
+    """One vertical Metal3 trunk per net, fed by every track of that net.
+
+    A reach (net, y, x) is a Metal4 line from x to the net's trunk, which it meets at y.
+    """
     nets = []
     for net, _, _ in tracks:
         if net not in nets:
@@ -297,8 +305,12 @@ def draw_trunks(x0):
         tx = trunk_x[net]
         rect("Metal2", x_left - 0.15, ty - 0.15, tx + 0.15, ty + 0.15)
         rect("Via2", tx - 0.095, ty - 0.095, tx + 0.095, ty + 0.095)
+    for net, ry, rx in reaches:
+        tx = trunk_x[net]
+        rect("Metal4", rx - 0.15, ry - 0.15, tx + 0.15, ry + 0.15)
+        rect("Via3", tx - 0.095, ry - 0.095, tx + 0.095, ry + 0.095)
     for net in nets:
-        ys = [ty for n, ty, _ in tracks if n == net]
+        ys = [ty for n, ty, _ in tracks if n == net] + [ry for n, ry, _ in reaches if n == net]
         tx = trunk_x[net]
         rect("Metal3", tx - 0.15, min(ys) - 0.6, tx + 0.15, max(ys) + 0.6)
         if net in PORTS:
@@ -427,9 +439,18 @@ def draw_bank(y0, row_fingers):
 # MIM array over the bank
 
 def mim_tiles(area, tile_width, tile_area):
-    """Equal tiles of one width whose areas add up to area: (count, length)."""
+    """Equal tiles whose areas add up to area: (count, width, length).
+
+    A tile is kept at least MIM_MIN_LENGTH long, narrower if need be, so that it covers an
+    ntap strip for its bottom plate.
+    """
+    if area < 2 * MIM_MIN_LENGTH:
+        raise SystemExit(f"ingamp_core.py: a MIM of {area:.0f} um2 is too small to tile; no GDS written")
     count = max(1, math.ceil(area / tile_area - 1e-9))
-    return count, round(area / (count * tile_width), 2)
+    length = area / (count * tile_width)
+    if length >= MIM_MIN_LENGTH:
+        return count, tile_width, round(length, 2)
+    return count, round(area / (count * MIM_MIN_LENGTH), 2), MIM_MIN_LENGTH
 
 
 def draw_mim_array(box, gate_tracks, taps):
@@ -446,28 +467,27 @@ def draw_mim_array(box, gate_tracks, taps):
     wanted = []
     for net, width, length in (("gate_ch_p", "mim_ch_width", "mim_ch_length"), ("gate_ch_n", "mim_ch_width", "mim_ch_length"),
                                ("gate_cl_p", "mim_cl_width", "mim_cl_length"), ("gate_cl_n", "mim_cl_width", "mim_cl_length")):
-        count, length_each = mim_tiles(SIZES[width] * SIZES[length], tile_width, tile_width * cell_height)
-        wanted.append((net, count, length_each))
+        wanted.append((net, *mim_tiles(SIZES[width] * SIZES[length], tile_width, tile_width * cell_height)))
     order = []
     for side_p, side_n in ((wanted[0], wanted[1]), (wanted[2], wanted[3])):
         for k in range(max(side_p[1], side_n[1])):
-            order += [(net, length) for net, count, length in (side_p, side_n) if k < count]
+            order += [(net, width, length) for net, count, width, length in (side_p, side_n) if k < count]
     if len(order) > columns * levels:
         raise SystemExit(f"ingamp_core.py: the MIM needs {len(order)} tiles and the bank holds {columns * levels}; "
                          "no GDS written")
 
     drawn = {net: 0.0 for net in GATES}
     tap_vias = {}
-    for number, (net, length) in enumerate(order):
+    for number, (net, width, length) in enumerate(order):
         level, column = divmod(number, columns)
         x = box.left + column * (tile_width + MIM_GAP_X)
         y_top = box.top - MIM_GAP_Y - level * (cell_height + MIM_GAP_Y)
         y = y_top - length
-        pcell("cmim", {"w": "%gu" % tile_width, "l": "%gu" % length}, x, y)
-        drawn[net] += tile_width * length
+        pcell("cmim", {"w": "%gu" % width, "l": "%gu" % length}, x, y)
+        drawn[net] += width * length
 
         # top plate down to the gate net
-        drop_x = x + 3.0 + 3.0 * GATES.index(net)
+        drop_x = snap(x + min(3.0 + 3.0 * GATES.index(net), width / 2))
         drop_y = y - MIM_GAP_Y / 2
         rect("TopMetal1", drop_x - 1.0, drop_y - 0.65, drop_x + 1.0, y + 1.5)
         rect("TopVia1", drop_x - 0.21, drop_y - 0.21, drop_x + 0.21, drop_y + 0.21)
@@ -484,7 +504,7 @@ def draw_mim_array(box, gate_tracks, taps):
         if not under:
             raise SystemExit(f"ingamp_core.py: a {length} um MIM tile covers no ntap strip; no GDS written")
         for tap in under:
-            for xv in (x + tile_width * 0.4, x + tile_width * 0.8):
+            for xv in (snap(x + width * 0.4), snap(x + width * 0.8)):
                 via_stack(xv, tap, 1, 5)
                 tap_vias.setdefault(tap, []).append(xv)
 
@@ -563,7 +583,6 @@ def amplifier_groups():
         [mos("nmos", 0.3, 80, 1, "vss", "nb", "vpr"), mos("pmos", 15, 15, 3, "vref", "vpr", "vpr", "vref")],
         [mos("pmos", 0.15, 15, 1, "outp", "vpr", "mp", "mp"), mos("pmos", 0.15, 15, 1, "mp", "vpr", "cm", "mp"),
          mos("pmos", 0.15, 15, 1, "outn", "vpr", "mn", "mn"), mos("pmos", 0.15, 15, 1, "mn", "vpr", "cm", "mn")],
-        [cmim(25.8, "outp", "cm"), cmim(25.8, "outn", "cm")],
         [mos("nmos", 4, 80, 2, "vss", "da", "da"), mos("nmos", 4, 80, 2, "vss", "ncm", "ncm")],
         [mos("pmos", 6, 80, 16, "vdd", "pb", "ta", "vdd")],
     ]
@@ -583,36 +602,45 @@ def amplifier_groups():
 
 
 def pack_rows(groups, width):
-    """Fills rows up to width in order. A lone device that does not fit is split across rows."""
-    rows, row, used = [], [], 0.0
+    """Fills rows up to width, groups in order. Lone devices of several fingers go last, into
+    the space that the groups leave at the rows' ends, and split across rows where they must.
+    A PMOS goes into no NMOS row, whose substrate tie would then have to move down.
+    """
+    rows, used = [], []
+    fill = [group[0] for group in groups if len(group) == 1 and group[0]["ng"] > 1]
     for group in groups:
+        if len(group) == 1 and group[0] in fill:
+            continue
         size = sum(footprint(dev) for dev in group)
-        if used + size <= width:
-            row += group
-            used += size
-            continue
-        if len(group) == 1 and group[0]["kind"] != "cmim" and group[0]["ng"] > 1:
-            dev = group[0]
-            base = footprint(dict(dev, ng=0))
-            step = footprint(dict(dev, ng=1)) - base
-            left = dev["ng"]
-            while left:
-                fit = min(left, max(0, int((width - used - base) // step)))
-                if fit == 0:
-                    if not row:
-                        raise SystemExit(f"ingamp_core.py: one finger of {step:.0f} um is wider than the core")
-                    rows.append(row)
-                    row, used = [], 0.0
-                    continue
-                row.append(dict(dev, ng=fit))
-                used += footprint(dict(dev, ng=fit))
-                left -= fit
-            continue
         if size > width:
             raise SystemExit(f"ingamp_core.py: a row group of {size:.0f} um is wider than the core's {width:.0f} um")
-        rows.append(row)
-        row, used = list(group), size
-    return [r for r in rows + [row] if r]
+        if rows and used[-1] + size <= width:
+            rows[-1] += group
+            used[-1] += size
+        else:
+            rows.append(list(group))
+            used.append(size)
+
+    for dev in fill:
+        base = footprint(dict(dev, ng=0))
+        step = footprint(dict(dev, ng=1)) - base
+        if base + step > width:
+            raise SystemExit(f"ingamp_core.py: one finger of {step:.0f} um is wider than the core")
+        left = dev["ng"]
+        for number in range(len(rows) + left):
+            if not left:
+                break
+            if number == len(rows):
+                rows.append([])
+                used.append(0.0)
+            fit = min(left, max(0, int((width - used[number] - base) // step)))
+            if fit and rows[number] and tie_offset(rows[number] + [dev]) > tie_offset(rows[number]):
+                continue
+            if fit:
+                rows[number].append(dict(dev, ng=fit))
+                used[number] += footprint(dict(dev, ng=fit))
+                left -= fit
+    return rows
 
 
 # build
@@ -625,14 +653,20 @@ y = bank.top + 3.0
 right = bank.right
 row = 0
 for devices in pack_rows(amplifier_groups(), CORE_WIDTH):
-    y, x = draw_row(devices, y + 5.6, row)
+    y, x = draw_row(devices, y + tie_offset(devices), row)
     right, row = max(right, x), row + 1
-draw_trunks(right + 2.0)
+
+# CMFB bypass capacitors, 1 pF each, over the first amplifier rows
+reaches = []
+for number, (top_net, x) in enumerate((("outp", right - 70.0), ("outn", right - 35.0))):
+    reaches += draw_bypass(25.8, top_net, "cm", x, bank.top + 8.0 + 6.0 * number)
+draw_trunks(right + 2.0, reaches)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 box = top.dbbox()
 print("%s: %.1f x %.1f um, %.0f um2 (%.3f mm2)" % (OUTPUT, box.width(), box.height(), box.width() * box.height(),
                                                     box.width() * box.height() * 1e-6))
-print("varactor rows: %d of %d fingers; MIM per gate net (um2): %s" % (
-    len(bank_rows(row_fingers)), row_fingers, ", ".join("%s %.0f" % (net, area) for net, area in mim_area.items())))
+print("varactor rows: %d of %d fingers, %.1f x %.1f um; MIM per gate net (um2): %s" % (
+    len(bank_rows(row_fingers)), row_fingers, bank.width(), bank.height(),
+    ", ".join("%s %.0f" % (net, area) for net, area in mim_area.items())))
