@@ -104,8 +104,9 @@ top = layout.create_cell("ingamp_core")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 variants = {}
 
-tracks = []   # (net, y, x_left)
+tracks = []   # (net, y, x_left, metal)
 jumpers = []  # (net, x, y_pin, row)
+reach_heights = []  # Metal4 lines of the bypass capacitors, which row tracks on Metal4 must clear
 
 
 # drawing primitives
@@ -237,7 +238,7 @@ def footprint(dev):
 # amplifier rows and their tracks
 
 def free_tracks(row, low, count):
-    """Track heights from low upwards that clear every Metal2 pad of the row's pins."""
+    """Metal2 track heights from low upwards that clear every Metal2 pad of the row's pins."""
     blocked = [jy for _, _, jy, r in jumpers if r == row]
     heights = []
     y = low
@@ -250,13 +251,57 @@ def free_tracks(row, low, count):
     raise SystemExit(f"ingamp_core.py: no room for the tracks of row {row}")
 
 
-def tie_offset(devices):
-    """Depth of the row's substrate tie under its baseline: below the PMOS wells, or close under NMOS."""
-    return 5.6 if any(dev["kind"].startswith("pmos") and dev["b"] for dev in devices) else 2.2
+def metal4_tracks(low, count):
+    """Metal4 track heights from low upwards. Pins stop on Metal3, so only the bypass lines block them."""
+    heights = []
+    y = low
+    for _ in range(100000):
+        if len(heights) == count:
+            return heights
+        if all(abs(y - ry) >= 0.62 for ry in reach_heights):
+            heights.append(round(y, 3))
+            y += TRACK_PITCH
+        else:
+            y += 0.05
+    raise SystemExit("ingamp_core.py: no room for the Metal4 tracks")
 
 
-def draw_row(devices, y, row):
-    """Places devices left to right on one baseline over a substrate tie, then the net tracks.
+def track_slots(row, y, tie, count):
+    """The count lowest track places of a row as (height, metal), Metal2 and Metal4 together."""
+    metal2 = free_tracks(row, y - tie + 1.3, count)
+    metal4 = metal4_tracks(y - tie + 0.3, count)
+    return sorted([(h, 2) for h in metal2] + [(h, 4) for h in metal4])[:count]
+
+
+def row_kind(devices):
+    if all(dev["kind"] == "nmos" for dev in devices):
+        return "nmos"
+    if all(dev["kind"].startswith("pmos") and dev["b"] for dev in devices):
+        return "pmos"
+    return "mixed"
+
+
+def tie_offset(devices, below=None):
+    """Depth of the row's bottom edge under its baseline.
+
+    A row with NMOS has a substrate tie there, below the PMOS wells or close under the NMOS.
+    A PMOS row has no substrate tie and starts at its wells. Its wells reach into the row below
+    when both rows hold only PMOS on vdd, and keep 2 um from other wells.
+    """
+    kind = row_kind(devices)
+    if kind == "nmos":
+        return 2.2
+    if kind == "mixed" or below is None:
+        return 5.6
+    if row_kind(below) == "nmos":
+        return 3.7
+    if row_kind(below) == "pmos" and all(dev["b"] == "vdd" for dev in devices + below):
+        return 2.7
+    return 5.3
+
+
+def draw_row(devices, y, row, tie):
+    """Places devices left to right on one baseline, a substrate tie under rows with NMOS, then the net tracks.
 
     Tracks go over the devices wherever they clear the pins' pads, and above them otherwise.
     Returns the row's top edge and right end.
@@ -264,31 +309,31 @@ def draw_row(devices, y, row):
     x = 3.0
     top_edge = y + 1.0
     first = x
-    tie = tie_offset(devices)
     for dev in devices:
         x += left_offset(dev)
         right = draw_mos(dev, x, y, row)
         top_edge = max(top_edge, y + dev["w"] + 1.3)
         x = right + DEVICE_GAP
-    pcell("ptap1", {"w": "%gu" % round(x - first + 1.0, 1), "l": "1u"}, first - 2.5, y - tie)
-    pin("vss", first - 1.85, y - tie + 0.5, 1, row)
+    if row_kind(devices) != "pmos":
+        pcell("ptap1", {"w": "%gu" % round(x - first + 1.0, 1), "l": "1u"}, first - 2.5, y - tie)
+        pin("vss", first - 1.85, y - tie + 0.5, 1, row)
 
     nets = []
     for net, _, _, r in jumpers:
         if r == row and net not in nets:
             nets.append(net)
-    heights = free_tracks(row, y - tie + 1.3, len(nets))
-    track_y = dict(zip(nets, heights))
+    slots = track_slots(row, y, tie, len(nets))
+    track = dict(zip(nets, slots))
     for net, jx, jy, r in jumpers:
         if r != row:
             continue
-        ty = track_y[net]
+        ty, metal = track[net]
         rect("Metal3", jx - 0.15, min(jy, ty - 0.15), jx + 0.15, max(jy, ty + 0.15))
-        rect("Via2", jx - 0.095, ty - 0.095, jx + 0.095, ty + 0.095)
+        rect("Via2" if metal == 2 else "Via3", jx - 0.095, ty - 0.095, jx + 0.095, ty + 0.095)
     for net in nets:
         x_left = min(jx for n, jx, _, r in jumpers if r == row and n == net)
-        tracks.append((net, track_y[net], x_left))
-    return max(top_edge, max(heights) + 0.6), x
+        tracks.append((net, track[net][0], x_left, track[net][1]))
+    return max(top_edge, max(h for h, _ in slots) + 0.6), x
 
 
 def draw_trunks(x0, reaches=()):
@@ -297,20 +342,20 @@ def draw_trunks(x0, reaches=()):
     A reach (net, y, x) is a Metal4 line from x to the net's trunk, which it meets at y.
     """
     nets = []
-    for net, _, _ in tracks:
+    for net, _, _, _ in tracks:
         if net not in nets:
             nets.append(net)
     trunk_x = {net: x0 + i * TRUNK_PITCH for i, net in enumerate(nets)}
-    for net, ty, x_left in tracks:
+    for net, ty, x_left, metal in tracks:
         tx = trunk_x[net]
-        rect("Metal2", x_left - 0.15, ty - 0.15, tx + 0.15, ty + 0.15)
-        rect("Via2", tx - 0.095, ty - 0.095, tx + 0.095, ty + 0.095)
+        rect("Metal%d" % metal, x_left - 0.15, ty - 0.15, tx + 0.15, ty + 0.15)
+        rect("Via2" if metal == 2 else "Via3", tx - 0.095, ty - 0.095, tx + 0.095, ty + 0.095)
     for net, ry, rx in reaches:
         tx = trunk_x[net]
         rect("Metal4", rx - 0.15, ry - 0.15, tx + 0.15, ry + 0.15)
         rect("Via3", tx - 0.095, ry - 0.095, tx + 0.095, ry + 0.095)
     for net in nets:
-        ys = [ty for n, ty, _ in tracks if n == net] + [ry for n, ry, _ in reaches if n == net]
+        ys = [ty for n, ty, _, _ in tracks if n == net] + [ry for n, ry, _ in reaches if n == net]
         tx = trunk_x[net]
         rect("Metal3", tx - 0.15, min(ys) - 0.6, tx + 0.15, max(ys) + 0.6)
         if net in PORTS:
@@ -399,7 +444,7 @@ def draw_bank_row(segments, x0, y, bar_below):
         start += count
 
     for net, ty in track_y.items():
-        tracks.append((net, ty, x0 - 0.5))
+        tracks.append((net, ty, x0 - 0.5, 2))
     return track_y
 
 
@@ -419,7 +464,7 @@ def draw_bank(y0, row_fingers):
         tap_y = y + FINGER_WIDTH + TAP_SPACE
         pcell("ntap1", {"w": "%gu" % round(width, 2), "l": "1u"}, x0, tap_y)
         taps.append(tap_y + 0.5)
-        tracks.append(("vctrl", tap_y + 0.5, x0 - 0.5))
+        tracks.append(("vctrl", tap_y + 0.5, x0 - 0.5, 2))
         upper = tap_y + 1.0 + TAP_SPACE
         found = [below]
         if pair + 1 < len(rows):
@@ -536,11 +581,11 @@ def amplifier_groups():
     # replica, unit enables and varactor switches, next to the bank's CH rows
     groups = [[
         mos("nmos", 0.15, 150, 1, "vref", "vg3", "vg3"), mos("nmos", 0.15, 150, 1, "vref", "vg3", "vg3"),
-        mos("pmos", 9, 80, 1, "vdd", "pb", "nu", "vdd"),
         mos("pmos", 1, 10, 1, "vdd", "rd", "rd", "vdd"), mos("pmos", 1, 10, 1, "vdd", "rd", "vg3", "vdd"),
         mos("pmos", 0.5, 0.5, 1, "vg3", "en_b", "g3sw", "vdd"),
         mos("nmos", 0.5, 0.5, 1, "vref", "park", "g3sw"), mos("pmos", 0.5, 0.5, 1, "vref", "park_b", "g3sw", "vdd"),
         mos("nmos", 0.5, 0.5, 1, "nu", "en", "nusw"), mos("nmos", 0.5, 0.5, 1, "vss", "park", "nusw"),
+        mos("nmos", 0.5, 0.5, 1, "nu", "park", "nu_eog"),
         mos("pmos", 4, 0.5, 1, "outp", "en_b", "gate_ch_p", "outp"),
         mos("pmos", 4, 0.5, 1, "outn", "en_b", "gate_ch_n", "outn"),
         mos("pmos", 4, 0.5, 1, "outp", "park_b", "gate_cl_p", "outp"),
@@ -557,9 +602,8 @@ def amplifier_groups():
         groups.append([mos("nmos", 0.15, 150, 1, "outp", gate, "vdd"), mos("nmos", 0.15, 150, 1, "outn", gate, "vdd")])
     for unit in range(1, 9):
         gate = "nu" if unit == 1 else "nusw"
-        groups.append([mos("nmos", 0.6, 40, 1, "vss", gate, "outp"), mos("nmos", 0.6, 40, 1, "vss", gate, "outn")])
-    groups.append([mos("nmos", 0.6, 40, 10, "vss", "nu", "nu"),
-                   mos("nmos", 0.6, 40, 1, "vss", "nu", "rd"), mos("nmos", 0.6, 40, 1, "vss", "nu", "rd")])
+        groups.append([mos("nmos", 0.3, 80, 1, "vss", gate, "outp"), mos("nmos", 0.3, 80, 1, "vss", gate, "outn")])
+    groups.append([mos("nmos", 0.3, 80, 4, "vss", "nu", "nu_eog")])
 
     # mode driver
     inverters = [("mode", "mode_b"), ("en", "en_b"), ("en_b", "en_d"), ("park", "park_b"), ("park_b", "park_d")]
@@ -574,40 +618,49 @@ def amplifier_groups():
     ]
     groups.append(logic)
 
-    # cascodes, common-mode sense and amplifier
-    groups += [
-        [mos("nmos", 10, 2, 1, "fnn", "vcn", "outn"), mos("nmos", 10, 2, 1, "fnp", "vcn", "outp"),
-         mos("pmos", 10, 2, 1, "fold_n", "vcp", "outn", "vdd"),
-         mos("pmos", 10, 2, 1, "fold_p", "vcp", "outp", "vdd")],
-        [mos("pmos", 10, 2, 1, "ta", "cm", "da", "ta"), mos("pmos", 10, 2, 1, "ta", "vref", "ncm", "ta")],
-        [mos("nmos", 0.3, 80, 1, "vss", "nb", "vpr"), mos("pmos", 15, 15, 3, "vref", "vpr", "vpr", "vref")],
-        [mos("pmos", 0.15, 15, 1, "outp", "vpr", "mp", "mp"), mos("pmos", 0.15, 15, 1, "mp", "vpr", "cm", "mp"),
-         mos("pmos", 0.15, 15, 1, "outn", "vpr", "mn", "mn"), mos("pmos", 0.15, 15, 1, "mn", "vpr", "cm", "mn")],
-        [mos("nmos", 4, 80, 2, "vss", "da", "da"), mos("nmos", 4, 80, 2, "vss", "ncm", "ncm")],
-        [mos("pmos", 6, 80, 16, "vdd", "pb", "ta", "vdd")],
-    ]
+    # Common-mode sense. Its PMOS go with the mode driver, so that the replica sinks and the
+    # unit line make a row of NMOS only, on a close substrate tie.
+    groups.append([mos("pmos", 0.15, 15, 1, "outp", "vpr", "mp", "mp"), mos("pmos", 0.15, 15, 1, "mp", "vpr", "cm", "mp"),
+                   mos("pmos", 0.15, 15, 1, "outn", "vpr", "mn", "mn"), mos("pmos", 0.15, 15, 1, "mn", "vpr", "cm", "mn")])
+    groups.append([mos("nmos", 0.3, 80, 1, "vss", "nu", "rd"), mos("nmos", 0.3, 80, 1, "vss", "nu", "rd"),
+                   mos("nmos", 0.3, 80, 1, "vss", "nb", "vpr")])
+    groups.append([mos("nmos", 0.3, 80, 10, "vss", "nu", "nu")])
 
-    # folding sinks, tails and folding sources
+    # folding sinks and the common-mode amplifier's loads, then the tails
     groups += [
         [mos("nmos", 4, 80, 3, "vss", "nb", "fnn"), mos("nmos", 4, 80, 3, "vss", "ncm", "fnn"),
          mos("nmos", 4, 80, 3, "vss", "ncm", "fnp"), mos("nmos", 4, 80, 3, "vss", "nb", "fnp")],
+        [mos("nmos", 4, 80, 2, "vss", "da", "da"), mos("nmos", 4, 80, 2, "vss", "ncm", "ncm")],
         [mos("nmos", 4, 80, 14, "vss", "nb", "tn")],
         [mos("pmos", 6, 80, 28, "vdd", "pb", "tp", "vdd")],
-        [pfold1, pfold2], [pfold2, pfold1], [pfold1, pfold2],
+        [mos("pmos", 6, 80, 16, "vdd", "pb", "ta", "vdd")],
     ]
 
-    # input pairs, each a common-centroid quad with dummies
-    groups += [[nd, nin1, nin2, nd], [nd, nin2, nin1, nd], [pd, pin1, pin2, pd], [pd, pin2, pin1, pd]]
+    # Input pairs, each a common-centroid quad with dummies. The cascodes, the common-mode pair,
+    # its replica load and the unit-line source are as tall as the pairs and fill their rows.
+    groups += [
+        [nd, nin1, nin2, nd, mos("nmos", 10, 2, 1, "fnn", "vcn", "outn"), mos("nmos", 10, 2, 1, "fnp", "vcn", "outp")],
+        [nd, nin2, nin1, nd],
+        [pd, pin1, pin2, pd, mos("pmos", 10, 2, 1, "fold_n", "vcp", "outn", "vdd"),
+         mos("pmos", 10, 2, 1, "fold_p", "vcp", "outp", "vdd"),
+         mos("pmos", 10, 2, 1, "ta", "cm", "da", "ta"), mos("pmos", 10, 2, 1, "ta", "vref", "ncm", "ta"),
+         mos("pmos", 15, 15, 3, "vref", "vpr", "vpr", "vref")],
+        [pd, pin2, pin1, pd, mos("pmos", 9.9, 80, 1, "vdd", "pb", "nu", "vdd")],
+    ]
+
+    # folding sources, the two sides alternating
+    groups += [[pfold1, pfold2], [pfold2, pfold1], [pfold1, pfold2]]
     return groups
 
 
 def pack_rows(groups, width):
-    """Fills rows up to width, groups in order. Lone devices of several fingers go last, into
-    the space that the groups leave at the rows' ends, and split across rows where they must.
-    A PMOS goes into no NMOS row, whose substrate tie would then have to move down.
+    """Fills rows up to width, groups in order. Lone devices of several fingers go last, widest
+    first, into the space that the groups leave at the rows' ends, and split across rows where
+    they must. A finger goes into no row that it would make taller or change in kind.
     """
     rows, used = [], []
     fill = [group[0] for group in groups if len(group) == 1 and group[0]["ng"] > 1]
+    fill.sort(key=lambda dev: -dev["w"])
     for group in groups:
         if len(group) == 1 and group[0] in fill:
             continue
@@ -634,7 +687,8 @@ def pack_rows(groups, width):
                 rows.append([])
                 used.append(0.0)
             fit = min(left, max(0, int((width - used[number] - base) // step)))
-            if fit and rows[number] and tie_offset(rows[number] + [dev]) > tie_offset(rows[number]):
+            if fit and rows[number] and (row_kind(rows[number] + [dev]) != row_kind(rows[number])
+                                         or max(other["w"] for other in rows[number]) < dev["w"]):
                 continue
             if fit:
                 rows[number].append(dict(dev, ng=fit))
@@ -649,17 +703,23 @@ row_fingers = int((CORE_WIDTH - 0.3) // FINGER_PITCH)
 bank, gate_tracks, taps = draw_bank(0.0, row_fingers)
 mim_area = draw_mim_array(bank, gate_tracks, taps)
 
+# CMFB bypass capacitors, 1 pF each, over the first amplifier rows
+BYPASS_SIZE = 25.8
+bypass_y = [bank.top + 8.0 + 6.0 * number for number in range(2)]
+for by in bypass_y:
+    reach_heights += [by + 1.25, by + BYPASS_SIZE - 1.8]
+
 y = bank.top + 3.0
 right = bank.right
-row = 0
-for devices in pack_rows(amplifier_groups(), CORE_WIDTH):
-    y, x = draw_row(devices, y + tie_offset(devices), row)
-    right, row = max(right, x), row + 1
+below = None
+for row, devices in enumerate(pack_rows(amplifier_groups(), CORE_WIDTH)):
+    tie = tie_offset(devices, below)
+    y, x = draw_row(devices, y + tie, row, tie)
+    right, below = max(right, x), devices
 
-# CMFB bypass capacitors, 1 pF each, over the first amplifier rows
 reaches = []
-for number, (top_net, x) in enumerate((("outp", right - 70.0), ("outn", right - 35.0))):
-    reaches += draw_bypass(25.8, top_net, "cm", x, bank.top + 8.0 + 6.0 * number)
+for by, (top_net, x) in zip(bypass_y, (("outp", right - 70.0), ("outn", right - 35.0))):
+    reaches += draw_bypass(BYPASS_SIZE, top_net, "cm", x, by)
 draw_trunks(right + 2.0, reaches)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

@@ -46,7 +46,7 @@ test sizes-read {finger counts and MIM sides come from the circuit's .param line
     lassign [draw $text] status left output
     regexp {varactor rows: (\d+) of (\d+) fingers} $output -> rows fingers
     regexp {gate_ch_n (\d+)} $output -> ch_mim
-    list $status $left $rows $fingers [expr {abs($ch_mim - 90 * 93) < 0.01 * 90 * 93}]
+    list $status $left $rows $fingers [expr {abs($ch_mim - 90 * 79) < 0.01 * 90 * 79}]
 } -result {0 1 21 105 1}
 
 test sizes-missing {a finger count missing from the circuit stops the script before any GDS} -body {
