@@ -25,7 +25,7 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
-CORE_WIDTH = 1100.0
+CORE_WIDTH = 1125.0
 DEVICE_GAP = 2.0
 TRACK_PITCH = 0.55
 TRUNK_PITCH = 0.6
@@ -699,7 +699,11 @@ def pack_rows(groups, width):
 
 # build
 
-row_fingers = int((CORE_WIDTH - 0.3) // FINGER_PITCH)
+# Bank rows come in pairs about an ntap strip, so an odd count leaves half a pair empty.
+# The rows are made as short as an even count allows.
+fingers = sum(count for _, count in varactor_units())
+rows_needed = math.ceil(fingers / int((CORE_WIDTH - 0.3) // FINGER_PITCH))
+row_fingers = math.ceil(fingers / (rows_needed + rows_needed % 2))
 bank, gate_tracks, taps = draw_bank(0.0, row_fingers)
 mim_area = draw_mim_array(bank, gate_tracks, taps)
 

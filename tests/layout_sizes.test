@@ -47,7 +47,7 @@ test sizes-read {finger counts and MIM sides come from the circuit's .param line
     regexp {varactor rows: (\d+) of (\d+) fingers} $output -> rows fingers
     regexp {gate_ch_n (\d+)} $output -> ch_mim
     list $status $left $rows $fingers [expr {abs($ch_mim - 90 * 79) < 0.01 * 90 * 79}]
-} -result {0 1 21 105 1}
+} -result {0 1 22 100 1}
 
 test sizes-missing {a finger count missing from the circuit stops the script before any GDS} -body {
     lassign [draw [regsub -line {^\.param varactor_cl_fingers=.*$} $original {}]] status left output
