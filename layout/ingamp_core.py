@@ -25,7 +25,7 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
-CORE_WIDTH = 1125.0
+CORE_WIDTH = 1250.0
 DEVICE_GAP = 2.0
 TRACK_PITCH = 0.55
 TRUNK_PITCH = 0.6

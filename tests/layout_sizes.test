@@ -43,11 +43,14 @@ test sizes-read {finger counts and MIM sides come from the circuit's .param line
     set text [regsub -line {^\.param varactor_cl_fingers=.*$} $original {.param varactor_cl_fingers=1000}]
     set text [regsub -line {^\.param varactor_ch_fingers=.*$} $text {.param varactor_ch_fingers=100}]
     set text [regsub -line {^\.param mim_ch_width=.*$} $text {.param mim_ch_width=90u}]
+    set text [regsub -line {^\.param mim_ch_length=.*$} $text {.param mim_ch_length=80u}]
+    set text [regsub -line {^\.param mim_cl_width=.*$} $text {.param mim_cl_width=250u}]
+    set text [regsub -line {^\.param mim_cl_length=.*$} $text {.param mim_cl_length=250u}]
     lassign [draw $text] status left output
     regexp {varactor rows: (\d+) of (\d+) fingers} $output -> rows fingers
     regexp {gate_ch_n (\d+)} $output -> ch_mim
-    list $status $left $rows $fingers [expr {abs($ch_mim - 90 * 79) < 0.01 * 90 * 79}]
-} -result {0 1 22 100 1}
+    list $status $left $rows $fingers [expr {abs($ch_mim - 90 * 80) < 0.01 * 90 * 80}]
+} -result {0 1 20 110 1}
 
 test sizes-missing {a finger count missing from the circuit stops the script before any GDS} -body {
     lassign [draw [regsub -line {^\.param varactor_cl_fingers=.*$} $original {}]] status left output
