@@ -2,16 +2,25 @@
 
 * varactor size
 * Fingers stay at the hv model's 10 um limits on width and length, so the size is set by the finger
-* count and the bank has about 5400 gates.
+* count and the bank has about 2150 gates.
 * Magic extracts each finger's channel once more as gate-to-well capacitance (9.5 fF where the
-* poly outside the channel gives about 1.2 fF), which adds 8% to every varactor. The sizes are
-* set on the extracted core.
+* poly outside the channel gives about 1.2 fF), which adds 8% to every varactor but not to the
+* MIMs. The counts below are set on the schematic, so the extracted band edges will sit about 5%
+* lower until the counts are cut by 8%.
 .param varactor_finger_width=10u
 .param varactor_length=10u
-* 26 pF at code 8, for 2 kHz on the EMG node's conductance once extracted
-.param varactor_ch_fingers=150
-* 460 pF at code 8, for 19.4 Hz (the middle of 15 to 25 Hz on a log scale) on the EOG node's 60 nS
-.param varactor_cl_fingers=2540
+* 17 pF at code 8, with its MIM about 2.1 kHz on the EMG node
+.param varactor_ch_fingers=97
+* 174 pF at code 8, with its MIM about 19 Hz on the EOG node's 35 nS
+.param varactor_cl_fingers=978
+
+* MIM beside each varactor, 76 um2 per finger for both pairs
+* One MIM fraction (36% of the EMG node at code 8) for CH and CL keeps the EOG band edge on the
+* EMG code. More MIM would narrow the code's range below the spread before trim.
+.param mim_ch_width=86u
+.param mim_ch_length=86u
+.param mim_cl_width=273u
+.param mim_cl_length=273u
 
 .subckt ingamp_varactor outp outn vctrl vref en en_b park park_b vss
 
@@ -38,5 +47,13 @@ xvaractor_ch_p vss gate_ch_p vss vctrl sg13_hv_pmos w={varactor_ch_fingers*varac
 xvaractor_ch_n vss gate_ch_n vss vctrl sg13_hv_pmos w={varactor_ch_fingers*varactor_finger_width} l={varactor_length} ng={varactor_ch_fingers}
 xvaractor_cl_p vss gate_cl_p vss vctrl sg13_hv_pmos w={varactor_cl_fingers*varactor_finger_width} l={varactor_length} ng={varactor_cl_fingers}
 xvaractor_cl_n vss gate_cl_n vss vctrl sg13_hv_pmos w={varactor_cl_fingers*varactor_finger_width} l={varactor_length} ng={varactor_cl_fingers}
+
+* MIMs, top plate on the switched gate, bottom plate on vctrl
+* The Metal5 bottom plate carries the larger parasitic to the bank below. On vctrl it loads the
+* DAC's output, which the wells already load, and stays off the output node's fixed part.
+xmim_ch_p gate_ch_p vctrl cap_cmim w={mim_ch_width} l={mim_ch_length}
+xmim_ch_n gate_ch_n vctrl cap_cmim w={mim_ch_width} l={mim_ch_length}
+xmim_cl_p gate_cl_p vctrl cap_cmim w={mim_cl_width} l={mim_cl_length}
+xmim_cl_n gate_cl_n vctrl cap_cmim w={mim_cl_width} l={mim_cl_length}
 
 .ends ingamp_varactor
