@@ -45,11 +45,11 @@ signoff: $(MERGED) $(COSIM)
 		[ -n "$$start" ] && [ -n "$$stop" ] && echo "$$run $$((stop - start))" || echo "$$run no timestamps"; \
 	done
 
-# drawn core, from the kit's PCells (build/gds is never committed)
+# drawn core, from the kit's PCells and the bank sizes in the varactor circuit (build/gds is never committed)
 .PHONY: layout
 layout: $(GDS)
 
-$(GDS): $(LAYOUT_SOURCES)
+$(GDS): $(LAYOUT_SOURCES) circuits/ingamp_varactor.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ingamp_core.py
 
 # Magic gives every drawn finger its own device. With the 5380 varactor fingers apart, ac_core
