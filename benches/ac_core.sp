@@ -7,7 +7,7 @@ ingamp core EMG passband gain at code 8
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
-xbias ibias pb vcn vcp vdd 0 ingamp_bias
+xbias ibias mode pb vcn vcp vdd 0 ingamp_bias
 xdac trim3 trim2 trim1 trim0 vctrl vref vdd 0 ingamp_dac
 xoffset offset4 offset3 offset2 offset1 offset0 fold_p fold_n pb vdd 0 ingamp_offset
 xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp fold_p fold_n vdd 0 ingamp_core

@@ -19,7 +19,7 @@ xvaractor outp outn vctrl vref en en_b park park_b vss ingamp_varactor
 xmode mode en en_b park park_b vdd vss ingamp_mode
 .ends core_schematic
 
-xbias ibias pb vcn vcp vdd 0 ingamp_bias
+xbias ibias mode pb vcn vcp vdd 0 ingamp_bias
 xdac trim3 trim2 trim1 trim0 vctrl vref vdd 0 ingamp_dac
 xoffset offset4 offset3 offset2 offset1 offset0 fold_p fold_n pb vdd 0 ingamp_offset
 xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp fold_p fold_n vdd 0 core_schematic

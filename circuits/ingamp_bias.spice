@@ -1,6 +1,6 @@
 * ingamp bias: PTAT reference mirrored to the core's gate lines
 
-.subckt ingamp_bias ibias pb vcn vcp vdd vss
+.subckt ingamp_bias ibias mode pb vcn vcp vdd vss
 
 * NMOS reference
 * W/L 0.2 puts 200 nA in moderate inversion; ibias is the nb line
@@ -20,6 +20,20 @@ xnvcn vcn vcn vss vss sg13_lv_nmos w=0.3u l=20u ng=1
 * PMOS cascode gate, 100 nA
 xnvcp vcp ibias vss vss sg13_lv_nmos w=8u l=80u ng=2
 xpvcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1
+
+* EOG scaling
+* In EOG mode three more reference fingers share ibias, so every line carries 4/7 of its EMG
+* current. Gain and offset correction scale together, and the one live output unit drops to
+* about 2.4 nA, which lowers the EOG node's conductance and the CL it needs.
+xnref_eog ref_eog ibias vss vss sg13_lv_nmos w=12u l=80u ng=3
+xswitch_eog_n ref_eog mode_on ibias vss sg13_lv_nmos w=1u l=0.5u ng=1
+xswitch_eog_p ref_eog mode_b ibias vdd sg13_lv_pmos w=1u l=0.5u ng=1
+
+* mode buffer
+xpmode_b mode_b mode vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xnmode_b mode_b mode vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpmode_on mode_on mode_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xnmode_on mode_on mode_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * wiring
 xcwnb ibias vss cparasitic c=40f

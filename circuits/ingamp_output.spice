@@ -6,6 +6,13 @@
 xpnu nu pb vdd vdd sg13_lv_pmos w=9u l=80u ng=1
 xnnu nu nu vss vss sg13_lv_nmos w=6u l=40u ng=10
 
+* four more unit-line fingers in EOG mode
+* With the bias already at 4/7 in EOG mode, this takes the live unit down to 5/7 of that again.
+* The unit's gm falls more slowly than its current in moderate inversion, so the EOG gain holds
+* only if the unit current drops further than the input stage's.
+xnnu_eog nu_eog nu vss vss sg13_lv_nmos w=2.4u l=40u ng=4
+xnnu_switch nu_eog park nu vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+
 * vg3 replica, two units with their sources on vref
 * two units make vg3 stiffer against the gate charge moved by a mode change
 xnrs1 rd nu vss vss sg13_lv_nmos w=0.6u l=40u ng=1

@@ -8,10 +8,19 @@
 * set on the extracted core.
 .param varactor_finger_width=10u
 .param varactor_length=10u
-* 26 pF at code 8, for 2 kHz on the EMG node's conductance once extracted
-.param varactor_ch_fingers=150
-* 460 pF at code 8, for 19.4 Hz (the middle of 15 to 25 Hz on a log scale) on the EOG node's 60 nS
-.param varactor_cl_fingers=2540
+* On the schematic, CH gives about 2.1 kHz at code 8 with its MIM, so that the trim's codes 2 to 13
+* cover the spread before trim with the MIM's own corner spread added
+.param varactor_ch_fingers=108
+* about 280 pF per side with its MIM, for 20 Hz at code 8 on the EOG node's 35 nS
+.param varactor_cl_fingers=1030
+
+* MIM beside each varactor, about 59 um2 per finger for both pairs
+* One MIM fraction (a third of the EMG node at code 8) for CH and CL keeps the EOG band edge on
+* the EMG code. A larger fraction narrows the code's range below the spread before trim.
+.param mim_ch_width=80u
+.param mim_ch_length=79u
+.param mim_cl_width=245u
+.param mim_cl_length=246u
 
 .subckt ingamp_varactor outp outn vctrl vref en en_b park park_b vss
 
@@ -38,5 +47,13 @@ xvaractor_ch_p vss gate_ch_p vss vctrl sg13_hv_pmos w={varactor_ch_fingers*varac
 xvaractor_ch_n vss gate_ch_n vss vctrl sg13_hv_pmos w={varactor_ch_fingers*varactor_finger_width} l={varactor_length} ng={varactor_ch_fingers}
 xvaractor_cl_p vss gate_cl_p vss vctrl sg13_hv_pmos w={varactor_cl_fingers*varactor_finger_width} l={varactor_length} ng={varactor_cl_fingers}
 xvaractor_cl_n vss gate_cl_n vss vctrl sg13_hv_pmos w={varactor_cl_fingers*varactor_finger_width} l={varactor_length} ng={varactor_cl_fingers}
+
+* MIMs, top plate on the switched gate, bottom plate on vctrl
+* The Metal5 bottom plate carries the larger parasitic to the bank below. On vctrl it loads the
+* DAC's output, which the wells already load, and stays off the output node's fixed part.
+xmim_ch_p gate_ch_p vctrl cap_cmim w={mim_ch_width} l={mim_ch_length}
+xmim_ch_n gate_ch_n vctrl cap_cmim w={mim_ch_width} l={mim_ch_length}
+xmim_cl_p gate_cl_p vctrl cap_cmim w={mim_cl_width} l={mim_cl_length}
+xmim_cl_n gate_cl_n vctrl cap_cmim w={mim_cl_width} l={mim_cl_length}
 
 .ends ingamp_varactor
