@@ -5,7 +5,11 @@ source [file join $root benches lib band_edge.tcl]
 source [file join $root trim trim.tcl]
 
 # cells below the top level, the core as extracted (make merge writes it)
-set cells {build/extracted/ingamp_core_merged.spice circuits/ingamp_bias.spice circuits/ingamp_dac.spice circuits/ingamp_offset.spice}
+# --schematic takes the core's schematic instead, for a provisional table while no layout of the
+# core's present sizes exists; the table then says so in its second line.
+set core_extracted build/extracted/ingamp_core_merged.spice
+set core_schematic circuits/ingamp_core.spice
+set blocks {circuits/ingamp_bias.spice circuits/ingamp_dac.spice circuits/ingamp_offset.spice}
 set output [file join $root trim fc_ratio_table.tcl]
 set folder [file join $root build trim_table]
 
@@ -53,8 +57,14 @@ proc spice_init {kit root folder} {
 }
 
 try {
-    if {$argc} {
-        error "no arguments expected; run it from the project's root"
+    if {$argv eq {}} {
+        set cells [linsert $blocks 0 $core_extracted]
+        set source "extracted core"
+    } elseif {$argv eq {--schematic}} {
+        set cells [linsert $blocks 0 $core_schematic]
+        set source "core schematic"
+    } else {
+        error "unknown arguments \"$argv\" (none, or --schematic); run it from the project's root"
     }
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -83,7 +93,15 @@ try {
         puts [format "code %2d: %8.2f Hz, %.2f dB" $code [dict get $result fc_hz] [dict get $result gain_db]]
     }
 
-    ingamp::band_edge::write_text $output [ingamp::trim::table_text $band_edges]
+    set text [ingamp::trim::table_text $band_edges]
+    if {$source ne "extracted core"} {
+        set marked [string map [list "extracted core" $source] $text]
+        if {$marked eq $text} {
+            error "the table's header does not name the extracted core, so the source cannot be marked"
+        }
+        set text [string map [list "(make trim-table)" "--schematic"] $marked]
+    }
+    ingamp::band_edge::write_text $output $text
     puts "wrote $output"
 } on error message {
     puts stderr "make_table: $message"
