@@ -10,17 +10,17 @@
 .param varactor_length=10u
 * On the schematic, CH gives about 2.1 kHz at code 8 with its MIM, so that the trim's codes 2 to 13
 * cover the spread before trim with the MIM's own corner spread added
-.param varactor_ch_fingers=108
+.param varactor_ch_fingers=106
 * about 280 pF per side with its MIM, for 20 Hz at code 8 on the EOG node's 35 nS
-.param varactor_cl_fingers=1030
+.param varactor_cl_fingers=1073
 
 * MIM beside each varactor, about 59 um2 per finger for both pairs
 * One MIM fraction (a third of the EMG node at code 8) for CH and CL keeps the EOG band edge on
 * the EMG code. A larger fraction narrows the code's range below the spread before trim.
-.param mim_ch_width=80u
+.param mim_ch_width=79u
 .param mim_ch_length=79u
-.param mim_cl_width=245u
-.param mim_cl_length=246u
+.param mim_cl_width=251u
+.param mim_cl_length=252u
 
 .subckt ingamp_varactor outp outn vctrl vref en en_b park park_b vss
 
