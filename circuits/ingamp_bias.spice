@@ -22,12 +22,14 @@ xnvcp vcp ibias vss vss sg13_lv_nmos w=8u l=80u ng=2
 xpvcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1
 
 * EOG scaling
-* In EOG mode three more reference fingers share ibias, so every line carries 4/7 of its EMG
-* current. Gain and offset correction scale together, and the one live output unit drops to
-* about 2.4 nA, which lowers the EOG node's conductance and the CL it needs.
-xnref_eog ref_eog ibias vss vss sg13_lv_nmos w=12u l=80u ng=3
-xswitch_eog_n ref_eog mode_on ibias vss sg13_lv_nmos w=1u l=0.5u ng=1
-xswitch_eog_p ref_eog mode_b ibias vdd sg13_lv_pmos w=1u l=0.5u ng=1
+* In EOG mode three more reference fingers join the diode, so every line carries 4/7 of its EMG
+* current. Gain and offset correction scale together, and the one live output unit falls with
+* G_EOG. The switch sits in the gate, where no current flows, and holds the gate at vss in EMG
+* mode; a switch in series with the drain left a floating node that stopped the slow start-up.
+xnref_eog ibias gate_eog vss vss sg13_lv_nmos w=12u l=80u ng=3
+xswitch_eog_n gate_eog mode_on ibias vss sg13_lv_nmos w=1u l=0.5u ng=1
+xswitch_eog_p gate_eog mode_b ibias vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xpark_eog gate_eog mode_b vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * mode buffer
 xpmode_b mode_b mode vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
