@@ -2,25 +2,27 @@
 
 * varactor size
 * Fingers stay at the hv model's 10 um limits on width and length, so the size is set by the finger
-* count and the bank has about 2150 gates.
+* count and the bank has about 2070 gates.
 * Magic extracts each finger's channel once more as gate-to-well capacitance (9.5 fF where the
 * poly outside the channel gives about 1.2 fF), which adds 8% to every varactor but not to the
-* MIMs. The counts below are set on the schematic, so the extracted band edges will sit about 5%
-* lower until the counts are cut by 8%.
+* MIMs. The counts are set on the extracted core.
 .param varactor_finger_width=10u
 .param varactor_length=10u
-* 17 pF at code 8, with its MIM about 2.1 kHz on the EMG node
-.param varactor_ch_fingers=97
-* 174 pF at code 8, with its MIM about 19 Hz on the EOG node's 35 nS
-.param varactor_cl_fingers=978
+* 2.1 kHz at code 8 with its MIM, so that the typical part trims to code 5 and the codes 2 to 13
+* cover the spread before trim with the MIM's own corner spread added
+.param varactor_ch_fingers=84
+* 18.2 Hz at code 8 with its MIM on the EOG node's 35 nS. The EOG band edge rises 20% against the
+* EMG one from tt to ff at 70 C, so it is centred low.
+.param varactor_cl_fingers=953
 
-* MIM beside each varactor, 76 um2 per finger for both pairs
-* One MIM fraction (36% of the EMG node at code 8) for CH and CL keeps the EOG band edge on the
-* EMG code. More MIM would narrow the code's range below the spread before trim.
-.param mim_ch_width=86u
-.param mim_ch_length=86u
-.param mim_cl_width=273u
-.param mim_cl_length=273u
+* MIM beside each varactor, about 79 um2 per finger for both pairs
+* One MIM fraction (about a third of the EMG node at code 8) for CH and CL keeps the EOG band edge
+* on the EMG code. More MIM would narrow the code's range below the spread before trim, and the
+* kit's deck allows 174800 um2 of MIM in all (MIM.gR).
+.param mim_ch_width=82u
+.param mim_ch_length=82u
+.param mim_cl_width=274u
+.param mim_cl_length=274u
 
 .subckt ingamp_varactor outp outn vctrl vref en en_b park park_b vss
 
