@@ -37,7 +37,9 @@ while mode_index < 2
     alterparam mode_v=1
     reset
   end
-  tran 5u 20m 0 5u uic
+  * With a 5 us maximum step the slow corner's schematic run stopped in EMG mode at 0.7 ms
+  * (timestep too small at ibias); 2 us gets through.
+  tran 2u 20m 0 2u uic
   let ocm = (v(outp)+v(outn))/2
   meas tran m_ocm find ocm at=20m
   meas tran m_vdd find v(vdd) at=20m

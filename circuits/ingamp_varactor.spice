@@ -9,16 +9,16 @@
 * lower until the counts are cut by 8%.
 .param varactor_finger_width=10u
 .param varactor_length=10u
-* 17 pF at code 8, with its MIM about 2.1 kHz on the EMG node
-.param varactor_ch_fingers=97
+* 17.6 pF at code 8, with its MIM about 2.08 kHz on the EMG node
+.param varactor_ch_fingers=99
 * 174 pF at code 8, with its MIM about 19 Hz on the EOG node's 35 nS
 .param varactor_cl_fingers=978
 
 * MIM beside each varactor, 76 um2 per finger for both pairs
 * One MIM fraction (36% of the EMG node at code 8) for CH and CL keeps the EOG band edge on the
 * EMG code. More MIM would narrow the code's range below the spread before trim.
-.param mim_ch_width=86u
-.param mim_ch_length=86u
+.param mim_ch_width=87u
+.param mim_ch_length=87u
 .param mim_cl_width=273u
 .param mim_cl_length=273u
 
