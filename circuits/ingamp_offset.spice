@@ -10,6 +10,7 @@ xpref4 stack3 pb stack4 vdd sg13_lv_pmos w=6u l=80u ng=1
 xpref5 stack4 pb vdd vdd sg13_lv_pmos w=6u l=80u ng=1
 
 * diode and cells share one unit finger, 2u by 20u at 0.25 nA (Iu)
+* Iu follows pb, so it is 0.143 nA in EOG mode, where the bias runs at 4/7.
 * The thick-oxide device sits 0.3 V or more above vss in weak inversion, so the diode is
 * saturated like the cells. A thin-oxide diode sat at 40 mV at ff and 70 C and its cells
 * ran up to 2.5 times their share.

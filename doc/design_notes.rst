@@ -232,6 +232,41 @@ MIM fraction and band-edge centre
 Offset residue of the 3-sigma part at fast
    The offset DAC's step follows the bias (0.143 nA in EOG at tt), while the live unit falls by a further 5/7, so one step is 7% of the live unit at tt, 6% at fast and 8% at slow, against 5% before. The correction grows by about 14% from 27 to 70 C while the offset does not, so the 3-sigma part (offset code 12) holds 1.68 steps at fast, about 10% of the live unit's current. Its EOG band edge is 22.1 Hz, inside its row, but the residue is at the plan's 10% limit and is not yet fixed.
 
+Band edges 10% low on the extraction
+   On the first extraction of the compact core the EMG band edge at code 8 was 1894 Hz instead of the schematic's 2.1 kHz, and the EOG one 18.0 Hz (ac_emg and ac_eog, tt). Magic adds about 8% to every varactor, and the gate tracks over the abutted rows add fixed capacitance. The varactors were cut by 13% and the MIMs by 10% (84 CH and 851 CL fingers), which gave 2104 Hz and 20.4 Hz at code 8, and the trim table was regenerated on that extraction.
+
+EOG band edge 26.8 Hz at fast with the electrodes 0.1 mV apart
+   With CL at 851 fingers the trimmed EOG band edge at fast reached 24.3 Hz over the 20 samples and 26.8 Hz at the DC limit (trim, fast, extracted). From tt to ff at 27 C the EOG node's conductance rises 9% against the EMG one (37.5 nS against 34.5 nS at code 8), and from 27 to 70 C by another 10%, so the EOG band edge climbs against the trimmed EMG one. The live unit now runs in weak inversion, where the DC difference splits the two sides' units further. CL and its MIM were made 12% larger (953 fingers, 274 um MIM), which centres the EOG spread in the window: 16.1 Hz at slow to 21.6 Hz at fast over the samples, and 24.0 Hz at fast at the DC limit.
+
+EMG band edge 9% below its trimmed value at fast
+   The trimmed EMG band edge falls from about 2000 Hz at 27 C and 1.2 V to 1750 to 1838 Hz at 70 C and 1.26 V on the ff process (trim, fast, 20 samples), against 1884 Hz at worst before the compact core. The row holds, with 3% to spare at the worst sample. The cause was not isolated.
+
+Compact core layout
+-------------------
+
+The core's layout was redrawn with the varactor bank as abutted row pairs about a shared ntap strip, gate and vss tracks on Metal2 over the gates, and an array of equal MIM tiles on top, each tile's Metal5 bottom plate on vctrl. The script reads the finger counts and MIM sizes from the varactor circuit. The core came down from 1.60 mm2 to 0.485 mm2 (``make layout``), still above the 0.36 mm2 aimed at. The attempts, in order:
+
+1. Abutted bank rows under the MIM array with the first-cut amplifier rows packed to the bank's width (2900 provisional fingers): 0.690 mm2, then 0.635 mm2 with the bypass MIMs over the amplifier rows, a closer tie under the NMOS rows, a tighter track pitch and an 1100 um width.
+2. The amplifier rows packed on the compact circuit's sizes (2358 fingers): tracks on Metal2 and Metal4 together, PMOS rows without a substrate tie of their own, the cascodes beside the input quads and the folding sources under the tails, widest devices first into the row ends, an even count of bank rows: 0.586 mm2 down to 0.508 mm2.
+3. The width scanned from 1000 to 1400 um on the final bank (2150 fingers, then 2074 after the retune on the extraction, with CL grown again for the EOG band edge): 0.485 mm2 at 1250 um.
+
+The bank takes 0.26 mm2 and the amplifier rows 0.21 mm2 for 0.085 mm2 of gate, with 1.3 um of gate and drain bars above each row and 2.2 to 5.6 um of tie or well under it. The bank cannot shrink further: the code range allows a MIM of only about a third of the node, and the kit's deck caps the MIM in one GDS at 174800 um2 (MIM.gR, a recommended rule that the sign-off runs), of which the core uses 165000 um2. The area stays on the pending list.
+
+MIM over the whole bank fails MIM.gR
+   The planned MIM of about the varactors' own gate area (290000 um2) exceeds the 174800 um2 that the kit's deck allows in one GDS. The MIM is set by the code range instead (about a third of the node) and comes to 165000 um2 with the CMFB bypass capacitors.
+
+Overlapping vias on the ntap strips
+   The strips' own Via1 every 100 um landed on a MIM tile's vctrl via stack, and the two offset squares merged into one shape that is not a via (V1.a, 6 errors). Strip vias are now placed only where no tile stack lies within 2 um.
+
+Off-grid vias under the MIM tiles
+   At some widths the tiles were not a multiple of 10 nm wide, so the stacks at fractions of a tile fell off the 5 nm grid (816 errors per via layer). Every rectangle and via centre is snapped to the grid.
+
+Replica group wider than a row
+   With the unit-line diode at ten fingers of 80 um the replica group came to 1306 um, wider than a row, and the script stopped. The diode is now a lone multi-finger device that fills a row end.
+
+Odd count of bank rows
+   Bank rows come in pairs about an ntap strip, so an odd count left half a pair empty (about 12 um over the full width). The count is rounded up to even and the rows shortened to match.
+
 Crossings
 ---------
 

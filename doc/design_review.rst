@@ -203,3 +203,98 @@ The proposed offset DAC was given with its numbers to a reviewer who had no part
      - minor
      - The step was first cut to 0.2 nA, which left the range at 3.6 sigma. Measured as correction current, one sigma of the offset is about 3.5 steps of 0.25 nA (a 3-sigma part needs 10 to 11), so the step is now 0.25 nA again, just under a tenth of 3 sigma, and the 15 steps on either side reach 4.3 sigma.
      - ``trim_3sigma`` chooses offset codes 10 to 11 of 15 for a 3-sigma part at every corner.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the compact channel, the multiplexed array and the modes was reviewed by reading, with the figures of the last whole sign-off, before any of it was built. These are its five findings, in its order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - On-chip AC coupling sized against the 11 pF that each pin shows to common mode costs about 2.8 dB of EMG gain, because a differential signal sees the 21 pF across the pins. Holding 32.5 dB would need 230 pF per pin.
+     - serious
+     - No on-chip AC coupling. The datasheet gives the external network.
+     - Nothing to run on the chip. The external network with its values is later work for the datasheet (wholly drawn channel); ``input_capacitance_diff`` reports the 21 pF it rests on.
+   * - 27
+     - The pins draw 0.08 to 0.13 nA each, which saturates a coupling pseudo-resistor (about 26 pA of linear range at 1 GOhm) and leaves the pins 60 mV above vref and about 2 mV apart.
+     - serious
+     - No on-chip AC coupling (with 26). The datasheet will give the largest bias resistor to vref that keeps the pins' DC difference within the offset code's range.
+     - ``input_leakage_inp`` and ``input_leakage_inn`` (reported); the resistor value is later work for the datasheet.
+   * - 28
+     - The compact channel does not fit 0.40 mm2 with a lower EOG node alone and MIM over the bank: both pairs at 460 pF EOG need about 0.43 mm2 of bank.
+     - serious
+     - All three levers: the EOG node at about 35 nS (input current and live unit scaled in EOG mode), MIM beside every varactor, abutted bank rows.
+     - ``core_area_mm2`` (0.485 mm2, pending, see the design notes for the attempts), and ``eog_band_edge_trimmed``, ``eog_band_edge_3sigma`` and ``eog_band_edge_at_dc_limit`` on the redesigned node at every corner.
+   * - 29
+     - A passive multiplexer on the channel's output leaves about 0.91 mV of its own charge at the end of a 31.25 us slot against 0.25 mV.
+     - serious
+     - A unity-gain buffer on every output ahead of the multiplexer.
+     - Later work (the array's settling row).
+   * - 30
+     - A transient record of the EOG band edge under the switched multiplexer load would take about 21 minutes a corner.
+     - minor
+     - With a buffer per output the load is static, so the row is an AC run of the channel with the buffer's input as its load.
+     - Later work (the array's buffered EOG band-edge row and the CI log's bench times).
+
+Review of the compact core
+--------------------------
+
+The compact core's circuit (EOG scaling in the bias and on the unit line, MIM beside every varactor, the smaller bank) was given to a reviewer who had no part in it, while it was still on the core's schematic. The reviewer read the circuits and ran the trim bench at fast with 20 samples. Figures in the fix column come from the extracted compact core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 31
+     - With the EOG switch in series with the extra reference fingers, start-up at slow stopped at 22 us (timestep too small at ibias) while the node between the switch and the fingers floated.
+     - serious
+     - The switch moved to the gate of the extra fingers, which is held at vss in EMG mode, so it carries no current. The start-up bench takes a 2 us maximum step.
+     - ``startup`` in both modes at every corner.
+   * - 32
+     - The offset DAC's step follows the bias (4/7 in EOG) but the live unit falls by a further 5/7, so one step is about 7% of the live unit instead of 5%. The correction grows by about 14% from 27 to 70 C while the offset does not, so a 3-sigma part holds 1.67 steps at fast, about 10% of the live unit.
+     - serious
+     - Open. Scaling the step by a further 5/7 would need 1.4 times the codes, which the five bits do not have at 3 sigma. The EOG band edge of that part is inside its row.
+     - ``eog_band_edge_3sigma`` and ``offset_residue_steps`` (reported); listed on ``signoff/pending``.
+   * - 33
+     - The EOG scaling sits in the bias block, which the planned array shares between four channels, so one channel in EOG would move every other channel's EMG gain and band edge.
+     - serious
+     - Later work. The array must scale each channel's own lines, or give each channel its own reference.
+     - Later work (the array's rows with channels in different modes).
+   * - 34
+     - The kit's deck caps the MIM in one GDS at 174800 um2 (MIM.gR, a recommended rule that the sign-off runs). One core uses about 165000 um2, so two channels in one GDS already fail.
+     - serious
+     - Later work. The array needs a MIM budget per channel of about 40000 um2, and the bank takes back the capacitance as varactor.
+     - DRC of the core (``signoff/ingamp_core.toml``); the array's DRC later.
+   * - 35
+     - The bank holds about 2.6 fF/um2 instead of the plan's 3.4, because the code range allows a MIM of only about a third of the node.
+     - serious
+     - The area stays on the pending list with its attempts.
+     - ``core_area_mm2``.
+   * - 36
+     - The trimmed EMG band edge drops about 9% from its trimmed value at fast and 70 C against the 6% drift budget of the trim window.
+     - minor
+     - The row holds (1750 Hz worst at fast against 1700 Hz). The cause was not isolated.
+     - ``emg_band_edge_trimmed`` at 20 samples at fast.
+   * - 37
+     - The schematic's single cap_cmim per varactor is larger than the kit's largest MIM device.
+     - minor
+     - No change. The layout draws each MIM as tiles under that size, DRC passes, and the sign-off's LVS matches the tiles' summed area against the one schematic device.
+     - DRC and LVS of ``signoff/ingamp_core.toml``.
+   * - 38
+     - Comments gave the live unit as 2.4 nA and the offset step as 0.25 nA in EOG, and the well estimate counted one side only.
+     - minor
+     - Corrected: the live unit is about 2.0 nA at tt, the EOG step 0.143 nA, the well estimate 46 pF for both sides.
+     - Reading.

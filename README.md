@@ -1,20 +1,22 @@
 # ingamp
 
-ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where seven of the eight output units per side are switched off. Switched MOS-varactor pairs on the outputs set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement. A 5-bit current DAC into the folding nodes cancels the channel's own input offset, which would otherwise unbalance the single live output unit of each side in EOG mode. Both codes are picked at one test insertion. The configuration logic `ingamp_ctrl` loads the mode and both codes from a four-wire serial port, and the real-number model `ingamp_model` stands in for the channel in the chip's own simulations. The datasheet for integrators is `doc/datasheet.rst`.
+ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where seven of the eight output units per side are switched off and the whole bias runs at 4/7 of its EMG current, so that the one live unit carries about 2 nA and the EOG node needs only about 290 pF per side. Switched pairs of MOS varactors, each with a MIM capacitor stacked over it, set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement. A 5-bit current DAC into the folding nodes cancels the channel's own input offset, which would otherwise unbalance the single live output unit of each side in EOG mode. Both codes are picked at one test insertion. The configuration logic `ingamp_ctrl` loads the mode and both codes from a four-wire serial port, and the real-number model `ingamp_model` stands in for the channel in the chip's own simulations. The datasheet for integrators is `doc/datasheet.rst`.
 
 ```
-          ibias (PTAT)      trim[3:0]      offset[4:0]        mode
-               |                |               |               |
-          +----v----+     +-----v-----+   +-----v-----+         |
-          |  bias   |     |    dac    |   |  offset   |         |
-          +---------+     +--+-----+--+   +--+-----+--+         |
-    tails, folds, cascodes   |vctrl|vref     |fold_p|fold_n     |
-        +--------------------v-----v---------v------v-----------v-----+
+      ibias (PTAT)  mode      trim[3:0]      offset[4:0]        mode
+            |         |           |               |               |
+          +-v---------v-+   +-----v-----+   +-----v-----+         |
+          |    bias     |   |    dac    |   |  offset   |         |
+          | x1 in EMG,  |   +--+-----+--+   +--+-----+--+         |
+          | x4/7 in EOG |      |vctrl|vref     |fold_p|fold_n     |
+          +-------------+      |     |         |      |           |
+    tails, folds, cascodes     |     |         |      |           |
+        +----------------------v-----v---------v------v-----------v----+
  inp -->| inverter pairs --> folded cascodes --+--> outp, outn         |--> outp
- inn -->|   (23 uS per side)                   |    output units 8/1   |--> outn
-        |                                      |    varactors CH, CL   |
-        |          fold sinks <-- cmfb <-- pseudo-R sense             |
-        +------------------------ ingamp_core (drawn) ----------------+
+ inn -->|   (23 uS per side in EMG)            |    output units 8/1   |--> outn
+        |                                      |    varactors + MIM    |
+        |          fold sinks <-- cmfb <-- pseudo-R sense              |
+        +------------------------ ingamp_core (drawn) -----------------+
 ```
 
 ## Results
@@ -71,9 +73,9 @@ The plots are drawn by `make datasheet-plots` (`doc/plots.tcl`, with gnuplot) fr
 
 ![Drawn core](doc/layout.png)
 
-`layout/ingamp_core.py` places the kit's PCells one at a time and wires them with straight metal, and `make layout` writes `build/gds/ingamp_core.gds`. The core is 1382 by 1154 um (1.60 mm2), of which the varactor gate is 0.54 mm2. The bank is rows of 20-finger pmosHV units with the two output sides alternating, and CH sits in the rows next to its switches. The input pairs are 2 by 2 common-centroid quads with shorted dummies, the folding devices, sinks and output units alternate side by side, and every row has a substrate tie strip. The core is well above the 0.40 mm2 aimed at, because the wiring tracks between the 11 um tall bank rows take more area than the gate itself. A MIM over the bank was not added.
+`layout/ingamp_core.py` places the kit's PCells one at a time and wires them with straight metal, and `make layout` writes `build/gds/ingamp_core.gds`. It reads the bank's finger counts and MIM sizes from the `.param` lines of `circuits/ingamp_varactor.spice`, so a retune of the bank redraws with no edit, and it stops with no GDS if one is missing or garbled. The core is 1278 by 379 um (0.485 mm2). The bank is 18 abutted rows of pmosHV fingers, in pairs about a shared ntap strip, with the two output sides alternating in 20-finger CL and 10-finger CH units and the gate and vss tracks on Metal2 over the gates. Equal MIM tiles (TopMetal1 on the varactor's gate net, the Metal5 bottom plate on vctrl) cover the bank. The input pairs are 2 by 2 common-centroid quads with shorted dummies, and the folding devices, sinks and output units alternate side by side. The core is above the 0.36 mm2 aimed at, which is on `signoff/pending` with its three attempts in the design notes: the bank needs about 0.26 mm2, because the trim code's range allows a MIM of only about a third of each node and the kit's deck caps the MIM of one GDS at 174800 um2, and the amplifier rows take 0.21 mm2 for 0.085 mm2 of gate.
 
-`make merge` extracts the core with Magic through signoff and merges parallel identical fingers back into one device with ng (`scripts/merge_fingers.tcl`), which brings 5712 MOS fingers down to 78 devices and keeps every capacitor. `make rules` measures LU.b and the wide-metal spacing rules on the GDS with our own script (`layout/rules.py`), and finds no violation.
+`make merge` extracts the core with Magic through signoff and merges parallel identical fingers back into one device with ng (`scripts/merge_fingers.tcl`), which brings 2411 MOS fingers down to 80 devices and keeps every capacitor, the 34 MIM tiles among them. `make rules` measures LU.b and the wide-metal spacing rules on the GDS with our own script (`layout/rules.py`), and finds no violation.
 
 ## Ports
 
@@ -87,7 +89,7 @@ The top subcircuit is `ingamp` in `circuits/ingamp.spice`, with the ports in thi
 | ibias | analog in | PTAT reference current sunk into the block, 200 nA at 27 C |
 | mode | digital in | 0 selects EMG (34 dB, 2 kHz), 1 selects EOG (about 51 dB, 20 Hz) |
 | trim[3:0] | digital in | DAC code for the varactor bias, 8 is the untrimmed start |
-| offset[4:0] | digital in | offset correction, two's complement -16 to 15 in steps of 0.25 nA per side, 0 is no correction |
+| offset[4:0] | digital in | offset correction, two's complement -16 to 15 in steps of 0.25 nA per side in EMG mode and 0.143 nA in EOG mode, 0 is no correction |
 
 The inputs are DC coupled. After the offset trim, each mode tolerates 0.1 mV of DC difference between the electrodes, and the rows at that limit hold at every corner (EMG gain and THD, trimmed EOG band edge). The EOG band edge is the tightest of them: it reaches 23.7 Hz of the 25 Hz allowed at the fast corner. Electrodes with a larger half-cell mismatch, which is usual for wet electrodes, must be AC coupled with their own bias to vdd/2 ahead of ingamp.
 
@@ -114,15 +116,15 @@ The `logic` bench runs a self-checking testbench around `ingamp_ctrl` and the mo
 | `circuits/ingamp.spice` | top level: bias, DACs, core and the varactor well's junction estimate |
 | `circuits/ingamp_core.spice` | the amplifier with its varactor bank, the drawn part |
 | `circuits/ingamp_input.spice` | inverter pairs, folding sources and sinks, cascodes |
-| `circuits/ingamp_output.spice` | eight common-drain units per side, their sinks, the vg3 replica and the unit enables |
+| `circuits/ingamp_output.spice` | eight common-drain units per side, their sinks, the vg3 replica, the unit enables and the unit line's extra EOG fingers |
 | `circuits/ingamp_cmfb.spice` | pseudo-resistor common-mode sense and the CMFB amplifier |
-| `circuits/ingamp_varactor.spice` | CH and CL varactors behind PMOS switches, with parking switches |
+| `circuits/ingamp_varactor.spice` | CH and CL varactors, each with a MIM beside it, behind PMOS switches, with parking switches |
 | `circuits/ingamp_mode.spice` | break-before-make enables from the mode pin |
-| `circuits/ingamp_bias.spice` | PTAT reference mirrors and cascode gate bias |
+| `circuits/ingamp_bias.spice` | PTAT reference mirrors and cascode gate bias, with three reference fingers switched in for EOG mode |
 | `circuits/ingamp_dac.spice` | 16-segment rhigh string, 4-level transmission-gate tree, vref tap |
 | `circuits/ingamp_offset.spice` | offset DAC: thick-oxide unit cells steered between the PMOS folding nodes |
 
-Each bench in `benches/` is a plain ngspice deck that `signoff` runs at every corner, except the trim benches (`benches/trim.tcl`), which run the trim procedure between their simulations. The trim procedure is `trim/trim.tcl`. With the inputs shorted through their source resistors, in EOG mode, it bisects the offset code on the sign of the output offset, from the ends of the range inwards, and keeps the best of the final pair and their neighbours (nine or ten DC readings; the bench simulates all 32 codes in one ngspice run and the search reads only those it asks for) and rejects a part whose offset keeps one sign over the whole range. It then reads one EMG band edge measured at code 8 with that offset code applied, and picks the code whose predicted band edge is nearest 2 kHz from `trim/fc_ratio_table.tcl`, which `make trim-table` generates at tt on the extracted core. A part whose predicted band edge after trim lies outside 1802 to 2162 Hz (the specification's window less a 6% drift budget for the held code) is rejected, never clamped to an end code. Every trim runs at 27 C and 1.2 V. The design notes are in `doc/design_notes.rst` and the review findings in `doc/design_review.rst`.
+Each bench in `benches/` is a plain ngspice deck that `signoff` runs at every corner, except the trim benches (`benches/trim.tcl`), which run the trim procedure between their simulations. The trim procedure is `trim/trim.tcl`. With the inputs shorted through their source resistors, in EOG mode, it bisects the offset code on the sign of the output offset, from the ends of the range inwards, and keeps the best of the final pair and their neighbours (eight or nine DC readings, which the bench solves one at a time in one ngspice kept open in pipe mode, as a tester would measure a part) and rejects a part whose offset keeps one sign over the whole range. It then reads one EMG band edge measured at code 8 with that offset code applied, and picks the code whose predicted band edge is nearest 2 kHz from `trim/fc_ratio_table.tcl`, which `make trim-table` generates at tt on the extracted core. A part whose predicted band edge after trim lies outside 1802 to 2162 Hz (the specification's window less a 6% drift budget for the held code) is rejected, never clamped to an end code. Every trim runs at 27 C and 1.2 V. The design notes are in `doc/design_notes.rst` and the review findings in `doc/design_review.rst`.
 
 ## Use
 
