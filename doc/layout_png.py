@@ -17,8 +17,12 @@ if os.path.isfile(properties):
     view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
+
+# image in the core's own aspect, 1200 pixels wide
+box = view.active_cellview().cell.dbbox()
+height = max(200, min(1200, round(1200 * box.height() / box.width()) + 40))
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.save_image(png, 900, 800)
+view.save_image(png, 1200, height)
 print(f"wrote {png}")
