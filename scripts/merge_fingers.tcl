@@ -7,6 +7,23 @@ namespace eval ::merge_fingers {
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
 
+# key=value words of a device line, lower-case keys; w and l must be there
+proc ::merge_fingers::parameters {words line} {
+    set params {}
+    foreach word $words {
+        if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
+            error "merge_fingers: '$word' in '$line' is not a parameter"
+        }
+        dict set params [string tolower $key] $value
+    }
+    foreach key {w l} {
+        if {![dict exists $params $key]} {
+            error "merge_fingers: '$line' has no $key"
+        }
+    }
+    return $params
+}
+
 # SPICE number with an optional scale suffix (10u, 1.9p, 4meg)
 proc ::merge_fingers::number {text} {
     variable suffixes
@@ -45,18 +62,7 @@ proc ::merge_fingers::device {line} {
     if {![regexp {^sg13_(lv|hv)_(nmos|pmos)$} $model]} {
         return {}
     }
-    set params {}
-    foreach word [lrange $words 6 end] {
-        if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
-            error "merge_fingers: '$word' in '$line' is not a parameter"
-        }
-        dict set params [string tolower $key] $value
-    }
-    foreach key {w l} {
-        if {![dict exists $params $key]} {
-            error "merge_fingers: '$line' has no $key"
-        }
-    }
+    set params [parameters [lrange $words 6 end] $line]
     return [dict create name [lindex $words 0] terminals [lrange $words 1 4] model $model params $params]
 }
 
@@ -69,17 +75,8 @@ proc ::merge_fingers::mim {line} {
     if {[llength $words] < 4 || [string tolower [lindex $words 3]] ne "cap_cmim"} {
         error "merge_fingers: '$line' is not a two-terminal cap_cmim"
     }
-    set sizes {}
-    foreach word [lrange $words 4 end] {
-        if {![regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
-            error "merge_fingers: '$word' in '$line' is not a parameter"
-        }
-        dict set sizes [string tolower $key] $value
-    }
+    set sizes [parameters [lrange $words 4 end] $line]
     foreach key {w l} {
-        if {![dict exists $sizes $key]} {
-            error "merge_fingers: '$line' has no $key"
-        }
         if {[number [dict get $sizes $key]] <= 0} {
             error "merge_fingers: '$line' has a $key that is not above zero"
         }
