@@ -1,7 +1,7 @@
 ingamp datasheet
 ================
 
-ingamp is one fully differential biopotential channel for EMG and EOG electrodes on IHP SG13G2. It runs from 1.2 V, draws about 3.4 uA at tt, and has two modes: EMG with 34 dB of gain and a 2 kHz band edge, and EOG with about 51 dB and a 20 Hz band edge. The amplifier is an inverter-based current-mode instrumentation amplifier. Each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage, so the gain is set by the ratio of input transconductance to output conductance. EOG mode switches off seven of the eight output units of each side. Switched MOS-varactor pairs on the outputs set the band edge, a 4-bit rhigh string DAC biases the varactors, and a 5-bit current DAC cancels the channel's own input offset. Both codes are picked by production trim at one test insertion and then held. The configuration logic ``ingamp_ctrl`` loads the mode and both codes from a serial port (clk, cs_n and sdi) and has its own reset (rst_n).
+ingamp is one fully differential biopotential channel for EMG and EOG electrodes on IHP SG13G2. It runs from 1.2 V, draws about 3.4 uA at tt, and has two modes: EMG with 34 dB of gain and a 2 kHz band edge, and EOG with about 51 dB and a 20 Hz band edge. The amplifier is an inverter-based current-mode instrumentation amplifier. Each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage, so the gain is set by the ratio of input transconductance to output conductance. EOG mode switches off seven of the eight output units of each side and runs the whole bias at 4/7 of its EMG current, so that the one live unit of each side carries about 2 nA. Switched pairs of MOS varactors, each with a MIM capacitor stacked over it, set the band edge, a 4-bit rhigh string DAC biases the varactors, and a 5-bit current DAC cancels the channel's own input offset. Both codes are picked by production trim at one test insertion and then held. The configuration logic ``ingamp_ctrl`` loads the mode and both codes from a serial port (clk, cs_n and sdi) and has its own reset (rst_n).
 
 The inputs are DC coupled. Each mode tolerates 0.1 mV of DC difference between the electrodes, so electrodes with a larger half-cell mismatch (wet electrodes, as a rule) must be AC coupled, with their own bias to vdd/2, ahead of ingamp.
 
@@ -19,14 +19,14 @@ Block diagram
                           |        |[3:0]   |[4:0]
       ibias (PTAT)        |   +----v----+ +-v---------+
            |              |   |   dac   | |  offset   |
-      +----v----+         |   +--+----+-+ +-+-------+-+
-      |  bias   |         |      |    |     |       |
+      +----v----+  mode   |   +--+----+-+ +-+-------+-+
+      |  bias   |<--------+      |    |     |       |
       +----+----+         |  vctrl    vref  fold_p  fold_n
            |              |      |    |     |       |
         +--v--------------v------v----v-----v-------v------------+
  inp -->| inverter pairs --> folded cascodes --+--> output units  |--> outp
- inn -->|   (23 uS per side)                   |    8 or 1 a side |--> outn
-        |                                      |    varactors     |
+ inn -->|   (23 uS per side in EMG)            |    8 or 1 a side |--> outn
+        |                                      |  varactors + MIM |
         |        fold sinks <-- cmfb <-- pseudo-R sense           |
         +--------------------- ingamp_core (drawn) ---------------+
 
@@ -144,12 +144,12 @@ Trim
 
 Every part is trimmed once, at 27 C and 1.2 V, and both codes are then held over supply and temperature. The procedure is ``trim/trim.tcl`` and runs in two steps at the same test insertion:
 
-1. With the inputs shorted through their source resistors and the channel in EOG mode, the offset code is found by bisection on the sign of the differential output, from the ends of the range inwards. The best of the final pair and their neighbours is kept, which takes nine or ten DC readings. A part whose output offset keeps one sign over the whole range is rejected.
+1. With the inputs shorted through their source resistors and the channel in EOG mode, the offset code is found by bisection on the sign of the differential output, from the ends of the range inwards. The best of the final pair and their neighbours is kept, which takes eight or nine DC readings. A part whose output offset keeps one sign over the whole range is rejected.
 2. With that offset code applied, the EMG band edge is measured once at code 8. The procedure predicts the band edge of every code from the fc-against-code ratio table (``trim/fc_ratio_table.tcl``, generated at tt on the extracted core by ``make trim-table``) and picks the code nearest 2 kHz. A part whose predicted band edge lies outside 1802 to 2162 Hz is rejected, never clamped to an end code, because the held code must still leave room for 6% of drift over supply and temperature.
 
 The insertion needs a supply at 1.2 V, the PTAT reference, the part at 27 C, a DC reading of outp minus outn, and one EMG band-edge measurement, and each code is loaded through the serial port before its reading. The procedure refuses a missing, non-numeric or out-of-range reading with an error.
 
-One offset step is 0.25 nA per side at 27 C by design, about 5% of the current of the live EOG output unit. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 or 11 (``trim_3sigma`` bench of the sign-off in the results table, extracted core). The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
+One offset step is 0.25 nA per side at 27 C in EMG mode by design. The step follows the bias, so it is 0.143 nA in EOG mode, about 7% of the current of the live EOG output unit at tt. The code is picked in EOG mode and held in both. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 or 11 (``trim_3sigma`` bench of the sign-off in the results table, extracted core). The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
 
 The EMG band-edge step between codes is 1.3 to 4.9% over the corners, largest at the low codes (``ac_codes`` bench of the sign-off in the results table, extracted core with schematic bias and DACs). The ``ac_codes`` bench sweeps every code in both modes at offset code 0, and the rows ``emg_band_edge_code0``, ``emg_band_edge_code8``, ``emg_band_edge_code15`` and their EOG counterparts in the results table give the tuning range at each corner. These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so they show the tuning range rather than the codes that the trim would pick.
 
@@ -203,7 +203,7 @@ The real-number model ``ingamp_model`` reproduces the gain, band edge and noise 
 Layout
 ------
 
-The drawn core is 1382 by 1154 um (1.60 mm2), of which the varactor gate is 0.54 mm2. ``layout/ingamp_core.py`` places the kit's PCells and wires them, and ``make layout`` writes the GDS. The input pairs are 2 by 2 common-centroid quads with shorted dummies, and the two sides of the varactor bank alternate row by row.
+The drawn core is 1278 by 379 um (0.485 mm2). ``layout/ingamp_core.py`` places the kit's PCells and wires them, and ``make layout`` writes the GDS. The varactor bank is 18 abutted rows of thick-oxide PMOS fingers (0.21 mm2 of gate) with the two output sides alternating, under an array of MIM tiles (165000 um2 with the CMFB bypass capacitors, near the 174800 um2 that the kit allows in one GDS). The input pairs are 2 by 2 common-centroid quads with shorted dummies. An integrator who places several channels in one GDS must keep their MIM together under that limit.
 
 .. figure:: layout.png
 
