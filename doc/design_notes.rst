@@ -270,52 +270,52 @@ Odd count of bank rows
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest bench once, outside CI, at five points that the three sign-off corners leave out, with the core extracted: ss at 0 C and 1.14 V with typical passives (ss_cold_low), ff at 70 C and 1.14 V (ff_hot_low), ff at 0 C and 1.26 V (ff_cold_high), ss at 0 C and 1.14 V with bcs passives (ss_bcs), and ff at 70 C and 1.26 V with wcs passives (ff_wcs). The benches were supply, ac_emg, ac_eog, margins, stb_cmfb, startup and trim (nominal part). All 35 runs completed, and every figure that has a row met it:
+``make crossings`` ran each block's shortest bench once, outside CI, at five points that the three sign-off corners leave out, with the compact core extracted: ss at 0 C and 1.14 V with typical passives (ss_cold_low), ff at 70 C and 1.14 V (ff_hot_low), ff at 0 C and 1.26 V (ff_cold_high), ss at 0 C and 1.14 V with bcs passives (ss_bcs), and ff at 70 C and 1.26 V with wcs passives (ff_wcs). The benches were supply, ac_emg, ac_eog, margins, stb_cmfb, startup and trim (nominal part). All 35 runs completed, and every figure that has a row met it. The EOG band edge is given as trimmed and, in parentheses, with the electrodes 0.1 mV apart at DC:
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
-     - supply (uA)
+     - supply (uA, EOG to EMG)
      - EMG gain (dB)
      - trimmed EMG / EOG band edge (Hz)
      - CMFB margin (deg)
      - start-up error (mV)
      - smallest Vds margin (V)
    * - ss_cold_low
-     - 3.09 to 3.14
+     - 2.11 to 3.15
      - 34.06
-     - 2016 / 18.5
-     - 62.4
-     - 4.5
+     - 2017 / 16.4 (21.4)
+     - 60.6
+     - 3.0 to 5.9
      - 0.096 (PMOS tail)
    * - ff_hot_low
-     - 3.62 to 3.67
-     - 33.83
-     - 1899 / 22.1
-     - 58.6
-     - 19.7
-     - 0.129 (CMFB sink)
+     - 2.48 to 3.60
+     - 34.18
+     - 1837 / 22.1 (24.9)
+     - 57.2
+     - 17.3 to 19.5
+     - 0.128 (CMFB sink)
    * - ff_cold_high
-     - 3.06 to 3.11
-     - 33.91
-     - 2038 / 20.3
-     - 60.6
-     - 6.6
+     - 2.12 to 3.11
+     - 34.06
+     - 2055 / 18.9 (22.3)
+     - 59.0
+     - 5.9 to 6.9
      - 0.091 (CMFB sink)
    * - ss_bcs
-     - 3.28 to 3.33
-     - 34.05
-     - 2022 / 18.5
-     - 61.9
-     - 3.6
+     - 2.30 to 3.33
+     - 34.06
+     - 2009 / 16.3 (21.3)
+     - 59.5
+     - 2.2 to 5.6
      - 0.096 (PMOS tail)
    * - ff_wcs
-     - 3.58 to 3.64
-     - 33.94
-     - 1902 / 21.6
-     - 58.7
-     - 18.9
-     - 0.130 (CMFB sink)
+     - 2.44 to 3.56
+     - 34.34
+     - 1834 / 21.4 (24.3)
+     - 57.9
+     - 15.8 to 18.5
+     - 0.129 (CMFB sink)
 
-The tightest point is the CMFB-controlled NMOS folding sink at ff, 0 C and 1.26 V, with 91 mV above its saturation voltage, which is still out of triode. No block stopped working or missed a row, so no crossing was added as a row.
+The tightest points are the EOG band edge at the DC limit at ff, 70 C and 1.14 V (24.9 Hz against 25 Hz) and the CMFB-controlled NMOS folding sink at ff, 0 C and 1.26 V, with 91 mV above its saturation voltage, which is still out of triode. No block stopped working or missed a row, so no crossing was added as a row.
