@@ -149,9 +149,9 @@ Every part is trimmed once, at 27 C and 1.2 V, and both codes are then held over
 
 The insertion needs a supply at 1.2 V, the PTAT reference, the part at 27 C, a DC reading of outp minus outn, and one EMG band-edge measurement, and each code is loaded through the serial port before its reading. The procedure refuses a missing, non-numeric or out-of-range reading with an error.
 
-One offset step is 0.25 nA per side at 27 C in EMG mode by design. The step follows the bias, so it is 0.143 nA in EOG mode, about 7% of the current of the live EOG output unit at tt. The code is picked in EOG mode and held in both. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 or 11 (``trim_3sigma`` bench of the sign-off in the results table, extracted core). The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
+One offset step is 0.25 nA per side at 27 C in EMG mode by design. The step follows the bias, so it is 0.143 nA in EOG mode, about 7% of the current of the live EOG output unit at tt. The code is picked in EOG mode and held in both. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 to 12 and holds up to 1.67 steps at fast, about 10% of the live unit's current (``trim_3sigma`` bench of the sign-off in the results table, extracted core). The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
 
-The EMG band-edge step between codes is 1.3 to 4.9% over the corners, largest at the low codes (``ac_codes`` bench of the sign-off in the results table, extracted core with schematic bias and DACs). The ``ac_codes`` bench sweeps every code in both modes at offset code 0, and the rows ``emg_band_edge_code0``, ``emg_band_edge_code8``, ``emg_band_edge_code15`` and their EOG counterparts in the results table give the tuning range at each corner. These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so they show the tuning range rather than the codes that the trim would pick.
+The EMG band-edge step between codes is 0.7 to 3.3% over the corners, largest at the low codes, because a MIM of about a third of each node sits beside the varactors (``ac_codes`` bench of the sign-off in the results table, extracted core with schematic bias and DACs). The ``ac_codes`` bench sweeps every code in both modes at offset code 0, and the rows ``emg_band_edge_code0``, ``emg_band_edge_code8``, ``emg_band_edge_code15`` and their EOG counterparts in the results table give the tuning range at each corner. These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so they show the tuning range rather than the codes that the trim would pick.
 
 Results
 -------
@@ -169,14 +169,14 @@ Input impedance
 
 The inputs see the gates of the input inverters, which are large (2000 um2 or more) thin-oxide devices, so the input is mostly capacitive with a small gate-tunnelling leak. The ``zin_emg`` bench drives both electrodes through their 10 kOhm, reads the current into each pin, and takes the capacitance from the admittance at 100 Hz in EMG mode. The differential capacitance is the current into inp over the voltage across the pins with the two electrodes driven in antiphase. The common-mode capacitance is the current into each pin over its own voltage with both electrodes in phase. The leakage is the DC current into each pin with both electrodes at the common mode, positive into the pin. The rows are ``input_capacitance_diff``, ``input_capacitance_cm_inp``, ``input_capacitance_cm_inn``, ``input_leakage_inp`` and ``input_leakage_inn``.
 
-In the sign-off of the results table (extracted core with schematic bias and DACs), the inputs show 20.7 to 21.9 pF across the pins, 11.0 to 11.1 pF from each pin to ground, and 0.08 to 0.13 nA flowing out of each pin. The common-mode figure is the smaller, as expected where the shared tail node of each input pair follows a common-mode signal and so bootstraps the gate-source capacitance. With 10 kOhm per electrode, 21 pF across the inputs puts a pole near 380 kHz, far above both band edges. A leak of 0.13 nA drops 1.3 uV across the electrode resistance and is equal on both pins to within 1%, so its difference is far inside the 0.1 mV of DC difference that the channel tolerates.
+In the sign-off of the results table (extracted core with schematic bias and DACs), the inputs show 20.9 to 22.1 pF across the pins, 11.0 to 11.4 pF from each pin to ground, and 0.08 to 0.13 nA flowing out of each pin. The common-mode figure is the smaller, as expected where the shared tail node of each input pair follows a common-mode signal and so bootstraps the gate-source capacitance. With 10 kOhm per electrode, 21 pF across the inputs puts a pole near 380 kHz, far above both band edges. A leak of 0.13 nA drops 1.3 uV across the electrode resistance and is equal on both pins to within 1%, so its difference is far inside the 0.1 mV of DC difference that the channel tolerates.
 
 EOG input range
 ---------------
 
 We state the EOG input range as 0.1 mV peak differential, which covers EOG signals of 0.01 to 0.1 mV. The ``thd_eog`` bench applies a 5 Hz sine through the 10 kOhm electrodes in EOG mode at code 8 with no offset correction, settles for four periods, and takes the THD of the differential output over the last period with ngspice's ``fourier``. The row ``eog_thd_input_range`` gives the THD at 0.1 mV peak and ``eog_thd_above_range`` at 0.2 mV.
 
-The third harmonic dominates, so THD grows about as the square of the amplitude. In the sign-off of the results table it reads 0.47 to 0.55% at 0.1 mV and 1.61 to 1.71% at 0.2 mV over the corners, so 1% is reached near 0.14 mV at tt. The first estimate, 1% at 0.2 mV, was optimistic by that factor, which is why the stated range is 0.1 mV.
+The third harmonic dominates, so THD grows about as the square of the amplitude. In the sign-off of the results table it reads 0.54 to 0.77% at 0.1 mV and 1.63 to 2.34% at 0.2 mV over the corners, so 1% is reached near 0.11 mV at tt. The first estimate, 1% at 0.2 mV, was optimistic, which is why the stated range is 0.1 mV. The live EOG unit runs at about 2 nA, in weak inversion, so its distortion is larger than the EMG units'. The EOG input-referred noise from 0.5 to 20 Hz is 0.68 to 0.69 uVrms at code 8 (row ``eog_noise``, noiseless electrode resistors).
 
 Electrode DC difference
 -----------------------
@@ -188,7 +188,7 @@ Recovery times
 
 The ``recovery`` bench ramps the supply from 0 V in 100 us without an operating point, with the PTAT reference ramping alongside, code 8 and the electrodes 0.1 mV apart at DC. It switches the mode pin through 1 kOhm with 5 ns edges to EOG at 10 ms and back to EMG at 50 ms. A recovery time is the time from the event until the output common mode stays within 5 mV and the differential output within 1 mV of the values that they hold at the end of the interval. The rows are ``powerup_recovery``, ``mode_change_to_eog`` and ``mode_change_to_emg``.
 
-In the sign-off of the results table, power-up takes 1.0 to 1.9 ms, the switch back to EMG 0.14 to 0.24 ms, and the switch to EOG 23 to 26 ms. The switch to EOG is the slow one because the 0.1 mV difference moves the differential output by about 35 mV in EOG mode, and the output follows with the time constant of the 20 Hz band edge (8 ms), so it takes about 3.5 time constants to come within 1 mV. A part whose electrodes sit at the same DC level settles much faster, because only the glitch of the mode switches is left to settle. The switch back to EMG is fast in both cases because the EMG time constant is 80 us. The whole-channel bench ``top`` also switches modes, through serial frames, and prints the common-mode recovery after its return to EMG (``recovery_ms``).
+In the sign-off of the results table, power-up takes 0.92 to 0.96 ms, the switch back to EMG 0.33 to 0.45 ms, and the switch to EOG 21 to 27 ms. A mode change also switches the bias between its EMG current and 4/7 of it, and the lines settle within the EMG recovery time. The switch to EOG is the slow one because the 0.1 mV difference moves the differential output by about 35 mV in EOG mode, and the output follows with the time constant of the 20 Hz band edge (8 ms), so it takes about 3.5 time constants to come within 1 mV. A part whose electrodes sit at the same DC level settles much faster, because only the glitch of the mode switches is left to settle. The switch back to EMG is fast in both cases because the EMG time constant is 80 us. The whole-channel bench ``top`` also switches modes, through serial frames, and prints the common-mode recovery after its return to EMG (``recovery_ms``).
 
 Spread before trim
 ------------------
@@ -198,7 +198,7 @@ The EMG band edge at the start code 8, before trim, is reported at every corner 
 Model
 -----
 
-The real-number model ``ingamp_model`` reproduces the gain, band edge and noise of each mode from block simulations at the same corner, for the chip's own simulations. Its parameters come from a plain file that the ``model`` bench writes at each corner from the transistors (``model/ingamp_model_tt.params`` is the tt file). In the sign-off of the results table, its trimmed EMG band edge lies 0.05 to 0.35% from the transistors' (row ``model_agreement``, at most 5%), and its gain matches the AC bench's to the digits printed. The model's own trim yield over 1000 parts per corner is in ``doc/model_yield.rst``: every part lands inside 1700 to 2300 Hz. Its input noise is 50 nV/sqrt(Hz) white with a flicker part of 312 nV/sqrt(Hz) at 1 Hz (EMG, tt), as fitted from ``.noise`` at two frequencies.
+The real-number model ``ingamp_model`` reproduces the gain, band edge and noise of each mode from block simulations at the same corner, for the chip's own simulations. Its parameters come from a plain file that the ``model`` bench writes at each corner from the transistors (``model/ingamp_model_tt.params`` is the tt file). In the sign-off of the results table, its trimmed EMG band edge lies 0.10 to 0.37% from the transistors' (row ``model_agreement``, at most 5%), and its gain matches the AC bench's to the digits printed. The model's own trim yield over 1000 parts per corner is in ``doc/model_yield.rst``: every part lands inside 1700 to 2300 Hz. Its input noise is 50 nV/sqrt(Hz) white with a flicker part of 310 nV/sqrt(Hz) at 1 Hz (EMG, tt), as fitted from ``.noise`` at two frequencies.
 
 Layout
 ------
@@ -212,7 +212,7 @@ The drawn core is 1278 by 379 um (0.485 mm2). ``layout/ingamp_core.py`` places t
 Plots
 -----
 
-``make datasheet-plots`` redraws every plot below from the sign-off in ``build/signoff/ingamp``, here the clean-clone sign-off of revision 33330fe that also made the results table, and ``make plots`` draws them from its own ``signoff sim`` runs at tt instead. Each plot names its run and netlist in its title.
+``make datasheet-plots`` redraws every plot below from the sign-off in ``build/signoff/ingamp``, here the clean-clone sign-off of revision aa7d57f that also made the results table, and ``make plots`` draws them from its own ``signoff sim`` runs at tt instead. Each plot names its run and netlist in its title.
 
 .. figure:: ac_response.png
 

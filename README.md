@@ -21,41 +21,46 @@ ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP S
 
 ## Results
 
-The figures below come from one `make test` run (`signoff run` on both configurations), made by `.ci/run` on a clean clone of revision 33330fe on 2026-12-24, which took 28 minutes on 8 cores. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, parallel fingers merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. Mismatch rows use 20 fixed-seed samples (both trimmed band edges) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's supply and temperature. `doc/datasheet_results.rst` has every row of that run with its minimum, typical and maximum.
+The figures below come from one `make test` run (`signoff run` on both configurations), made by `.ci/run` on a clean clone of revision aa7d57f on 2026-12-25, whose `make sim` and `make test` took 17 minutes on 8 cores. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, parallel fingers merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. Mismatch rows use 20 fixed-seed samples (both trimmed band edges) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's supply and temperature. `doc/datasheet_results.rst` has every row of that run with its minimum, typical and maximum.
 
 | row | limit | result | corners and samples | source |
 |---|---|---|---|---|
-| supply current | at most 10 uA | 3.37 uA (EOG), 3.43 uA (EMG) | tt | extracted core |
-| supply current at the corners | reported | 2.98 to 4.03 uA | both modes, every corner | extracted core |
-| EMG gain | 34 +- 1.5 dB | 33.94 to 34.06 dB | every corner | extracted core |
-| EMG band edge, trimmed | 2 kHz +- 15% | 1884 to 2025 Hz | every corner, 20 samples | extracted core |
-| EMG band edge, untrimmed (code 8) | reported | 1961 to 2006 Hz nominal, 1855 to 2055 Hz over the samples | every corner | extracted core |
-| EMG noise, 20 Hz to 2 kHz | at most 4 uVrms | 2.23 to 2.50 uVrms | every corner | extracted core |
-| EMG THD, 1 mV peak | at most 1% | 0.15 to 0.48% | every corner, 16 samples, no offset trim | extracted core |
-| EOG band edge, trimmed | 20 Hz +- 25% | 17.9 to 22.3 Hz | every corner, 20 samples | extracted core |
-| EOG gain at 1 Hz | reported | 49.6 to 51.5 dB | every corner | extracted core |
-| CMFB phase margin | at least 55 deg | 57.6 to 89.5 deg | both modes, every corner | schematic |
-| start-up common-mode error at 20 ms | at most 30 mV | 2.2 to 17.9 mV | both modes, every corner | extracted core |
-| whole-channel EMG gain (transient, `ingamp_ctrl` co-simulated) | 34 +- 1.5 dB | 33.95 to 34.19 dB | every corner | extracted core |
-| model against transistors, trimmed EMG band edge | at most 5% | 0.05 to 0.35% | every corner | model and extracted core |
+| supply current | at most 10 uA | 2.31 uA (EOG), 3.43 uA (EMG) | tt | extracted core |
+| supply current at the corners | reported | 2.00 to 3.95 uA | both modes, every corner | extracted core |
+| EMG gain | 34 +- 1.5 dB | 34.03 to 34.34 dB | every corner | extracted core |
+| EMG band edge, trimmed | 2 kHz +- 15% | 1750 to 2043 Hz | every corner, 20 samples | extracted core |
+| EMG band edge, untrimmed (code 8) | reported | 2041 to 2104 Hz nominal, 1947 to 2168 Hz over the samples | every corner | extracted core |
+| trimmed codes | reported | 3 to 11 of 0 to 15 | every corner, 20 samples | extracted core |
+| EMG noise, 20 Hz to 2 kHz | at most 4 uVrms | 2.22 to 2.53 uVrms | every corner | extracted core |
+| EMG THD, 1 mV peak | at most 1% | 0.09 to 0.64% | every corner, 16 samples, no offset trim | extracted core |
+| EOG band edge, trimmed | 20 Hz +- 25% | 16.1 to 21.6 Hz | every corner, 20 samples | extracted core |
+| EOG gain at 1 Hz | reported | 49.2 to 51.8 dB | every corner | extracted core |
+| EOG noise, 0.5 to 20 Hz | reported | 0.68 to 0.69 uVrms | every corner | extracted core |
+| CMFB phase margin | at least 55 deg | 55.7 to 89.9 deg | both modes, every corner | schematic |
+| start-up common-mode error at 20 ms | at most 30 mV | 1.8 to 17.8 mV | both modes, every corner | extracted core |
+| whole-channel EMG gain (transient, `ingamp_ctrl` co-simulated) | 34 +- 1.5 dB | 34.04 to 34.34 dB | every corner | extracted core |
+| model against transistors, trimmed EMG band edge | at most 5% | 0.10 to 0.37% | every corner | model and extracted core |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic |
 | routed logic: setup slack, hold slack, route violations | at least 0 ns, at least 0 ns, 0 | 19.08 ns, 0.19 ns, 0 | slow and fast Liberty, 5% derate | logic |
-| core alone, EMG gain | 34 +- 1.5 dB | 33.94 to 34.06 dB | every corner | extracted core (`ingamp_core.toml`) |
-| EMG gain, electrodes 0.1 mV apart | 34 +- 1.5 dB | 33.94 to 34.05 dB | every corner | extracted core |
-| EMG THD, electrodes 0.1 mV apart | at most 1% | 0.19 to 0.46% | every corner | extracted core |
-| EOG band edge, trimmed, electrodes 0.1 mV apart | 15 to 25 Hz | 21.8 to 23.7 Hz | every corner | extracted core |
-| EOG band edge, 3-sigma part (0.23 mV) | 15 to 25 Hz | 18.6 to 21.8 Hz | every corner | extracted core |
-| EMG THD, 3-sigma part | at most 1% | 0.16 to 0.36% | every corner | extracted core |
-| EOG output offset before trim | reported | up to 32 mV over the samples | every corner, 20 samples | extracted core |
-| held offset residue | reported | at most 1.06 DAC steps | every corner, 20 samples and the 3-sigma part | extracted core |
-| EOG THD, 0.1 mV peak at 5 Hz | reported | 0.47 to 0.55% | every corner | extracted core |
-| input capacitance across the pins, each pin to ground | reported | 20.7 to 21.9 pF, 11.0 to 11.1 pF | every corner | extracted core |
-| PSRR at 50 Hz (stretch) | at least 60 dB | 87.2 to 112.6 dB | every corner, 16 samples | extracted core |
-| CMRR at 50 Hz (stretch) | at least 80 dB | 89.5 to 130.0 dB | every corner, 16 samples | extracted core |
+| core alone, EMG gain | 34 +- 1.5 dB | 34.03 to 34.34 dB | every corner | extracted core (`ingamp_core.toml`) |
+| core area | at most 0.36 mm2 (the project's own) | 0.485 mm2, pending | drawn | layout (`ingamp_core.toml`) |
+| EMG gain, electrodes 0.1 mV apart | 34 +- 1.5 dB | 34.03 to 34.33 dB | every corner | extracted core |
+| EMG THD, electrodes 0.1 mV apart | at most 1% | 0.12 to 0.49% | every corner | extracted core |
+| EOG band edge, trimmed, electrodes 0.1 mV apart | 15 to 25 Hz | 21.4 to 24.0 Hz | every corner | extracted core |
+| EOG band edge, 3-sigma part (0.23 mV) | 15 to 25 Hz | 16.7 to 21.6 Hz | every corner | extracted core |
+| EMG THD, 3-sigma part | at most 1% | 0.11 to 0.44% | every corner | extracted core |
+| EOG output offset before trim | reported | up to 60 mV over the samples | every corner, 20 samples | extracted core |
+| held offset residue | reported | at most 1.19 DAC steps over the samples, 1.67 for the 3-sigma part | every corner | extracted core |
+| EOG THD, 0.1 mV peak at 5 Hz | reported | 0.54 to 0.77% | every corner | extracted core |
+| input capacitance across the pins, each pin to ground | reported | 20.9 to 22.1 pF, 11.0 to 11.4 pF | every corner | extracted core |
+| PSRR at 50 Hz (stretch) | at least 60 dB | 88.0 to 130.1 dB | every corner, 16 samples | extracted core |
+| CMRR at 50 Hz (stretch) | at least 80 dB | 90.4 to 129.4 dB | every corner, 16 samples | extracted core |
 
-Both `signoff run signoff/ingamp.toml` and `signoff run signoff/ingamp_core.toml` end SIGNOFF PASS. The core's run has zero DRC errors, an LVS match of 104 devices and 15 ports, and the core's own gain row. All four planted faults are caught: a bias mirror drawn at the wrong length (`emg_gain`), the NMOS reference drawn with half its fingers (`emg_gain`; in a `signoff sim` of the model bench at tt with the patch applied by hand, it moved the model's EMG gain from 33.9 to 35.9 dB and the band edge at code 8 from 2006 to 2922 Hz, so that the bench's trim rejected the part), a frame loaded on any count of ten or more bits (`logic_bench`), and a cascode wired to the wrong output in the layout script (LVS). `signoff/pending` holds only the channel multiplexer, which is later work. The CMFB phase margin is measured on a schematic copy of the core, because the two-injection break sits inside the drawn block. signoff labels the channel's rows "schematic" because the bias and DACs around the extracted core are schematics.
+`signoff run signoff/ingamp.toml` ends SIGNOFF PASS. `signoff run signoff/ingamp_core.toml` ends SIGNOFF OPEN with only the core's area pending: it has zero DRC errors, an LVS match of 110 devices and 15 ports, and the core's own gain row. All four planted faults are caught: a bias mirror drawn at the wrong length (`emg_gain`), the NMOS reference drawn with half its fingers (`emg_gain`, and it moves the model's figures), a frame loaded on any count of ten or more bits (`logic_bench`), and a cascode wired to the wrong output in the layout script (LVS). `signoff/pending` holds the channel multiplexer and the three undrawn periphery blocks (later work), the core's area (0.485 mm2 against 0.36 mm2, after three recorded attempts) and the held offset residue of a 3-sigma part at fast (about 10% of the live EOG unit, where under 10% is aimed at). The CMFB phase margin is measured on a schematic copy of the core, because the two-injection break sits inside the drawn block. signoff labels the channel's rows "schematic" because the bias and DACs around the extracted core are schematics.
 
-One step of the offset DAC is 0.25 nA per side at 27 C, about 5% of the live EOG unit's current (4.6 nA at tt), so the held residue of at most 1.06 steps stays near 5% of that current, within the 10% that the EOG band edge tolerates. A part with 0.23 mV of input offset (3 sigma of the measured 0.075 mV) needs offset code 10 or 11 of 15.
+In EOG mode the whole bias runs at 4/7 of its EMG current and the unit line at 5/7 of that again, so the live EOG unit carries about 2.0 nA at tt and the EOG node's conductance is 34.5 nS (`ac_eog`, tt), against 4.6 nA and 59 nS before the compact core. One step of the offset DAC follows the bias: 0.25 nA per side in EMG mode and 0.143 nA in EOG mode, about 7% of the live unit at tt. The held residue stays at most 1.19 steps over the samples. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 to 12 of 15 and holds up to 1.67 steps at fast, about 10% of the live unit, with its EOG band edge at 21.6 Hz.
+
+The EOG band edge climbs against the trimmed EMG one from tt to the fast corner (the EOG node's conductance rises 20% from tt to ff at 70 C, the EMG node's much less), so CL is sized to put the EOG band edge at 18.2 Hz at code 8 at tt and the spread of 16.1 to 24.0 Hz, the electrode DC limit included, inside 15 to 25 Hz. The trimmed EMG band edge at fast falls to 1750 Hz for the worst sample, 9% below its trimmed value, against a trim window that budgets 6% of drift. The row holds.
 
 The model's trim yield (`make model-yield`, 1000 parts per corner drawn from that run's spread before trim) is 100% at every corner, with trimmed band edges of 1892 to 2043 Hz (`doc/model_yield.rst`).
 
