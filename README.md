@@ -62,7 +62,7 @@ In EOG mode the whole bias runs at 4/7 of its EMG current and the unit line at 5
 
 The EOG band edge climbs against the trimmed EMG one from tt to the fast corner (the EOG node's conductance rises 20% from tt to ff at 70 C, the EMG node's much less), so CL is sized to put the EOG band edge at 18.2 Hz at code 8 at tt and the spread of 16.1 to 24.0 Hz, the electrode DC limit included, inside 15 to 25 Hz. The trimmed EMG band edge at fast falls to 1750 Hz for the worst sample, 9% below its trimmed value, against a trim window that budgets 6% of drift. The row holds.
 
-The model's trim yield (`make model-yield`, 1000 parts per corner drawn from that run's spread before trim) is 100% at every corner, with trimmed band edges of 1892 to 2043 Hz (`doc/model_yield.rst`).
+The model's trim yield (`make model-yield`, 1000 parts per corner drawn from that run's spread before trim) is 100% at every corner, with trimmed band edges of 1793 to 2056 Hz (`doc/model_yield.rst`).
 
 ![Passband in both modes](doc/ac_response.png)
 
