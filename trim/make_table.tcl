@@ -60,9 +60,11 @@ try {
     if {$argv eq {}} {
         set cells [linsert $blocks 0 $core_extracted]
         set source "extracted core"
+        set command {"tclsh trim/make_table.tcl" (make trim-table)}
     } elseif {$argv eq {--schematic}} {
         set cells [linsert $blocks 0 $core_schematic]
         set source "core schematic"
+        set command {"tclsh trim/make_table.tcl" --schematic}
     } else {
         error "unknown arguments \"$argv\" (none, or --schematic); run it from the project's root"
     }
@@ -93,14 +95,7 @@ try {
         puts [format "code %2d: %8.2f Hz, %.2f dB" $code [dict get $result fc_hz] [dict get $result gain_db]]
     }
 
-    set text [ingamp::trim::table_text $band_edges]
-    if {$source ne "extracted core"} {
-        set marked [string map [list "extracted core" $source] $text]
-        if {$marked eq $text} {
-            error "the table's header does not name the extracted core, so the source cannot be marked"
-        }
-        set text [string map [list "(make trim-table)" "--schematic"] $marked]
-    }
+    set text [ingamp::trim::table_text $band_edges $source $command]
     ingamp::band_edge::write_text $output $text
     puts "wrote $output"
 } on error message {

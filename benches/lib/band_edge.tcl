@@ -212,6 +212,23 @@ proc ::ingamp::band_edge::common_name {offset} {
     return [string map {offset_out common} [offset_name $offset]]
 }
 
+# Control lines that set the offset pins to one code (high = supply) and print its outputs
+proc ::ingamp::band_edge::offset_commands {offset supply} {
+    set bits [expr {$offset & 31}]
+    set commands {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend commands "alter voffset$bit dc = [expr {($bits >> $bit) & 1 ? $supply : 0}]"
+    }
+    set name [offset_name $offset]
+    set common [common_name $offset]
+    lappend commands "op" \
+        "let $name = v(outp) - v(outn)" \
+        "let $common = (v(outp) + v(outn)) / 2" \
+        "echo \"$name = \$&$name\"" \
+        "echo \"$common = \$&$common\""
+    return $commands
+}
+
 # DC output in EOG mode at every offset code, inputs shorted through their
 # source resistors; the pins are driven from the supply's own value
 proc ::ingamp::band_edge::offset_deck {includes code {settings {}}} {
@@ -228,18 +245,7 @@ proc ::ingamp::band_edge::offset_deck {includes code {settings {}}} {
         "echo \"supply_v = \$&supply_v\"" \
         "set supply = \"\$&supply_v\""
     foreach offset [offset_codes] {
-        set bits [expr {$offset & 31}]
-        for {set bit 4} {$bit >= 0} {incr bit -1} {
-            set level [expr {($bits >> $bit) & 1 ? "\$supply" : "0"}]
-            lappend lines "alter voffset$bit dc = $level"
-        }
-        set name [offset_name $offset]
-        set common [common_name $offset]
-        lappend lines "op" \
-            "let $name = v(outp) - v(outn)" \
-            "let $common = (v(outp) + v(outn)) / 2" \
-            "echo \"$name = \$&$name\"" \
-            "echo \"$common = \$&$common\""
+        lappend lines {*}[offset_commands $offset {$supply}]
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
@@ -471,19 +477,9 @@ proc ::ingamp::band_edge::offset_reading {session offset} {
     }
 
     set supply [dict get $sessions $session supply]
-    set bits [expr {$offset & 31}]
-    set commands {}
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        lappend commands "alter voffset$bit dc = [expr {($bits >> $bit) & 1 ? $supply : 0}]"
-    }
     set name [offset_name $offset]
     set common [common_name $offset]
-    lappend commands "op" \
-        "let $name = v(outp) - v(outn)" \
-        "let $common = (v(outp) + v(outn)) / 2" \
-        "echo \"$name = \$&$name\"" \
-        "echo \"$common = \$&$common\""
-    set values [session_command $session $commands [list $name $common]]
+    set values [session_command $session [offset_commands $offset $supply] [list $name $common]]
     try {
         check_common [dict get $values $common] $supply "at offset code $offset"
     } on error message {
