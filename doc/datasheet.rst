@@ -203,7 +203,7 @@ The real-number model ``ingamp_model`` reproduces the gain, band edge and noise 
 Layout
 ------
 
-The drawn core is 1278 by 379 um (0.485 mm2). ``layout/ingamp_core.py`` places the kit's PCells and wires them, and ``make layout`` writes the GDS. The varactor bank is 18 abutted rows of thick-oxide PMOS fingers (0.21 mm2 of gate) with the two output sides alternating, under an array of MIM tiles (165000 um2 with the CMFB bypass capacitors, near the 174800 um2 that the kit allows in one GDS). The input pairs are 2 by 2 common-centroid quads with shorted dummies. An integrator who places several channels in one GDS must keep their MIM together under that limit.
+The drawn core is 1278 by 379 um (0.485 mm2, from ``make layout`` and the area goal of the sign-off in the results table). ``layout/ingamp_core.py`` places the kit's PCells and wires them, and ``make layout`` writes the GDS. The varactor bank is 18 abutted rows of thick-oxide PMOS fingers (0.21 mm2 of gate) with the two output sides alternating, under an array of MIM tiles (165000 um2 with the CMFB bypass capacitors, near the 174800 um2 that the kit allows in one GDS). The input pairs are 2 by 2 common-centroid quads with shorted dummies. An integrator who places several channels in one GDS must keep their MIM together under that limit.
 
 .. figure:: layout.png
 

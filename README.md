@@ -58,7 +58,7 @@ The figures below come from one `make test` run (`signoff run` on both configura
 
 `signoff run signoff/ingamp.toml` ends SIGNOFF PASS. `signoff run signoff/ingamp_core.toml` ends SIGNOFF OPEN with only the core's area pending: it has zero DRC errors, an LVS match of 110 devices and 15 ports, and the core's own gain row. All four planted faults are caught: a bias mirror drawn at the wrong length (`emg_gain`), the NMOS reference drawn with half its fingers (`emg_gain`, and it moves the model's figures), a frame loaded on any count of ten or more bits (`logic_bench`), and a cascode wired to the wrong output in the layout script (LVS). `signoff/pending` holds the channel multiplexer and the three undrawn periphery blocks (later work), the core's area (0.485 mm2 against 0.36 mm2, after three recorded attempts) and the held offset residue of a 3-sigma part at fast (about 10% of the live EOG unit, where under 10% is aimed at). The CMFB phase margin is measured on a schematic copy of the core, because the two-injection break sits inside the drawn block. signoff labels the channel's rows "schematic" because the bias and DACs around the extracted core are schematics.
 
-In EOG mode the whole bias runs at 4/7 of its EMG current and the unit line at 5/7 of that again, so the live EOG unit carries about 2.0 nA at tt and the EOG node's conductance is 34.5 nS (`ac_eog`, tt), against 4.6 nA and 59 nS before the compact core. One step of the offset DAC follows the bias: 0.25 nA per side in EMG mode and 0.143 nA in EOG mode, about 7% of the live unit at tt. The held residue stays at most 1.19 steps over the samples. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 to 12 of 15 and holds up to 1.67 steps at fast, about 10% of the live unit, with its EOG band edge at 21.6 Hz.
+In EOG mode the whole bias runs at 4/7 of its EMG current and the unit line at 5/7 of that again, so the live EOG unit carries about 2.0 nA at tt (schematic, from the circuit's design runs) and the EOG node's conductance is 34.5 nS (`ac_eog` at tt in the run above, extracted core), against 4.6 nA and 58.6 nS before the compact core (schematic, `ac_eog` at tt on revision 770d122). One step of the offset DAC follows the bias: 0.25 nA per side in EMG mode and 0.143 nA in EOG mode (design values, the latter measured on the schematic at tt), about 7% of the live unit at tt. The held residue stays at most 1.19 steps over the samples. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 to 12 of 15 and holds up to 1.67 steps at fast, about 10% of the live unit, with its EOG band edge at 21.6 Hz.
 
 The EOG band edge climbs against the trimmed EMG one from tt to the fast corner (the EOG node's conductance rises 20% from tt to ff at 70 C, the EMG node's much less), so CL is sized to put the EOG band edge at 18.2 Hz at code 8 at tt and the spread of 16.1 to 24.0 Hz, the electrode DC limit included, inside 15 to 25 Hz. The trimmed EMG band edge at fast falls to 1750 Hz for the worst sample, 9% below its trimmed value, against a trim window that budgets 6% of drift. The row holds.
 
@@ -78,7 +78,7 @@ The plots are drawn by `make datasheet-plots` (`doc/plots.tcl`, with gnuplot) fr
 
 ![Drawn core](doc/layout.png)
 
-`layout/ingamp_core.py` places the kit's PCells one at a time and wires them with straight metal, and `make layout` writes `build/gds/ingamp_core.gds`. It reads the bank's finger counts and MIM sizes from the `.param` lines of `circuits/ingamp_varactor.spice`, so a retune of the bank redraws with no edit, and it stops with no GDS if one is missing or garbled. The core is 1278 by 379 um (0.485 mm2). The bank is 18 abutted rows of pmosHV fingers, in pairs about a shared ntap strip, with the two output sides alternating in 20-finger CL and 10-finger CH units and the gate and vss tracks on Metal2 over the gates. Equal MIM tiles (TopMetal1 on the varactor's gate net, the Metal5 bottom plate on vctrl) cover the bank. The input pairs are 2 by 2 common-centroid quads with shorted dummies, and the folding devices, sinks and output units alternate side by side. The core is above the 0.36 mm2 aimed at, which is on `signoff/pending` with its three attempts in the design notes: the bank needs about 0.26 mm2, because the trim code's range allows a MIM of only about a third of each node and the kit's deck caps the MIM of one GDS at 174800 um2, and the amplifier rows take 0.21 mm2 for 0.085 mm2 of gate.
+`layout/ingamp_core.py` places the kit's PCells one at a time and wires them with straight metal, and `make layout` writes `build/gds/ingamp_core.gds`. It reads the bank's finger counts and MIM sizes from the `.param` lines of `circuits/ingamp_varactor.spice`, so a retune of the bank redraws with no edit, and it stops with no GDS if one is missing or garbled. The core is 1278 by 379 um (0.485 mm2, from `make layout` and the area goal of the clean-clone sign-off of aa7d57f). The bank is 18 abutted rows of pmosHV fingers, in pairs about a shared ntap strip, with the two output sides alternating in 20-finger CL and 10-finger CH units and the gate and vss tracks on Metal2 over the gates. Equal MIM tiles (TopMetal1 on the varactor's gate net, the Metal5 bottom plate on vctrl) cover the bank. The input pairs are 2 by 2 common-centroid quads with shorted dummies, and the folding devices, sinks and output units alternate side by side. The core is above the 0.36 mm2 aimed at, which is on `signoff/pending` with its three attempts in the design notes: the bank needs about 0.26 mm2, because the trim code's range allows a MIM of only about a third of each node and the kit's deck caps the MIM of one GDS at 174800 um2, and the amplifier rows take 0.21 mm2 for 0.085 mm2 of gate.
 
 `make merge` extracts the core with Magic through signoff and merges parallel identical fingers back into one device with ng (`scripts/merge_fingers.tcl`), which brings 2411 MOS fingers down to 80 devices and keeps every capacitor, the 32 MIM tiles of the bank and the two bypass MIMs among them. `make rules` measures LU.b and the wide-metal spacing rules on the GDS with our own script (`layout/rules.py`), and finds no violation.
 
