@@ -53,13 +53,14 @@ $(GDS): $(LAYOUT_SOURCES) circuits/ingamp_varactor.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ingamp_core.py
 
 # Magic gives every drawn finger its own device. With the 5380 varactor fingers apart, ac_core
-# took 71 s at tt instead of 2 s, so the sign-off simulates the core with parallel fingers merged.
+# took 71 s at tt instead of 2 s, so the sign-off simulates the core with the fingers of each
+# schematic instance merged. Separate instances stay apart, each with its own mismatch.
 .PHONY: merge
 merge: $(MERGED)
 
-$(MERGED): $(GDS) $(CORE_SCHEMATIC) signoff/ingamp_core.toml scripts/merge_fingers.tcl
+$(MERGED): $(GDS) $(CORE_SCHEMATIC) signoff/ingamp_core.toml scripts/merge_fingers.tcl scripts/model_range.tcl
 	$(SIGNOFF) extract -D merged= signoff/ingamp_core.toml ingamp_core
-	$(TCLSH) scripts/merge_fingers.tcl $(EXTRACTED) $@
+	$(TCLSH) scripts/merge_fingers.tcl $(EXTRACTED) circuits/ingamp_core.spice $@
 
 # configuration logic for the whole-channel bench's d_cosim (Icarus)
 .PHONY: cosim
@@ -81,10 +82,16 @@ trim-table: $(MERGED)
 plots:
 	$(TCLSH) doc/plots.tcl
 
-# LU.b and wide-metal spacing on the drawn core, alongside the kit's deck
+# LU.b and wide-metal spacing on the drawn core, alongside the kit's deck, then the model range
+# of every MOS device in the circuits and in the merged extraction; both run before either fails
 .PHONY: rules
-rules: $(GDS)
-	$(PYTHON_EXE) layout/rules.py $(GDS) ingamp_core
+rules: $(GDS) $(MERGED)
+	@status=0; \
+	echo "$(PYTHON_EXE) layout/rules.py $(GDS) ingamp_core"; \
+	$(PYTHON_EXE) layout/rules.py $(GDS) ingamp_core || status=1; \
+	echo "$(TCLSH) scripts/model_range.tcl circuits/*.spice $(MERGED)"; \
+	$(TCLSH) scripts/model_range.tcl $(wildcard circuits/*.spice) $(MERGED) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

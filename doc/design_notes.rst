@@ -267,6 +267,20 @@ Replica group wider than a row
 Odd count of bank rows
    Bank rows come in pairs about an ntap strip, so an odd count left half a pair empty (about 12 um over the full width). The count is rounded up to even and the rows shortened to match.
 
+Model range
+-----------
+
+The rule check (``make rules``) refuses every MOS device whose length or finger width lies outside the range of the kit's models, in every circuit and in the merged extraction. Long devices become series stacks of instances, which the layout script draws as one PCell with a gate per element on one strip of diffusion and only the two end contacts wired.
+
+One mismatch sample for seven followers
+   The finger merge joined every parallel finger of the same size, so the seven EMG-only followers of a side became one device with one mismatch draw. The merge now reads the flattened schematic and gives each instance its own fingers, and it fails where the fingers of a size and its instances' fingers do not add up. The landed core's merged extraction went from 80 to 106 devices.
+
+Stack contacts under the Metal1 minimum area
+   The first drawn stacks of fifteen 0.15 by 10 um fingers failed M1.d 56 times. The PCell's contact pad on a 0.15 um finger is 0.16 by 0.26 um, which is below 0.09 um2 once it is no longer joined to a source or drain bar. Every inner pad of a stack is now drawn down to 0.1 um2, where the row has nothing else.
+
+Inner nets of a stack unnamed in the extraction
+   With the stacks drawn, the finger merge stopped on the first stack element. The extraction names a stack's inner nets by their position (net_35_85_220_415) rather than by the schematic's names, so no element found its instance. Where a net is named on one side only, the merge now compares the two sides with that net left out, pairs each set of parallel fingers with a set of parallel instances of the same finger count, and fails where the counts differ.
+
 Crossings
 ---------
 

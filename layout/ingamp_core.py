@@ -157,8 +157,15 @@ def pin(net, x, y, low, row):
 
 # devices
 
-def mos(kind, w, l, ng, s, g, d, b=None):
-    return dict(kind=kind, w=w, l=l, ng=ng, s=s, g=g, d=d, b=b)
+def mos(kind, w, l, ng, s, g, d, b=None, stack=1):
+    """A device of ng fingers, each w by l (um), or a series stack of that many such devices
+    from d to s, one finger each."""
+    if stack > 1 and ng > 1:
+        raise SystemExit(f"ingamp_core.py: a stack of {stack} elements of {ng} fingers; each stack element "
+                         "must be one finger (at most 10 um wide); no GDS written")
+    if stack > 1 and s == d:
+        raise SystemExit(f"ingamp_core.py: a stack from {d} to itself; no GDS written")
+    return dict(kind=kind, w=w, l=l, ng=ng, s=s, g=g, d=d, b=b, stack=stack)
 
 
 def draw_mos(dev, x, y, row):
@@ -167,9 +174,13 @@ def draw_mos(dev, x, y, row):
     Sources go down to a bar below the device, drains up over the gate bar to a bar above it,
     and the gate fingers join in a poly bar contacted at the left end. A PMOS with a bulk net
     gets its own n-well with an ntap along its bottom. Returns the footprint's right edge.
+
+    A stack is one PCell with a gate per element on one strip of diffusion. Only its end
+    contacts are wired, the source end at the left and the drain end at the right, and the
+    contacts between its gates are left on their own, one inner node each.
     """
-    kind, ng = dev["kind"], dev["ng"]
-    params = {"w": "%gu" % (dev["w"] * ng), "l": "%gu" % dev["l"], "ng": str(ng)}
+    kind, gates = dev["kind"], dev["ng"] * dev["stack"]
+    params = {"w": "%gu" % (dev["w"] * gates), "l": "%gu" % dev["l"], "ng": str(gates)}
     shapes, bbox = pcell(kind, params, x, y)
     strips = sorted((x + a, y + b, x + c, y + e) for a, b, c, e in shapes["Metal1"])
     polys = sorted((x + a, y + b, x + c, y + e) for a, b, c, e in shapes["GatPoly"])
@@ -184,15 +195,25 @@ def draw_mos(dev, x, y, row):
     pin(dev["g"], x - 0.45, poly_top + 0.15, 1, row)
 
     # source bar below, drain bar above
-    sources = strips if shorted else strips[0::2]
+    if dev["stack"] > 1:
+        sources, drains = strips[:1], strips[-1:]
+    elif shorted:
+        sources, drains = strips, []
+    else:
+        sources, drains = strips[0::2], strips[1::2]
     rect("Metal1", x - 1.5, y - 0.8, sources[-1][2], y - 0.5)
     for s in sources:
         rect("Metal1", s[0], y - 0.5, s[2], s[3])
     pin(dev["s"], x - 1.3, y - 0.65, 1, row)
-    if not shorted:
+    # A narrow finger's inner contact pad is below the 0.09 um2 that Metal1 needs on its own
+    # (M1.d), so it grows downwards, clear of the source bar at the stack's left end.
+    if dev["stack"] > 1:
+        for s in strips[1:-1]:
+            rect("Metal1", s[0], min(s[1], s[3] - 0.1 / (s[2] - s[0])), s[2], s[3])
+    if drains:
         bar = poly_top + 0.55
-        rect("Metal1", strips[1][0], bar, right + 0.85, bar + 0.3)
-        for s in strips[1::2]:
+        rect("Metal1", drains[0][0], bar, right + 0.85, bar + 0.3)
+        for s in drains:
             rect("Metal1", s[0], s[1], s[2], bar)
         pin(dev["d"], right + 0.7, bar + 0.15, 1, row)
 
@@ -232,7 +253,7 @@ def footprint(dev):
     """Width that a device takes in a row, for packing."""
     pitch = max(dev["l"], 0.13) + 0.38 if dev["l"] >= 0.5 else dev["l"] + 0.62
     far = 1.6 if dev["kind"].startswith("pmos") and dev["b"] else 1.0
-    return left_offset(dev) + dev["ng"] * pitch + 0.3 + far + DEVICE_GAP
+    return left_offset(dev) + dev["ng"] * dev["stack"] * pitch + 0.3 + far + DEVICE_GAP
 
 
 # amplifier rows and their tracks
@@ -596,13 +617,17 @@ def amplifier_groups():
         mos("pmos", 1, 0.5, 1, "vref", "park", "gate_cl_n", "vref"),
     ]]
 
-    # output followers and their sinks, the two sides alternating
-    for unit in range(1, 9):
-        gate = "vg3" if unit == 1 else "g3sw"
-        groups.append([mos("nmos", 0.15, 150, 1, "outp", gate, "vdd"), mos("nmos", 0.15, 150, 1, "outn", gate, "vdd")])
-    for unit in range(1, 9):
-        gate = "nu" if unit == 1 else "nusw"
-        groups.append([mos("nmos", 0.3, 80, 1, "vss", gate, "outp"), mos("nmos", 0.3, 80, 1, "vss", gate, "outn")])
+    # Output followers and their sinks, a group for each unit, the two sides alternating.
+    # Followers are (gate, finger width, length, stack) and sinks (gate, finger width, length,
+    # fingers, stack). A joined unit is one entry with the width or fingers of those it replaces.
+    followers = [("vg3", 0.15, 150, 1)] + [("g3sw", 0.15, 150, 1)] * 7
+    sinks = [("nu", 0.3, 80, 1, 1)] + [("nusw", 0.3, 80, 1, 1)] * 7
+    for gate, w, l, stack in followers:
+        groups.append([mos("nmos", w, l, 1, "outp", gate, "vdd", stack=stack),
+                       mos("nmos", w, l, 1, "outn", gate, "vdd", stack=stack)])
+    for gate, w, l, fingers, stack in sinks:
+        groups.append([mos("nmos", w, l, fingers, "vss", gate, "outp", stack=stack),
+                       mos("nmos", w, l, fingers, "vss", gate, "outn", stack=stack)])
     groups.append([mos("nmos", 0.3, 80, 4, "vss", "nu", "nu_eog")])
 
     # mode driver
@@ -656,10 +681,11 @@ def amplifier_groups():
 def pack_rows(groups, width):
     """Fills rows up to width, groups in order. Lone devices of several fingers go last, widest
     first, into the space that the groups leave at the rows' ends, and split across rows where
-    they must. A finger goes into no row that it would make taller or change in kind.
+    they must. A finger goes into no row that it would make taller or change in kind. A stack
+    stays whole, in its group's place.
     """
     rows, used = [], []
-    fill = [group[0] for group in groups if len(group) == 1 and group[0]["ng"] > 1]
+    fill = [group[0] for group in groups if len(group) == 1 and group[0]["ng"] > 1 and group[0]["stack"] == 1]
     fill.sort(key=lambda dev: -dev["w"])
     for group in groups:
         if len(group) == 1 and group[0] in fill:
