@@ -13,8 +13,8 @@ vdd vdd 0 {vdd}
 * the margins are read from a copy of the core wired as ingamp_core.
 .subckt core_schematic inp inn outp outn vctrl vref mode nb pb vcn vcp fold_p fold_n vdd vss
 xinput inp inn outp outn nb pb vcn vcp ncm fold_p fold_n vdd vss ingamp_input
-xoutput outp outn vref pb en en_b park park_b vdd vss ingamp_output
-xcmfb outp outn vref ncm nb pb vdd vss ingamp_cmfb
+xoutput outp outn vref cm pb en en_b park park_b vdd vss ingamp_output
+xcmfb outp outn vref ncm cm nb pb vdd vss ingamp_cmfb
 xvaractor outp outn vctrl vref en en_b park park_b vss ingamp_varactor
 xmode mode en en_b park park_b vdd vss ingamp_mode
 .ends core_schematic

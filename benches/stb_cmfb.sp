@@ -12,8 +12,8 @@ vdd vdd 0 {vdd}
 * the core wired as ingamp_core, with the CMFB output line broken for injection
 .subckt core_break inp inn outp outn vctrl vref mode nb pb vcn vcp fold_p fold_n ncm_amp ncm_sink vdd vss
 xinput inp inn outp outn nb pb vcn vcp ncm_sink fold_p fold_n vdd vss ingamp_input
-xoutput outp outn vref pb en en_b park park_b vdd vss ingamp_output
-xcmfb outp outn vref ncm_amp nb pb vdd vss ingamp_cmfb
+xoutput outp outn vref cm pb en en_b park park_b vdd vss ingamp_output
+xcmfb outp outn vref ncm_amp cm nb pb vdd vss ingamp_cmfb
 xvaractor outp outn vctrl vref en en_b park park_b vss ingamp_varactor
 xmode mode en en_b park park_b vdd vss ingamp_mode
 .ends core_break

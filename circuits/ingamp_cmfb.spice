@@ -1,6 +1,6 @@
 * ingamp common-mode loop: pseudo-resistor sense and single-stage CMFB amplifier
 
-.subckt ingamp_cmfb outp outn vref ncm nb pb vdd vss
+.subckt ingamp_cmfb outp outn vref ncm cm nb pb vdd vss
 
 * pseudo-resistor gate replica
 * the replica runs 300 times the pseudo-resistors' W/L, so they stay above 3 GOhm at every corner
