@@ -319,3 +319,97 @@ Crossings
      - 0.129 (CMFB sink)
 
 The tightest points are the EOG band edge at the DC limit at ff, 70 C and 1.14 V (24.9 Hz against 25 Hz) and the CMFB-controlled NMOS folding sink at ff, 0 C and 1.26 V, with 91 mV above its saturation voltage, which is still out of triode. No block stopped working or missed a row, so no crossing was added as a row.
+
+Output stage in the model range
+-------------------------------
+
+Each side now has one live unit, on in both modes, and one joined unit of seven times its width in place of the seven EMG-only units. The joined unit's follower and sink sit on a sub-node that a 1 by 0.5 um NMOS connects to the output in EMG mode. In EOG mode the switch opens, the follower's gate is parked at vref, the sink is off and the sub-node is held at vref, so the output sees only the switch's own tunnelling and junction current, which ``ac_eog`` prints as ``leak_off_na`` beside the live unit's current. Every follower is a stack of fifteen 10 um fingers. The sinks, the unit-line diode and the replica's sinks are single thick-oxide devices at L = 10 um, which sit 0.4 to 0.6 V above vss at every corner. The unit line is a 1 by 10 um PMOS on pb that runs ten unit currents in EMG mode and 10/13 of them in EOG mode.
+
+The followers' gate line vg3 comes from a PMOS source follower inside a loop. A thick-oxide amplifier compares the source of a two-unit replica follower with the mean of vref and the CMFB's sensed common mode cm, which the CMFB now has as a port, and sets the source follower's gate. The source follower supplies the followers' gate tunnelling current, which a diode replica would lose from its own current. A 1 pF capacitor from each output to cm, beside the CMFB's own, makes the sense follow the outputs' common mode at twice the signal frequency. The replica loop has 49 to 51 dB of DC gain and 77 to 80 degrees of phase margin in EMG mode (3.4 to 3.8 kHz) and 86 to 87 degrees in EOG mode (1.7 to 1.9 kHz), read at every corner by a copy of the stage with the amplifier's output broken for two-injection.
+
+The stage has 103 MOS devices (47 before) and 6 pF of MIM. The figures below are from ``signoff sim`` runs on the core's schematic, nominal unless samples are given, with the landed stage measured by the same commands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and figure
+     - tt (landed / new)
+     - slow (landed / new)
+     - fast (landed / new)
+   * - ac_emg gain_db
+     - 33.97 / 33.90
+     - 34.01 / 34.26
+     - 34.24 / 33.68
+   * - ac_emg fc_hz (code 8)
+     - 2376 / 2312
+     - 2313 / 2165
+     - 2187 / 2262
+   * - ac_eog g_output_ns
+     - 34.55 / 33.87
+     - 33.06 / 32.15
+     - 40.98 / 33.57
+   * - ac_eog fc_hz
+     - 19.23 / 18.78
+     - 17.86 / 17.30
+     - 23.39 / 19.09
+   * - ac_eog gain_db
+     - 51.28 / 51.46
+     - 51.70 / 51.95
+     - 49.29 / 51.05
+   * - ac_eog leak_off_na, live_unit_na
+     - not printed / -0.00009, 1.96
+     - not printed / -0.00001, 1.68
+     - not printed / -0.00063, 2.13 to 2.15
+   * - stb_cmfb pm_deg, EMG and EOG
+     - 58.9, 87.6 / 67.1, 85.2
+     - 61.5, 89.9 / 69.3, 87.4
+     - 55.7, 87.1 / 63.0, 85.2
+   * - startup ocm_error_mv
+     - 3.1 to 3.3 / 2.3 to 5.4
+     - 0.3 to 1.3 / 1.1 to 4.1
+     - 13.8 to 17.2 / 14.1 to 17.6
+   * - supply idd_ua
+     - 2.31 to 3.43 / 2.33 to 3.45
+     - 2.00 to 3.04 / 2.01 to 3.06
+     - 2.82 to 3.95 / 2.84 to 3.98
+   * - thd_emg thd_pct
+     - 0.21 / 0.12
+     - 0.083 / 0.064
+     - 0.41 / 0.27
+   * - thd_emg thd_pct, 16 samples
+     - 0.19 to 0.41 / not run
+     - 0.078 to 0.157 / 0.054 to 0.085
+     - 0.38 to 0.58 / 0.24 to 0.38
+   * - noise_emg vn_uvrms
+     - 2.32 / 2.33
+     - 2.22 / 2.23
+     - 2.53 / 2.54
+
+One thd_emg run at tt took 33 to 34 s before and 40 s after (two runs each, back to back). At ff and 70 C the outputs sit 16 to 18 mV (EMG) and 14 to 15 mV (EOG) below vref at 1.14 V, and 14 to 16 mV and 12 to 13 mV at 1.26 V, before and after alike, because that error is the CMFB's own. The live EOG follower carried 1.27 (1.14 V) and 1.22 (1.26 V) times its replica's current before and carries 1.13 and 1.09 after, read from the operating point at fast with the supply swept.
+
+Replica starved by gate tunnelling
+   With vg3 set by a diode replica on vref, as before, the joined unit's 315 um2 of gate drew its tunnelling current out of the replica's own. At ff and 70 C in EMG mode the replica carried 2.75 nA per unit against 4.22 nA in the sinks, and the EMG gain at fast rose to 35.1 dB. vg3 is now driven by a source follower inside a loop, which supplies up to 4 nA of gate current without moving the followers' bias.
+
+Common-mode ripple in every follower
+   With the replica amplifier referred to cm, the THD at fast rose from 0.41 to 0.58%. The sense pseudo-resistors pull cm off the outputs' common mode at twice the signal frequency, the CMFB then lets the real common mode ripple by 1.5 mV, and vg3, now stiff and tied to cm, no longer follows it, so every follower's Vgs carried the ripple. A 1 pF capacitor from each output to cm cut the ripple and the THD at fast to 0.27%. It adds 1 pF to each output, so the EMG band edge at code 8 falls by 3% at tt and 6% at slow (it rises 3% at fast, where the units carry more current).
+
+Amplifier input on cm and the EOG phase margin
+   A 40 by 2 um hv pair with its gates on cm took the EOG phase margin from 87.6 to 80.6 degrees at tt, and 0.3 pF of plain capacitance from cm to vss took it to 70.5 degrees. The sense node's capacitance to ground must stay small, so only a 20 by 2 um half of the amplifier's input sits on cm, and the EOG margin is 85 to 87 degrees.
+
+Replica amplifier offset at ff
+   With a tenth of a unit of tail current the amplifier's pair ran at 0.03 to 0.07 nA in EOG mode at ff and 70 C, where the mirror's gate tunnelling and the junctions leak a few pA, and the replica's source sat 32 mV above cm. One unit of tail current with 2 pF of compensation holds the offset to a few mV.
+
+Separate sense with pseudo-resistors
+   A sense node of its own, with capacitors and two replica-biased pseudo-resistors from the outputs, gave 0.92% THD at fast and no operating point at slow. With the pseudo-resistors' bodies on the outputs, the output swing modulated their conductance, and in EOG mode at slow they reached tens of GOhm. The CMFB's cm is used instead.
+
+Operating point with the follower bias on cm alone
+   Referred to cm alone, the follower bias cancels the units' common-mode conductance. About one operating point in a hundred at tt (nominal models, supply and temperature swept, the distortion netlist) then failed gmin and source stepping and fell back to a transient that left the outputs near 0 V, while the same sweep with the landed stage, or with the new stage referred to vref, never did. Referring an eighth, a quarter or a third of the amplifier's reference to vref still failed (1 of 72, 3 of 396 and 2 of 180), and with half on vref the committed stage did not fail in 324 operating points over every corner, supply and temperature and 12 mismatch samples. The price is half of the loop's common-mode error in the followers' bias, so the live EOG follower still carries 9 to 13% more than its replica at ff and 70 C, and the EMG gain at fast is 0.56 dB under the landed figure.
+
+Power-up with the compensation on one rail
+   With the amplifier's compensation to vss, va started at 0 V and held vg3 low for 0.7 ms at slow, and the start-up bench lost its step at ibias. To vdd, vg3 rose to the supply, the outputs overshot to 0.72 V and the recovery bench stopped at tt. A third of the capacitance to vdd and two thirds to vss start va near its working level, and the start-up bench runs at every corner and the recovery bench at tt and fast.
+
+Recovery bench at slow
+   The recovery bench, with its 5 us maximum step, stops at 22.6 us at slow (timestep too small at ibias) with every variant of the new stage tried, also with the followers as single devices and with the landed unit line and sinks, while the landed stage runs. With a 2 us maximum step, as the start-up bench takes, it runs at every corner (0.89 ms to power up at slow). The bench is left at 5 us.
+
+Thick-oxide sinks and the offset
+   A thick-oxide sink of 3 by 10 um scatters by about 3.6% of its current against 2.2% for the thin 0.3 by 80 um one, because of the kit's 7 mV um matching coefficient. The EOG output offset with the inputs shorted went from 22.7 to 23.3 mV (1 sigma over 20 samples at tt), so the offset DAC's range is hardly touched.
