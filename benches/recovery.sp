@@ -31,10 +31,11 @@ vdifference electrode_dc cm_in dc 0.1m
 rsp electrode_dc inp 10k
 rsn cm_in inn 10k
 
-.tran 5u 60m 0 5u uic
+.tran 2u 60m 0 2u uic
 
-* gear integration and 5 us steps: with 10 us, or with the trapezoidal rule, the step was lost
-* on the bias line during the power-up
+* gear integration and 2 us steps: with longer steps, or with the trapezoidal rule, the step was
+* lost on the bias line during the power-up (5 us stopped at 23 us at slow with the stacked output
+* stage)
 .option method=gear
 
 .control
