@@ -34,33 +34,47 @@ rsp cm_in inp 10k
 rsn cm_in inn 10k
 
 .control
-* Tv and Ti for each mode go to files; benches/stb_post.tcl combines them and finds the margin
+* Tv and Ti for each mode and trim code go to files; benches/stb_post.tcl combines them.
+* The code sets the varactors on the outputs, the loop's dominant pole, so every code is read.
 set wr_singlescale
 set wr_vecnames
-let mode_index = 0
-set mode = emg
-while mode_index < 2
-  if mode_index = 1
+op
+let supply = v(vdd)
+set vsupply = "$&supply"
+foreach mode_level 0 1
+  if $mode_level = 1
     set mode = eog
-    alterparam mode_v=1
-    reset
+    alter vmode dc = $vsupply
+  else
+    set mode = emg
   end
-  alter vinj acmag=1
-  alter iinj acmag=0
-  ac dec 50 0.01 10meg
-  let tv = -v(ncm_a)/v(ncm_s)
-  set tv_plot = $curplot
-  alter vinj acmag=0
-  alter iinj acmag=1
-  ac dec 50 0.01 10meg
-  let ti = i(vinj)/(1-i(vinj))
-  let tv = {$tv_plot}.tv
-  let tv_re = real(tv)
-  let tv_im = imag(tv)
-  let ti_re = real(ti)
-  let ti_im = imag(ti)
-  wrdata stb_{$mode}.txt tv_re tv_im ti_re ti_im
-  let mode_index = mode_index + 1
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    * code pins from the code's bits
+    let level3 = $vsupply*(floor({$code}/8) - 2*floor({$code}/16))
+    let level2 = $vsupply*(floor({$code}/4) - 2*floor({$code}/8))
+    let level1 = $vsupply*(floor({$code}/2) - 2*floor({$code}/4))
+    let level0 = $vsupply*({$code} - 2*floor({$code}/2))
+    alter vtrim3 dc = $&level3
+    alter vtrim2 dc = $&level2
+    alter vtrim1 dc = $&level1
+    alter vtrim0 dc = $&level0
+    alter vinj acmag=1
+    alter iinj acmag=0
+    ac dec 50 0.01 10meg
+    let tv = -v(ncm_a)/v(ncm_s)
+    set tv_plot = $curplot
+    alter vinj acmag=0
+    alter iinj acmag=1
+    ac dec 50 0.01 10meg
+    let ti = i(vinj)/(1-i(vinj))
+    let tv = {$tv_plot}.tv
+    let tv_re = real(tv)
+    let tv_im = imag(tv)
+    let ti_re = real(ti)
+    let ti_im = imag(ti)
+    set file = stb_{$mode}_code{$code}.txt
+    wrdata $file tv_re tv_im ti_re ti_im
+  end
 end
 .endc
 .end

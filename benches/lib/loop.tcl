@@ -60,3 +60,92 @@ proc ::ingamp::loop::margin {frequencies gains} {
     }
     error "loop: the loop gain stays above 0 dB up to [lindex $frequencies end] Hz"
 }
+
+# Loop gain of a two-injection record (the wrdata columns frequency, tv_re, tv_im, ti_re, ti_im),
+# as {crossover margin low_db}
+proc ::ingamp::loop::record_margin {columns} {
+    foreach name {frequency tv_re tv_im ti_re ti_im} {
+        if {![dict exists $columns $name]} {
+            error "loop: the record has no column \"$name\""
+        }
+    }
+    set frequencies [dict get $columns frequency]
+    set gains {}
+    foreach a [dict get $columns tv_re] b [dict get $columns tv_im] \
+            c [dict get $columns ti_re] d [dict get $columns ti_im] {
+        if {$a eq "" || $b eq "" || $c eq "" || $d eq ""} {
+            error "loop: the record's columns differ in length"
+        }
+        lappend gains [combine [list $a $b] [list $c $d]]
+    }
+    return [margin $frequencies $gains]
+}
+
+# Printed lines of one reading: the row's figure (pm_deg, or pm_extracted_deg for the variant
+# "extracted"), then the same value under a name that carries its mode and code
+# (pm_emg_code8_deg), then its crossover and low-frequency loop gain
+proc ::ingamp::loop::point_lines {variant mode code crossover margin low_db} {
+    if {$mode ni {emg eog}} {
+        error "loop: unknown mode \"$mode\" (emg or eog)"
+    }
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "loop: code \"$code\" is not 0 to 15"
+    }
+    set suffix [expr {$variant eq "" ? "" : "_$variant"}]
+    set point ${mode}_code$code
+    set value [format %.4g $margin]
+    return [list "pm${suffix}_deg = $value" "pm${suffix}_${point}_deg = $value" \
+        "ugf${suffix}_${point}_hz = [format %.5g $crossover]" \
+        "loop_gain${suffix}_${point}_db = [format %.4g $low_db]"]
+}
+
+# Readings of a bench's output, as a list of {mode code margin}. Every FIGURE_deg line (pm or
+# pm_extracted) must be followed by its tagged copy with the same value, so that each judged
+# value has a known point.
+proc ::ingamp::loop::printed_margins {figure text} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set readings {}
+    set pending {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp "^${figure}_deg = (.*)\$" $line -> value]} {
+            if {$pending ne ""} {
+                error "loop: $figure = $pending is not followed by its mode and code"
+            }
+            if {![regexp "^$number\$" $value]} {
+                error "loop: \"$line\" does not print a number"
+            }
+            set pending $value
+        } elseif {[regexp "^${figure}_(emg|eog)_code(\[0-9\]+)_deg = (.*)\$" $line -> mode code value]} {
+            if {$pending eq ""} {
+                error "loop: \"$line\" follows no $figure reading"
+            }
+            if {$value ne $pending} {
+                error "loop: \"$line\" does not repeat the reading $pending before it"
+            }
+            lappend readings [list $mode [scan $code %d] [expr {double($value)}]]
+            set pending {}
+        }
+    }
+    if {$pending ne ""} {
+        error "loop: $figure = $pending is not followed by its mode and code"
+    }
+    if {![llength $readings]} {
+        error "loop: no $figure reading was printed"
+    }
+    return $readings
+}
+
+# The reading with the least margin, {mode code margin}
+proc ::ingamp::loop::worst {readings} {
+    if {![llength $readings]} {
+        error "loop: no readings to pick the worst of"
+    }
+    set worst [lindex $readings 0]
+    foreach reading $readings {
+        if {[lindex $reading 2] < [lindex $worst 2]} {
+            set worst $reading
+        }
+    }
+    return $worst
+}
