@@ -33,12 +33,22 @@ rsn cm_in inn 10k
 op
 
 * Vds - Vdsat of every device on the folded signal path
-foreach dev xnin1 xnin2 xntail xncas1 xncas2 xnfold1 xnfold2 xncm1 xncm2
+* A series stack is saturated when its drain-side device is, so each stack prints that device
+* (suffix _1) under the stack's name.
+foreach dev xntail xncas1 xncas2
   let margin = @n.xcore.xinput.{$dev}.nsg13_lv_nmos[vds] - @n.xcore.xinput.{$dev}.nsg13_lv_nmos[vdss]
   echo "vds_margin_{$dev} = $&margin"
 end
-foreach dev xpin1 xpin2 xptail xpcas1 xpcas2 xpfold1 xpfold2
+foreach dev xnin1 xnin2 xnfold1 xnfold2 xncm1 xncm2
+  let margin = @n.xcore.xinput.{$dev}_1.nsg13_lv_nmos[vds] - @n.xcore.xinput.{$dev}_1.nsg13_lv_nmos[vdss]
+  echo "vds_margin_{$dev} = $&margin"
+end
+foreach dev xptail xpcas1 xpcas2
   let margin = @n.xcore.xinput.{$dev}.nsg13_lv_pmos[vds] - @n.xcore.xinput.{$dev}.nsg13_lv_pmos[vdss]
+  echo "vds_margin_{$dev} = $&margin"
+end
+foreach dev xpin1 xpin2 xpfold1 xpfold2
+  let margin = @n.xcore.xinput.{$dev}_1.nsg13_lv_pmos[vds] - @n.xcore.xinput.{$dev}_1.nsg13_lv_pmos[vdss]
   echo "vds_margin_{$dev} = $&margin"
 end
 .endc

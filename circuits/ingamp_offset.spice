@@ -3,25 +3,31 @@
 .subckt ingamp_offset offset4 offset3 offset2 offset1 offset0 fold_p fold_n pb vdd vss
 
 * reference, 5 nA PTAT from five pb fingers in series
-xpref1 ref pb stack1 vdd sg13_lv_pmos w=6u l=80u ng=1
-xpref2 stack1 pb stack2 vdd sg13_lv_pmos w=6u l=80u ng=1
-xpref3 stack2 pb stack3 vdd sg13_lv_pmos w=6u l=80u ng=1
-xpref4 stack3 pb stack4 vdd sg13_lv_pmos w=6u l=80u ng=1
-xpref5 stack4 pb vdd vdd sg13_lv_pmos w=6u l=80u ng=1
+xpref1 ref pb stack1 vdd sg13_lv_pmos w=0.75u l=10u ng=1
+xpref2 stack1 pb stack2 vdd sg13_lv_pmos w=0.75u l=10u ng=1
+xpref3 stack2 pb stack3 vdd sg13_lv_pmos w=0.75u l=10u ng=1
+xpref4 stack3 pb stack4 vdd sg13_lv_pmos w=0.75u l=10u ng=1
+xpref5 stack4 pb vdd vdd sg13_lv_pmos w=0.75u l=10u ng=1
 
-* diode and cells share one unit finger, 2u by 20u at 0.25 nA (Iu)
+* diode and cells, 0.25 nA a unit (Iu), thick oxide
 * Iu follows pb, so it is 0.143 nA in EOG mode, where the bias runs at 4/7.
 * The thick-oxide device sits 0.3 V or more above vss in weak inversion, so the diode is
 * saturated like the cells. A thin-oxide diode sat at 40 mV at ff and 70 C and its cells
 * ran up to 2.5 times their share.
-xnref ref ref vss vss sg13_hv_nmos w=40u l=20u ng=20
-xcell0 drain0 ref vss vss sg13_hv_nmos w=2u l=20u ng=1
-xcell1 drain1 ref vss vss sg13_hv_nmos w=4u l=20u ng=2
-xcell2 drain2 ref vss vss sg13_hv_nmos w=8u l=20u ng=4
-xcell3 drain3 ref vss vss sg13_hv_nmos w=16u l=20u ng=8
-xcell4 drain4 ref vss vss sg13_hv_nmos w=32u l=20u ng=16
+* Each unit is a 4u x 10u finger over a shared 4u x 10u finger to vss, so the cell array is a
+* scaled copy of the two-device diode. Every cell keeps the 40 um2 of its own gate that a 2u x 20u
+* unit had, and the shared device sets only the full scale. Separate lower devices would add six
+* nodes at a few nA, which slowed every operating point of the channel.
+xnref_1 ref ref nref_1 vss sg13_hv_nmos w=84u l=10u ng=21
+xnref_2 nref_1 ref vss vss sg13_hv_nmos w=84u l=10u ng=21
+xcell0 drain0 ref common vss sg13_hv_nmos w=4u l=10u ng=1
+xcell1 drain1 ref common vss sg13_hv_nmos w=8u l=10u ng=2
+xcell2 drain2 ref common vss sg13_hv_nmos w=16u l=10u ng=4
+xcell3 drain3 ref common vss sg13_hv_nmos w=32u l=10u ng=8
+xcell4 drain4 ref common vss sg13_hv_nmos w=64u l=10u ng=16
 * one more Iu on fold_n, so that code 0 pulls 16 Iu from each side
-xfixed fold_n ref vss vss sg13_hv_nmos w=2u l=20u ng=1
+xfixed fold_n ref common vss sg13_hv_nmos w=4u l=10u ng=1
+xcommon common ref vss vss sg13_hv_nmos w=128u l=10u ng=32
 
 * code drivers
 xinvert0n select0_b offset0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
