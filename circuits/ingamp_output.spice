@@ -3,7 +3,9 @@
 .subckt ingamp_output outp outn vref pb en en_b park park_b vdd vss
 
 * unit sink line, ten unit currents
-xpnu nu pb vdd vdd sg13_lv_pmos w=9.9u l=80u ng=1
+xpnu_1 nu pb pnu_1 vdd sg13_lv_pmos w=3.75u l=10u ng=5
+xpnu_2 pnu_1 pb pnu_2 vdd sg13_lv_pmos w=3.75u l=10u ng=5
+xpnu_3 pnu_2 pb vdd vdd sg13_lv_pmos w=3.75u l=10u ng=5
 xnnu nu nu vss vss sg13_lv_nmos w=3u l=80u ng=10
 
 * four more unit-line fingers in EOG mode
