@@ -329,7 +329,7 @@ One finger width a line
    A stack of eight 4u x 10u NMOS devices mirrored from a 0.5u x 10u diode carried 0.87, 1.11 and 0.70 of its nominal current at tt, ss and ff (a two-device deck), the same width effect that broke the first-cut mirrors. Every nb mirror now uses the 0.5u x 10u finger and every pb mirror the 0.75u x 10u finger. A stack of eight such NMOS fingers still reads about 4% below a single device of the same W/L, so the fixed folding sinks have 25 fingers where 24 would be nominal. PMOS stacks read within 0.3%.
 
 EMG gain 0.6 dB high with the input pairs at 10 um
-   With their area kept, single 10 um input devices run deeper in weak inversion, and their gm/I rose by 7.5% (NMOS) and 6% (PMOS) over the 80 um design's (a two-device deck at 0.35 uA). The NMOS pair is now a stack of six 135u x 10u devices (W/L 2.25) and the PMOS pair a stack of two 400u x 10u devices, and the EMG gain is 33.95, 34.05 and 34.63 dB at tt, slow and fast (ac_emg), against 33.97, 34.01 and 34.24 dB before. The rise at fast comes from the PMOS lines, which the pb gate current no longer holds 14% short at ff and 70 C.
+   With their area kept, single 10 um input devices run deeper in weak inversion, and their gm/I rose by 7.5% (NMOS) and 6% (PMOS) over the 80 um design's (a two-device deck at 0.35 uA). The NMOS pair is now a stack of six 135u x 10u devices (W/L 2.25) and the PMOS pair a stack of two 400u x 10u devices, and the EMG gain is 33.91, 33.97 and 34.62 dB at tt, slow and fast (ac_emg), against 33.97, 34.01 and 34.24 dB before. The rise at fast comes from the PMOS lines, which the pb gate current no longer holds 14% short at ff and 70 C.
 
 Gate current on pb
    About 47000 um2 of thin-oxide gate hung on pb, and at ff and 70 C its tunnelling was 34.5 nA of the 246 nA in xnpb (14.0%, EMG) and 14.7% in EOG (the sum of the gate currents of every device gated by pb, from an operating point at fast). The short mirrors leave 4900 um2, and the share is 1.5% (EMG) and 1.6% (EOG). The outputs at fast now sit 5.5 mV (EMG) and 6.7 mV (EOG) below vref, against 16.1 and 12.6 mV. xnpb is cascoded from vcn, so its drain sits near its diode's.
@@ -338,7 +338,7 @@ A second operating point through the cascode bias
    With xnpb cascoded from vcn, and vcn taking its current from pb as before, the lines had a second operating point with every current off (pb at vdd turns off the vcn source, and vcn at 0 V turns off the cascode that pulls pb). The vcn line now copies the vcp diode, which nb feeds directly.
 
 Common-mode loop margin at the top codes
-   The ncm pole, the sink gates' capacitance against the ncm diode, sat at 24 kHz at fast against a crossover of 17 to 19 kHz, and the margin fell to 52.2 degrees at code 15 in EMG mode (stb_cmfb, fast). The short ncm diode raised it to 55.6 degrees. A CMFB pair at W/L 1 gave 62.4 degrees but left the CMFB tail 7 mV from triode at slow. A fixed 100 nA from pb now joins the ncm diode, whose current gain to the sinks falls from 1.5 to 1, so the pole is 1.5 times higher and the loop gain 3.5 dB lower. The margin is at least 69.8 degrees at every code, mode and corner (stb_cmfb), and the supply grows by 0.12 uA at tt.
+   The ncm pole, the sink gates' capacitance against the ncm diode, sat at 24 kHz at fast against a crossover of 17 to 19 kHz, and the margin fell to 52.2 degrees at code 15 in EMG mode (stb_cmfb, fast). The short ncm diode raised it to 55.6 degrees. A CMFB pair at W/L 1 gave 62.4 degrees but left the CMFB tail 7 mV from triode at slow. A fixed 100 nA from pb now joins the ncm diode, whose current gain to the sinks falls from 1.5 to 1, so the pole is 1.5 times higher and the loop gain 3.5 dB lower. The margin is at least 69.7 degrees at every code, mode and corner (stb_cmfb), and the supply grows by 0.12 uA at tt.
 
 Start-up lost its step at the folding nodes
    In the start-up bench the NMOS folding nodes rose to about 1 V after the supply ramp, until the common-mode loop caught the outputs, and then fell by 0.5 V within a microsecond. The transient stopped there with "timestep too small" at ibias at 0.25 ms, at tt and slow, with the bench's 2 us step and also at 3 us. A 1 pF MIM capacitor on each folding node slows that edge. The runs now pass at 1.5, 2 and 3 us steps, and the margin falls by 1.8 degrees.
@@ -353,7 +353,7 @@ THD at fast with the common-mode error gone
    The EMG THD at fast rose from 0.41% to 0.49% (thd_emg, fast), and over 16 samples to 0.69% and to 0.97% with the electrodes 0.1 mV apart, against 0.58% and 0.84% before. The followers' gate line vg3 loses 2.25 nA to tunnelling at ff and 70 C, 23% of the replica's current, so the live followers carry 14% less than their sinks once the outputs sit at vref. Before, the common-mode error of -16 mV raised the followers' current and hid this. A variant whose PMOS lines ran 12% lower gave 0.27%, which confirms the cause. The fix belongs to the output stage's replica and was not made here.
 
 EOG band edge 3% lower on the schematic
-   The EOG output node's conductance at tt fell from 34.6 to 33.6 nS (ac_eog, tt), although the live follower carries 2.05 nA instead of 2.00 nA. The 80 um folding devices, extrapolated past their models' range, gave the cascoded folding branches about 1 nS of output conductance, and the in-range stacks give a few tenths of that. With the schematic's band edges, which the trim table (made on the extraction) sends to codes 0 to 2, two of 20 samples held 14.98 Hz in EOG mode at tt (trim, tt), against 15.35 Hz at worst before. The EOG node belongs to the output stage, which is being redesigned, so it was not retuned here.
+   The EOG output node's conductance at tt fell from 34.6 to 33.9 nS (ac_eog, tt), although the live follower carries 2.05 nA instead of 2.00 nA. The 80 um folding devices, extrapolated past their models' range, gave the cascoded folding branches about 1 nS of output conductance, and the in-range stacks give a few tenths of that. With the schematic's band edges, which the trim table (made on the extraction) sends to codes 0 to 2, two of 20 samples held 14.98 Hz in EOG mode at tt (trim, tt), against 15.35 Hz at worst before. The EOG node belongs to the output stage, which is being redesigned, so it was not retuned here.
 
 Held offset residue at fast
    At ff and 70 C the pb gate current used to take 14% off the offset DAC's step, which by chance cancelled most of the 14% that a PTAT step grows by from 27 to 70 C while the offset it corrects does not. Without that current the held residue at fast reaches 1.23 steps (trim, fast, 19 of 20 samples; the 20th was rejected at its band edge, 2162.5 Hz after trim against 2162 Hz), against 0.64 before on the schematic. At tt it is unchanged (0.47 steps at most, against 0.50).
