@@ -5,7 +5,10 @@
 * unit line
 * The line and the sinks are thick-oxide devices, whose diode sits 0.4 to 0.6 V up at every
 * corner. Thin devices at L = 10 um would leave the diode under 0.12 V at ff and 70 C.
-xpnu nu pb vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+* pb's own 0.75 x 10 um finger, five in parallel and three in series for 1.7 reference fingers
+xpnu_1 nu pb pnu_1 vdd sg13_lv_pmos w=3.75u l=10u ng=5
+xpnu_2 pnu_1 pb pnu_2 vdd sg13_lv_pmos w=3.75u l=10u ng=5
+xpnu_3 pnu_2 pb vdd vdd sg13_lv_pmos w=3.75u l=10u ng=5
 xnnu nu nu vss vss sg13_hv_nmos w=30u l=10u ng=10
 
 * three more unit-line fingers in EOG mode
