@@ -233,8 +233,8 @@ def left_offset(dev):
     return 4.3 if dev["kind"].startswith("pmos") and dev["b"] else 1.6
 
 
-def draw_bypass(size, top_net, bottom_net, x, y):
-    """A CMFB bypass MIM over the amplifier rows, both plates taken to the trunks on Metal4.
+def draw_capacitor(size, top_net, bottom_net, x, y):
+    """A MIM over the amplifier rows, both plates taken to the trunks on Metal4.
 
     Returns the two reaches: the bottom plate from its left edge, the top plate from a drop
     beside its right edge.
@@ -242,7 +242,8 @@ def draw_bypass(size, top_net, bottom_net, x, y):
     pcell("cmim", {"w": "%gu" % size, "l": "%gu" % size}, x, y)
     rect("Metal4", x - 0.45, y + 1.0, x - 0.15, y + 1.5)
     rect("Via4", x - 0.395, y + 1.155, x - 0.205, y + 1.345)
-    rect("TopMetal1", x + size - 0.3, y + size - 3.3, x + size + 3.8, y + size - 0.3)
+    # The PCell keeps its top plate up to 0.42 um inside the MIM, depending on the side.
+    rect("TopMetal1", x + size - 1.0, y + size - 3.3, x + size + 3.8, y + size - 1.0)
     rect("Metal5", x + size + 1.6, y + size - 2.8, x + size + 3.6, y + size - 0.8)
     rect("TopVia1", x + size + 2.39, y + size - 2.01, x + size + 2.81, y + size - 1.59)
     via_stack(x + size + 2.6, y + size - 1.8, 4, 5)
@@ -295,7 +296,7 @@ def track_slots(row, y, tie, count):
 
 
 def row_kind(devices):
-    if all(dev["kind"] == "nmos" for dev in devices):
+    if all(dev["kind"].startswith("nmos") for dev in devices):
         return "nmos"
     if all(dev["kind"].startswith("pmos") and dev["b"] for dev in devices):
         return "pmos"
@@ -321,11 +322,12 @@ def tie_offset(devices, below=None):
     return 5.3
 
 
-def draw_row(devices, y, row, tie):
+def draw_row(devices, y, row, tie, local):
     """Places devices left to right on one baseline, a substrate tie under rows with NMOS, then the net tracks.
 
     Tracks go over the devices wherever they clear the pins' pads, and above them otherwise.
-    Returns the row's top edge and right end.
+    A net in local stays in this row: its track runs between its own pins only and shares a
+    height with other nets that it does not overlap. Returns the row's top edge and right end.
     """
     x = 3.0
     top_edge = y + 1.0
@@ -339,22 +341,31 @@ def draw_row(devices, y, row, tie):
         pcell("ptap1", {"w": "%gu" % round(x - first + 1.0, 1), "l": "1u"}, first - 2.5, y - tie)
         pin("vss", first - 1.85, y - tie + 0.5, 1, row)
 
-    nets = []
-    for net, _, _, r in jumpers:
-        if r == row and net not in nets:
-            nets.append(net)
-    slots = track_slots(row, y, tie, len(nets))
-    track = dict(zip(nets, slots))
+    spans = {}
+    for net, jx, _, r in jumpers:
+        if r == row:
+            low, high = spans.get(net, (jx, jx))
+            spans[net] = (min(low, jx), max(high, jx))
+    slots = track_slots(row, y, tie, len(spans))
+    free_from = [-math.inf] * len(slots)
+    track = {}
+    for net in sorted(spans, key=lambda n: spans[n][0]):
+        low, high = spans[net]
+        slot = next(k for k in range(len(slots)) if free_from[k] < low - 1.0)
+        track[net] = slots[slot]
+        free_from[slot] = high if net in local else math.inf
     for net, jx, jy, r in jumpers:
         if r != row:
             continue
         ty, metal = track[net]
         rect("Metal3", jx - 0.15, min(jy, ty - 0.15), jx + 0.15, max(jy, ty + 0.15))
         rect("Via2" if metal == 2 else "Via3", jx - 0.095, ty - 0.095, jx + 0.095, ty + 0.095)
-    for net in nets:
-        x_left = min(jx for n, jx, _, r in jumpers if r == row and n == net)
-        tracks.append((net, track[net][0], x_left, track[net][1]))
-    return max(top_edge, max(h for h, _ in slots) + 0.6), x
+    for net, (low, high) in spans.items():
+        if net in local:
+            rect("Metal%d" % track[net][1], low - 0.15, track[net][0] - 0.15, high + 0.15, track[net][0] + 0.15)
+        else:
+            tracks.append((net, track[net][0], low, track[net][1]))
+    return max(top_edge, max(h for h, _ in track.values()) + 0.6), x
 
 
 def draw_trunks(x0, reaches=()):
@@ -589,24 +600,39 @@ def dummy(kind, w, l):
     return mos(kind, w, l, 1, net, net, net, net if kind == "pmos" else None)
 
 
+def stack(kind, w, l, ng, count, s, g, d, name, b=None):
+    """The elements of a series stack from d to s, ng fingers each, as devices joined on the
+    inner nets name_1, name_2, ..."""
+    nets = [d] + ["%s_%d" % (name, k) for k in range(1, count)] + [s]
+    return [mos(kind, w, l, ng, nets[k + 1], g, nets[k], b) for k in range(count)]
+
+
+def parts(dev, count, first_larger=True):
+    """A device's fingers shared out to count devices, the larger shares first or last."""
+    base, extra = divmod(dev["ng"], count)
+    shares = [base + (k < extra) for k in range(count)]
+    return [dict(dev, ng=n) for n in (shares if first_larger else shares[::-1])]
+
+
 def amplifier_groups():
     """Device groups in drawing order. A group stays in one row, a lone large device may be split."""
-    nin1 = mos("nmos", 10, 40, 10, "tn", "inp", "fold_n")
-    nin2 = mos("nmos", 10, 40, 10, "tn", "inn", "fold_p")
-    pin1 = mos("pmos", 10, 20, 20, "tp", "inp", "fnn", "tp")
-    pin2 = mos("pmos", 10, 20, 20, "tp", "inn", "fnp", "tp")
-    pfold1 = mos("pmos", 6, 80, 6, "vdd", "pb", "fold_n", "vdd")
-    pfold2 = mos("pmos", 6, 80, 6, "vdd", "pb", "fold_p", "vdd")
-    nd, pd = dummy("nmos", 10, 40), dummy("pmos", 10, 20)
+    nin1 = stack("nmos", 9, 10, 15, 6, "tn", "inp", "fold_n", "nin1")
+    nin2 = stack("nmos", 9, 10, 15, 6, "tn", "inn", "fold_p", "nin2")
+    pin1 = stack("pmos", 10, 10, 40, 2, "tp", "inp", "fnn", "pin1", "tp")
+    pin2 = stack("pmos", 10, 10, 40, 2, "tp", "inn", "fnp", "pin2", "tp")
+    pfold1 = stack("pmos", 0.75, 10, 72, 4, "vdd", "pb", "fold_n", "pfold1", "vdd")
+    pfold2 = stack("pmos", 0.75, 10, 72, 4, "vdd", "pb", "fold_p", "pfold2", "vdd")
+    nfold1 = stack("nmos", 0.5, 10, 25, 8, "vss", "nb", "fnn", "nfold1")
+    nfold2 = stack("nmos", 0.5, 10, 25, 8, "vss", "nb", "fnp", "nfold2")
+    ncm1 = stack("nmos", 0.5, 10, 24, 8, "vss", "ncm", "fnn", "ncm1")
+    ncm2 = stack("nmos", 0.5, 10, 24, 8, "vss", "ncm", "fnp", "ncm2")
+    fjp = stack("nmos", 0.15, 10, 7, 15, "subp", "g3sw", "vdd", "fjp")
+    fjn = stack("nmos", 0.15, 10, 7, 15, "subn", "g3sw", "vdd", "fjn")
+    nd, pd = dummy("nmos", 9, 10), dummy("pmos", 10, 10)
 
-    # replica, unit enables and varactor switches, next to the bank's CH rows
+    # varactor switches, unit enables, the joined units' series switches and the vg3 buffer,
+    # next to the bank's CH rows
     groups = [[
-        mos("nmos", 0.15, 150, 1, "vref", "vg3", "vg3"), mos("nmos", 0.15, 150, 1, "vref", "vg3", "vg3"),
-        mos("pmos", 1, 10, 1, "vdd", "rd", "rd", "vdd"), mos("pmos", 1, 10, 1, "vdd", "rd", "vg3", "vdd"),
-        mos("pmos", 0.5, 0.5, 1, "vg3", "en_b", "g3sw", "vdd"),
-        mos("nmos", 0.5, 0.5, 1, "vref", "park", "g3sw"), mos("pmos", 0.5, 0.5, 1, "vref", "park_b", "g3sw", "vdd"),
-        mos("nmos", 0.5, 0.5, 1, "nu", "en", "nusw"), mos("nmos", 0.5, 0.5, 1, "vss", "park", "nusw"),
-        mos("nmos", 0.5, 0.5, 1, "nu", "park", "nu_eog"),
         mos("pmos", 4, 0.5, 1, "outp", "en_b", "gate_ch_p", "outp"),
         mos("pmos", 4, 0.5, 1, "outn", "en_b", "gate_ch_n", "outn"),
         mos("pmos", 4, 0.5, 1, "outp", "park_b", "gate_cl_p", "outp"),
@@ -615,20 +641,14 @@ def amplifier_groups():
         mos("pmos", 1, 0.5, 1, "vref", "en", "gate_ch_n", "vref"),
         mos("pmos", 1, 0.5, 1, "vref", "park", "gate_cl_p", "vref"),
         mos("pmos", 1, 0.5, 1, "vref", "park", "gate_cl_n", "vref"),
+        mos("nmos", 1, 0.5, 1, "outp", "en", "subp"), mos("nmos", 1, 0.5, 1, "outn", "en", "subn"),
+        mos("nmos", 0.3, 0.5, 1, "vref", "park", "subp"), mos("nmos", 0.3, 0.5, 1, "vref", "park", "subn"),
+        mos("pmos", 0.5, 0.5, 1, "vg3", "en_b", "g3sw", "vdd"),
+        mos("nmos", 0.5, 0.5, 1, "vref", "park", "g3sw"), mos("pmos", 0.5, 0.5, 1, "vref", "park_b", "g3sw", "vdd"),
+        mos("nmos", 0.5, 0.5, 1, "nu", "en", "nusw"), mos("nmos", 0.5, 0.5, 1, "vss", "park", "nusw"),
+        mos("nmos", 0.5, 0.5, 1, "nu", "park", "nu_eog"),
+        mos("pmos", 1, 1, 1, "vg3", "va", "vss", "vg3"),
     ]]
-
-    # Output followers and their sinks, a group for each unit, the two sides alternating.
-    # Followers are (gate, finger width, length, stack) and sinks (gate, finger width, length,
-    # fingers, stack). A joined unit is one entry with the width or fingers of those it replaces.
-    followers = [("vg3", 0.15, 150, 1)] + [("g3sw", 0.15, 150, 1)] * 7
-    sinks = [("nu", 0.3, 80, 1, 1)] + [("nusw", 0.3, 80, 1, 1)] * 7
-    for gate, w, l, stack in followers:
-        groups.append([mos("nmos", w, l, 1, "outp", gate, "vdd", stack=stack),
-                       mos("nmos", w, l, 1, "outn", gate, "vdd", stack=stack)])
-    for gate, w, l, fingers, stack in sinks:
-        groups.append([mos("nmos", w, l, fingers, "vss", gate, "outp", stack=stack),
-                       mos("nmos", w, l, fingers, "vss", gate, "outn", stack=stack)])
-    groups.append([mos("nmos", 0.3, 80, 4, "vss", "nu", "nu_eog")])
 
     # mode driver
     inverters = [("mode", "mode_b"), ("en", "en_b"), ("en_b", "en_d"), ("park", "park_b"), ("park_b", "park_d")]
@@ -643,46 +663,98 @@ def amplifier_groups():
     ]
     groups.append(logic)
 
-    # Common-mode sense. Its PMOS go with the mode driver, so that the replica sinks and the
-    # unit line make a row of NMOS only, on a close substrate tie.
-    groups.append([mos("pmos", 0.15, 15, 1, "outp", "vpr", "mp", "mp"), mos("pmos", 0.15, 15, 1, "mp", "vpr", "cm", "mp"),
-                   mos("pmos", 0.15, 15, 1, "outn", "vpr", "mn", "mn"), mos("pmos", 0.15, 15, 1, "mn", "vpr", "cm", "mn")])
-    groups.append([mos("nmos", 0.3, 80, 1, "vss", "nu", "rd"), mos("nmos", 0.3, 80, 1, "vss", "nu", "rd"),
-                   mos("nmos", 0.3, 80, 1, "vss", "nb", "vpr")])
-    groups.append([mos("nmos", 0.3, 80, 10, "vss", "nu", "nu")])
+    # Output units, their sinks and the follower replica. A joined unit's stack elements go
+    # side by side with the other side's, in alternating order.
+    groups.append([mos("nmos", 0.15, 10, 1, "outp", "vg3", "vdd", stack=15),
+                   mos("nmos", 0.15, 10, 1, "outn", "vg3", "vdd", stack=15)])
+    for k in range(15):
+        groups.append([fjp[k], fjn[k]] if k % 2 == 0 else [fjn[k], fjp[k]])
+    groups.append(stack("nmos", 0.15, 10, 2, 15, "rf", "vg3", "vdd", "rf"))
+    groups.append([mos("nmos", 0.15, 10, 1, "vss", "nb", "vpr", stack=6)])
 
-    # folding sinks and the common-mode amplifier's loads, then the tails
+    # Folding and common-mode sinks, two stack elements of both sides to a group, so that
+    # only every second inner net leaves its row
+    for first, second in (nfold1, nfold2), (ncm1, ncm2):
+        for k in range(0, 8, 2):
+            groups.append([first[k], second[k], second[k + 1], first[k + 1]])
     groups += [
-        [mos("nmos", 4, 80, 3, "vss", "nb", "fnn"), mos("nmos", 4, 80, 3, "vss", "ncm", "fnn"),
-         mos("nmos", 4, 80, 3, "vss", "ncm", "fnp"), mos("nmos", 4, 80, 3, "vss", "nb", "fnp")],
-        [mos("nmos", 4, 80, 2, "vss", "da", "da"), mos("nmos", 4, 80, 2, "vss", "ncm", "ncm")],
-        [mos("nmos", 4, 80, 14, "vss", "nb", "tn")],
-        [mos("pmos", 6, 80, 28, "vdd", "pb", "tp", "vdd")],
-        [mos("pmos", 6, 80, 16, "vdd", "pb", "ta", "vdd")],
+        [mos("nmos", 0.5, 10, 14, "vss", "nb", "tn")],
+        [mos("nmos", 0.5, 10, 2, "vss", "da", "da")],
+        [mos("nmos", 0.5, 10, 3, "vss", "ncm", "ncm")],
     ]
 
-    # Input pairs, each a common-centroid quad with dummies. The cascodes, the common-mode pair,
-    # its replica load and the unit-line source are as tall as the pairs and fill their rows.
+    # Input pairs, each stack element split between two rows with the sides swapped in the
+    # second (common centroid), shorted dummies at the ends. The cascodes and the replica
+    # amplifier are as tall as the pairs and fill their rows.
+    upper, lower = [nd], [nd]
+    for k in range(6):
+        share = k % 2 == 0
+        a1, b1 = parts(nin1[k], 2, share)
+        a2, b2 = parts(nin2[k], 2, share)
+        upper += [a1, a2]
+        lower += [b2, b1]
     groups += [
-        [nd, nin1, nin2, nd, mos("nmos", 10, 2, 1, "fnn", "vcn", "outn"), mos("nmos", 10, 2, 1, "fnp", "vcn", "outp")],
-        [nd, nin2, nin1, nd],
-        [pd, pin1, pin2, pd, mos("pmos", 10, 2, 1, "fold_n", "vcp", "outn", "vdd"),
-         mos("pmos", 10, 2, 1, "fold_p", "vcp", "outp", "vdd"),
-         mos("pmos", 10, 2, 1, "ta", "cm", "da", "ta"), mos("pmos", 10, 2, 1, "ta", "vref", "ncm", "ta"),
-         mos("pmos", 15, 15, 3, "vref", "vpr", "vpr", "vref")],
-        [pd, pin2, pin1, pd, mos("pmos", 9.9, 80, 1, "vdd", "pb", "nu", "vdd")],
+        upper + [nd, mos("nmos", 10, 2, 1, "fnn", "vcn", "outn"), mos("nmos", 10, 2, 1, "fnp", "vcn", "outp")],
+        lower + [nd, mos("nmosHV", 10, 2, 2, "rta", "cm", "ma"), mos("nmosHV", 10, 2, 4, "rta", "rf", "va"),
+                 mos("nmosHV", 10, 2, 2, "rta", "vref", "ma")],
+    ]
+    # thick-oxide sinks and unit line, beside the input pairs, which are taller
+    groups += [
+        [mos("nmosHV", 3, 10, 1, "vss", "nu", "outp"), mos("nmosHV", 3, 10, 1, "vss", "nu", "outn"),
+         mos("nmosHV", 3, 10, 1, "vss", "nu", "rta")],
+        [mos("nmosHV", 3, 10, 7, "vss", "nusw", "subp"), mos("nmosHV", 3, 10, 7, "vss", "nusw", "subn")],
+        [mos("nmosHV", 3, 10, 10, "vss", "nu", "nu")],
+        [mos("nmosHV", 3, 10, 3, "vss", "nu", "nu_eog")],
+        [mos("nmosHV", 3, 10, 2, "vss", "nu", "rd")],
+        [mos("nmosHV", 3, 10, 2, "vss", "nu", "rf")],
     ]
 
-    # folding sources, the two sides alternating
-    groups += [[pfold1, pfold2], [pfold2, pfold1], [pfold1, pfold2]]
+    upper, lower = [pd], [pd]
+    for k in range(2):
+        a1, b1 = parts(pin1[k], 2)
+        a2, b2 = parts(pin2[k], 2)
+        upper += [a1, a2]
+        lower += [b2, b1]
+    groups += [
+        upper + [pd, mos("pmos", 10, 2, 1, "fold_n", "vcp", "outn", "vdd"),
+                 mos("pmos", 10, 2, 1, "fold_p", "vcp", "outp", "vdd")],
+        lower + [pd, mos("pmos", 10, 2, 1, "ta", "cm", "da", "ta"), mos("pmos", 10, 2, 1, "ta", "vref", "ncm", "ta")],
+        [mos("pmos", 9, 10, 6, "vref", "vpr", "vpr", "vref")],
+    ]
+
+    # PMOS mirrors of the output stage and the common-mode sense
+    groups += [
+        [mos("pmos", 1, 10, 2, "vdd", "rd", "rd", "vdd"), mos("pmos", 1, 10, 4, "vdd", "rd", "vg3", "vdd")],
+        [mos("pmos", 1, 10, 1, "vdd", "ma", "ma", "vdd"), mos("pmos", 1, 10, 1, "vdd", "ma", "va", "vdd")],
+        [mos("pmos", 0.15, 10, 1, "outp", "vpr", "mp", "mp"), mos("pmos", 0.15, 10, 1, "mp", "vpr", "cm", "mp"),
+         mos("pmos", 0.15, 10, 1, "outn", "vpr", "mn", "mn"), mos("pmos", 0.15, 10, 1, "mn", "vpr", "cm", "mn")],
+    ]
+
+    # Folding sources in quarters of each stack element, the two sides swapping places from
+    # one quarter to the next, then the tails and the unit line
+    for k in range(4):
+        for quarter, (a1, a2) in enumerate(zip(parts(pfold1[k], 4), parts(pfold2[k], 4))):
+            groups.append([a1, a2] if quarter % 2 == 0 else [a2, a1])
+    groups += [
+        stack("pmos", 0.75, 10, 5, 3, "vdd", "pb", "nu", "pnu", "vdd"),
+        [mos("pmos", 0.75, 10, 28, "vdd", "pb", "tp", "vdd")],
+        [mos("pmos", 0.75, 10, 16, "vdd", "pb", "ta", "vdd")],
+        [mos("pmos", 0.75, 10, 4, "vdd", "pb", "ncm", "vdd")],
+    ]
     return groups
 
 
+def fits(row, group):
+    """Whether a group can go back into an earlier row: one of its own kind, at least as tall."""
+    return row_kind(group) == row_kind(row) and max(dev["w"] for dev in group) <= max(dev["w"] for dev in row)
+
+
 def pack_rows(groups, width):
-    """Fills rows up to width, groups in order. Lone devices of several fingers go last, widest
-    first, into the space that the groups leave at the rows' ends, and split across rows where
-    they must. A finger goes into no row that it would make taller or change in kind. A stack
-    stays whole, in its group's place.
+    """Fills rows up to width, groups in order. A group goes into the first earlier row that
+    fits it and has room, else into the last row or a new one. Lone devices of several fingers
+    go last, widest first, into the space that the groups leave at the rows' ends, and split
+    across rows where they must. A finger goes into no row that it would make taller or change
+    in kind. A stack stays whole, in its group's place.
     """
     rows, used = [], []
     fill = [group[0] for group in groups if len(group) == 1 and group[0]["ng"] > 1 and group[0]["stack"] == 1]
@@ -693,9 +765,12 @@ def pack_rows(groups, width):
         size = sum(footprint(dev) for dev in group)
         if size > width:
             raise SystemExit(f"ingamp_core.py: a row group of {size:.0f} um is wider than the core's {width:.0f} um")
+        room = [number for number in range(len(rows)) if used[number] + size <= width and fits(rows[number], group)]
         if rows and used[-1] + size <= width:
-            rows[-1] += group
-            used[-1] += size
+            room.append(len(rows) - 1)
+        if room:
+            rows[room[0]] += group
+            used[room[0]] += size
         else:
             rows.append(list(group))
             used.append(size)
@@ -733,23 +808,46 @@ row_fingers = math.ceil(fingers / (rows_needed + rows_needed % 2))
 bank, gate_tracks, taps = draw_bank(0.0, row_fingers)
 mim_area = draw_mim_array(bank, gate_tracks, taps)
 
-# CMFB bypass capacitors, 1 pF each, over the first amplifier rows
-BYPASS_SIZE = 25.8
-bypass_y = [bank.top + 8.0 + 6.0 * number for number in range(2)]
-for by in bypass_y:
-    reach_heights += [by + 1.25, by + BYPASS_SIZE - 1.8]
+# MIMs over the first amplifier rows, right to left: (top plate, bottom plate, side in um)
+CAPACITORS = [
+    ("outp", "cm", 25.8), ("outn", "cm", 25.8),
+    ("cm", "outp", 26.0), ("cm", "outn", 26.0),
+    ("fnn", "vss", 25.8), ("fnp", "vss", 25.8),
+    ("va", "vdd", 21.0), ("va", "vss", 29.8),
+]
+
+# Every plate's Metal4 line runs over the rows to the trunks, so each capacitor is raised
+# until its two lines clear those of the others.
+capacitor_y = []
+for _, _, size in CAPACITORS:
+    cy = bank.top + 8.0
+    while any(abs(cy + offset - height) < 0.7 for offset in (1.25, size - 1.8) for height in reach_heights):
+        cy += 0.05
+    cy = round(cy, 2)
+    capacitor_y.append(cy)
+    reach_heights += [cy + 1.25, cy + size - 1.8]
+
+rows = pack_rows(amplifier_groups(), CORE_WIDTH)
+row_nets = [{net for dev in devices for net in (dev["s"], dev["g"], dev["d"], dev["b"]) if net} | {"vss"}
+            for devices in rows]
+local = {net for nets in row_nets for net in nets
+         if sum(net in other for other in row_nets) == 1 and net not in PORTS
+         and all(net != bank_net for bank_net, _, _, _ in tracks)
+         and all(net not in (top_net, bottom_net) for top_net, bottom_net, _ in CAPACITORS)}
 
 y = bank.top + 3.0
 right = bank.right
 below = None
-for row, devices in enumerate(pack_rows(amplifier_groups(), CORE_WIDTH)):
+for row, devices in enumerate(rows):
     tie = tie_offset(devices, below)
-    y, x = draw_row(devices, y + tie, row, tie)
+    y, x = draw_row(devices, y + tie, row, tie, local)
     right, below = max(right, x), devices
 
 reaches = []
-for by, (top_net, x) in zip(bypass_y, (("outp", right - 70.0), ("outn", right - 35.0))):
-    reaches += draw_bypass(BYPASS_SIZE, top_net, "cm", x, by)
+x = right
+for (top_net, bottom_net, size), cy in zip(CAPACITORS, capacitor_y):
+    x -= size + 9.0
+    reaches += draw_capacitor(size, top_net, bottom_net, x, cy)
 draw_trunks(right + 2.0, reaches)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
@@ -757,6 +855,8 @@ layout.write(OUTPUT)
 box = top.dbbox()
 print("%s: %.1f x %.1f um, %.0f um2 (%.3f mm2)" % (OUTPUT, box.width(), box.height(), box.width() * box.height(),
                                                     box.width() * box.height() * 1e-6))
+print("amplifier rows: %d, %d devices; trunks: %d" % (len(rows), sum(len(devices) for devices in rows),
+                                                    len({net for net, _, _, _ in tracks})))
 print("varactor rows: %d of %d fingers, %.1f x %.1f um; MIM per gate net (um2): %s" % (
     len(bank_rows(row_fingers)), row_fingers, bank.width(), bank.height(),
     ", ".join("%s %.0f" % (net, area) for net, area in mim_area.items())))
