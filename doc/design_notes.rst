@@ -465,3 +465,21 @@ EOG band edge 3% lower on the schematic
 
 Held offset residue at fast
    At ff and 70 C the pb gate current used to take 14% off the offset DAC's step, which by chance cancelled most of the 14% that a PTAT step grows by from 27 to 70 C while the offset it corrects does not. Without that current the held residue at fast reaches 1.23 steps (trim, fast, 19 of 20 samples; the 20th was rejected at its band edge, 2162.5 Hz after trim against 2162 Hz), against 0.64 before on the schematic. At tt it is unchanged (0.47 steps at most, against 0.50).
+
+Model-range core layout
+-----------------------
+
+The core is drawn from the model-range circuits by the same script. A stack whose elements have one finger each (the live followers and the replica's current source) is one PCell with a gate per element. Any other stack is drawn as one device per element, joined by its inner nets like any other net of its row. The input pairs split every element between the two quad rows, with the sides swapped in the second. The folding sources alternate in quarter elements, each sink row holds two elements of both sides, and each element of a joined unit sits beside the other side's. The thick-oxide sinks, unit-line diode and replica amplifier are nmosHV PCells in the NMOS rows. All eight MIMs outside the bank (CMFB bypass, cm to the outputs, folding nodes and replica amplifier) are drawn at their circuit sizes over the first amplifier rows, which brings the core's MIM to about 169000 um2.
+
+``signoff run signoff/ingamp_core.toml`` ends SIGNOFF OPEN with only the area goal pending: zero DRC errors, an LVS match of 226 devices and 15 ports, an EMG gain of 33.81, 33.96 and 34.17 dB at tt, slow and fast (ac_core), and the planted cascode fault caught by LVS. One ac_core run at tt takes 5 s of simulation on the merged extraction (``signoff sim signoff/ingamp_core.toml ac_core --corner tt``).
+
+Varactor gates taken for row nets
+   The first extraction found 182 nets against the schematic's 174, with each varactor gate split between the bank and its switches. A net that appears in one amplifier row only gets a short track and no trunk, and the gate nets do, but their bank tracks reach the switches only through the trunks. A net with a track in the bank is now never treated as a row net.
+
+MIM top plates off their drops
+   In the same extraction, the top plates of the two cm-to-output MIMs and the two replica MIMs were nets of their own. The PCell keeps its TopMetal1 0.3 um inside a 25.8 um MIM but 0.4 to 0.42 um inside the 26, 21 and 29.8 um ones, and the drop began 0.3 um inside the edge, so only the 25.8 um capacitors met it. The drop now begins 1.0 um inside.
+
+First redraw larger than the landed core
+   The first clean draw came to 0.491 mm2 with 90 trunks, against 0.485 mm2 before, because every inner net of a stack had a track of its own through the row to a trunk. Nets that stay in one row now run only between their own pins and share heights, the sinks go two elements to a row so that only every second inner net leaves it, and a group goes back into an earlier row of its own kind where it has room (74 trunks). Putting the sinks before the output units filled the rows better but made more inner nets leave their rows (0.490 mm2), so that order was dropped.
+
+The redrawn core is 1296.8 by 365.4 um (0.474 mm2, ``make layout``), and its merged extraction holds 216 MOS devices (214 schematic instances and 2 dummies, from 4243 drawn fingers) and 40 MIM tiles (``make merge``).

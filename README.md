@@ -78,9 +78,9 @@ The plots are drawn by `make datasheet-plots` (`doc/plots.tcl`, with gnuplot) fr
 
 ![Drawn core](doc/layout.png)
 
-`layout/ingamp_core.py` places the kit's PCells one at a time and wires them with straight metal, and `make layout` writes `build/gds/ingamp_core.gds`. It reads the bank's finger counts and MIM sizes from the `.param` lines of `circuits/ingamp_varactor.spice`, so a retune of the bank redraws with no edit, and it stops with no GDS if one is missing or garbled. The core is 1278 by 379 um (0.485 mm2, from `make layout` and the area goal of the clean-clone sign-off of aa7d57f). The bank is 18 abutted rows of pmosHV fingers, in pairs about a shared ntap strip, with the two output sides alternating in 20-finger CL and 10-finger CH units and the gate and vss tracks on Metal2 over the gates. Equal MIM tiles (TopMetal1 on the varactor's gate net, the Metal5 bottom plate on vctrl) cover the bank. The input pairs are 2 by 2 common-centroid quads with shorted dummies, and the folding devices, sinks and output units alternate side by side. The core is above the 0.36 mm2 aimed at, which is on `signoff/pending` with its three attempts in the design notes: the bank needs about 0.26 mm2, because the trim code's range allows a MIM of only about a third of each node and the kit's deck caps the MIM of one GDS at 174800 um2, and the amplifier rows take 0.21 mm2 for 0.085 mm2 of gate.
+`layout/ingamp_core.py` places the kit's PCells one at a time and wires them with straight metal, and `make layout` writes `build/gds/ingamp_core.gds`. It reads the bank's finger counts and MIM sizes from the `.param` lines of `circuits/ingamp_varactor.spice`, so a retune of the bank redraws with no edit, and it stops with no GDS if one is missing or garbled. The core is 1296.8 by 365.4 um (0.474 mm2, from `make layout`). The bank is 18 abutted rows of pmosHV fingers, in pairs about a shared ntap strip, with the two output sides alternating in 20-finger CL and 10-finger CH units and the gate and vss tracks on Metal2 over the gates. Equal MIM tiles (TopMetal1 on the varactor's gate net, the Metal5 bottom plate on vctrl) cover the bank. Every MOS device lies within the kit's model range, so a long device is a series stack of elements at most 10 um long. A stack of single fingers is one PCell with a gate per element, and any other stack is drawn as one device per element, joined by its inner nets. The input pairs are common-centroid quads with shorted dummies, with each stack element split between the two rows and the sides swapped in the second. The folding sources, sinks and output units alternate side by side, each element beside the same element of the other side. The core is above the 0.36 mm2 aimed at, which is on `signoff/pending` with its attempts in the design notes: the bank needs about 0.26 mm2, because the trim code's range allows a MIM of only about a third of each node and the kit's deck caps the MIM of one GDS at 174800 um2, and the amplifier rows and trunks take 0.22 mm2 for 0.044 mm2 of gate.
 
-`make merge` extracts the core with Magic through signoff and merges parallel identical fingers back into one device with ng (`scripts/merge_fingers.tcl`), which brings 2411 MOS fingers down to 80 devices and keeps every capacitor, the 32 MIM tiles of the bank and the two bypass MIMs among them. `make rules` measures LU.b and the wide-metal spacing rules on the GDS with our own script (`layout/rules.py`), and finds no violation.
+`make merge` extracts the core with Magic through signoff and merges the fingers of each schematic instance back into one device with ng (`scripts/merge_fingers.tcl`), which brings 4243 MOS fingers down to 216 devices (214 instances and 2 dummies) and keeps every capacitor, the 32 MIM tiles of the bank and the eight other MIMs among them. `make rules` measures LU.b and the wide-metal spacing rules on the GDS with our own script (`layout/rules.py`) and checks every MOS device of the circuits and of the merged extraction against the models' range (`scripts/model_range.tcl`), and finds no violation.
 
 ## Ports
 
