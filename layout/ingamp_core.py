@@ -106,7 +106,7 @@ variants = {}
 
 tracks = []   # (net, y, x_left, metal)
 jumpers = []  # (net, x, y_pin, row)
-reach_heights = []  # Metal4 lines of the bypass capacitors, which row tracks on Metal4 must clear
+reach_heights = []  # Metal4 lines of the MIMs over the rows, which row tracks on Metal4 must clear
 
 
 # drawing primitives
@@ -274,7 +274,7 @@ def free_tracks(row, low, count):
 
 
 def metal4_tracks(low, count):
-    """Metal4 track heights from low upwards. Pins stop on Metal3, so only the bypass lines block them."""
+    """Metal4 track heights from low upwards. Pins stop on Metal3, so only the MIMs' lines block them."""
     heights = []
     y = low
     for _ in range(100000):
