@@ -35,22 +35,6 @@ alter vprobe_ctrl dc = $&ctrl_dc
 let ref_dc = v(xdut.vref)
 alter vprobe_ref dc = $&ref_dc
 
-* what the switched-off joined unit still passes into each output, beside the live unit
-* PSP reports a device's current parts from whichever terminal is higher, so the current into the
-* output is summed from that side of the switch.
-foreach side p n
-  let sub_high = v(xdut.xcore.xoutput.sub{$side}) >= v(out{$side})
-  if sub_high
-    let leak = @n.xdut.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[ids] + @n.xdut.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[igs] + @n.xdut.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[ijs]
-  else
-    let leak = -@n.xdut.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[ids] + @n.xdut.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[igd] + @n.xdut.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[ijd]
-  end
-  let leak_off_na = leak*1e9
-  let live_unit_na = @n.xdut.xcore.xoutput.xf{$side}_15.nsg13_lv_nmos[ids]*1e9
-  echo "leak_off_na = $&leak_off_na"
-  echo "live_unit_na = $&live_unit_na"
-end
-
 ac dec 50 0.01 10k
 let gain = db(v(outp)-v(outn))
 meas ac m_gain find gain at=1

@@ -1,4 +1,4 @@
-ingamp operating margins of the folded signal path, on the core's schematic
+ingamp operating margins of the folded signal path and the EOG leakage, on the core's schematic
 .include circuits/ingamp.spice
 .include circuits/ingamp_input.spice
 .include circuits/ingamp_output.spice
@@ -50,6 +50,26 @@ end
 foreach dev xpin1 xpin2 xpfold1 xpfold2
   let margin = @n.xcore.xinput.{$dev}_1.nsg13_lv_pmos[vds] - @n.xcore.xinput.{$dev}_1.nsg13_lv_pmos[vdss]
   echo "vds_margin_{$dev} = $&margin"
+end
+
+alterparam mode_v=1
+reset
+op
+
+* EOG mode: what the switched-off joined unit still passes into each output, beside the live unit
+* PSP reports a device's current parts from whichever terminal is higher, so the current into the
+* output is summed from that side of the switch.
+foreach side p n
+  let sub_high = v(xcore.xoutput.sub{$side}) >= v(out{$side})
+  if sub_high
+    let leak = @n.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[ids] + @n.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[igs] + @n.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[ijs]
+  else
+    let leak = -@n.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[ids] + @n.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[igd] + @n.xcore.xoutput.xsw{$side}.nsg13_lv_nmos[ijd]
+  end
+  let leak_off_na = leak*1e9
+  let live_unit_na = @n.xcore.xoutput.xf{$side}_15.nsg13_lv_nmos[ids]*1e9
+  echo "leak_off_na = $&leak_off_na"
+  echo "live_unit_na = $&live_unit_na"
 end
 .endc
 .end

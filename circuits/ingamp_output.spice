@@ -15,7 +15,9 @@ xnnu nu nu vss vss sg13_hv_nmos w=30u l=10u ng=10
 * 10/13 rather than 10/14, because the live unit no longer carries the leakage of the units that
 * are switched off.
 xnnu_eog nu_eog nu vss vss sg13_hv_nmos w=9u l=10u ng=3
-xnnu_switch nu_eog park nu vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* The unit-line switches hold 0.3 to 0.55 V across them while off. Minimum length leaks about a
+* tenth of what 0.5 um does at ff and 70 C, where 0.5 um lost 9% of the line to them.
+xnnu_switch nu_eog park nu vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * PMOS reference, two units
 xnrs rd nu vss vss sg13_hv_nmos w=6u l=10u ng=2
@@ -72,8 +74,8 @@ xpbuf vss va vg3 vg3 sg13_lv_pmos w=1u l=1u ng=1
 xpen g3sw en_b vg3 vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xnpk g3sw park vref vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xppk g3sw park_b vref vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xnen nusw en nu vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xnoff nusw park vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xnen nusw en nu vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xnoff nusw park vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * live units, on in both modes
 * 0.15 x 150 um keeps I/(gm+gmb) near 80 mV at the unit current

@@ -645,8 +645,8 @@ def amplifier_groups():
         mos("nmos", 0.3, 0.5, 1, "vref", "park", "subp"), mos("nmos", 0.3, 0.5, 1, "vref", "park", "subn"),
         mos("pmos", 0.5, 0.5, 1, "vg3", "en_b", "g3sw", "vdd"),
         mos("nmos", 0.5, 0.5, 1, "vref", "park", "g3sw"), mos("pmos", 0.5, 0.5, 1, "vref", "park_b", "g3sw", "vdd"),
-        mos("nmos", 0.5, 0.5, 1, "nu", "en", "nusw"), mos("nmos", 0.5, 0.5, 1, "vss", "park", "nusw"),
-        mos("nmos", 0.5, 0.5, 1, "nu", "park", "nu_eog"),
+        mos("nmos", 0.3, 0.13, 1, "nu", "en", "nusw"), mos("nmos", 0.3, 0.13, 1, "vss", "park", "nusw"),
+        mos("nmos", 0.3, 0.13, 1, "nu", "park", "nu_eog"),
         mos("pmos", 1, 1, 1, "vg3", "va", "vss", "vg3"),
     ]]
 

@@ -1,4 +1,4 @@
-# The EOG bench's reading of the off joined unit's leakage and the live unit's current
+# The margins bench's reading of the off joined unit's leakage and the live unit's current
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -10,11 +10,11 @@ set kit [expr {[info exists ::env(PDK_ROOT)] ? [file join $::env(PDK_ROOT) ihp-s
 proc bench_loop {text} {
     set start [string first "foreach side p n" $text]
     if {$start < 0 || [string first "foreach side p n" $text [expr {$start + 1}]] >= 0} {
-        error "ac_eog.sp does not hold exactly one loop over the sides"
+        error "margins.sp does not hold exactly one loop over the sides"
     }
     set stop [string first "\nend\n" $text $start]
     if {$stop < 0} {
-        error "ac_eog.sp: the loop over the sides has no end"
+        error "margins.sp: the loop over the sides has no end"
     }
     return [string range $text $start [expr {$stop + 4}]]
 }
@@ -32,7 +32,7 @@ proc run_loop {sub_p sub_n {en 0} {switch_n xswn}} {
     makeFile "[join $lines \n]\n" .spiceinit $folder
     set header [string trim [read [set channel [open [file join $::root tests fixtures signoff_header_fast.spice]]]]]
     close $channel
-    set bench [read [set channel [open [file join $::root benches ac_eog.sp]]]]
+    set bench [read [set channel [open [file join $::root benches margins.sp]]]]
     close $channel
     set deck [join [list "* off switches and live units under the bench's names" $header \
         ".subckt output outp outn vss" \
@@ -51,15 +51,14 @@ proc run_loop {sub_p sub_n {en 0} {switch_n xswn}} {
         "xfn_15 fn gate outn vss sg13_lv_nmos w=0.15u l=10u ng=1" \
         ".ends output" \
         ".subckt core outp outn vss" "xoutput outp outn vss output" ".ends core" \
-        ".subckt dut outp outn vss" "xcore outp outn vss core" ".ends dut" \
-        "xdut outp outn 0 dut" \
+        "xcore outp outn 0 core" \
         "voutp outp 0 0.6" \
         "voutn outn 0 0.6" \
         ".control" "op" \
         [bench_loop $bench] \
         "foreach side p n" \
-        "  let measured_leak_na = i(v.xdut.xcore.xoutput.vmeas_sw{\$side})*1e9" \
-        "  let measured_unit_na = i(v.xdut.xcore.xoutput.vmeas_f{\$side})*1e9" \
+        "  let measured_leak_na = i(v.xcore.xoutput.vmeas_sw{\$side})*1e9" \
+        "  let measured_unit_na = i(v.xcore.xoutput.vmeas_f{\$side})*1e9" \
         "  echo \"measured_leak_na = \$&measured_leak_na\"" \
         "  echo \"measured_unit_na = \$&measured_unit_na\"" \
         "end" \

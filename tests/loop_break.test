@@ -170,4 +170,41 @@ test top-no-core {a top level without the core instance fails} -body {
     ingamp::loop_break::top_copy [string map {ingamp_core other_core} $top] ingamp ingamp_core ingamp_core_break ingamp_break
 } -returnCodes error -match glob -result {*0 instances of ingamp_core*}
 
+# A follower-bias loop: the amplifier drives va, which gates one follower; a capacitor and the
+# amplifier's own drain stay on the amplifier's side
+set stage {
+.subckt stage out vref vdd vss
+xamp va vref ta vss sg13_hv_nmos w=4u l=2u ng=1
+xload va ma vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+xbuf vss va vg3 vg3 sg13_lv_pmos w=1u l=1u ng=1
+xf vdd vg3 out vss sg13_lv_nmos w=0.15u l=10u ng=1
+xc va vss cap_cmim w=20u l=20u
+.ends stage
+}
+
+test gate-copy-known {only the MOS gate on the net moves to the driven side} -body {
+    set copy [ingamp::loop_break::gate_copy $stage stage stage_break va]
+    list [dict get $copy gates] [dict get $copy sink_net] \
+        [regexp {\nxbuf vss va_sink vg3 vg3 } [dict get $copy text]] \
+        [regexp {\nxamp va vref ta vss } [dict get $copy text]] \
+        [regexp {\nxc va vss cap_cmim } [dict get $copy text]] \
+        [regexp {^\.subckt stage_break out vref vdd vss va va_sink\n} [dict get $copy text]]
+} -result {1 va_sink 1 1 1 1}
+
+test gate-copy-port {a net that is a port does not close the loop inside the subcircuit} -body {
+    ingamp::loop_break::gate_copy $stage stage stage_break vref
+} -returnCodes error -match glob -result {*vref is a port of stage*}
+
+test gate-copy-no-gate {a net with no MOS gate on it has no loop to open} -body {
+    ingamp::loop_break::gate_copy $stage stage stage_break ta
+} -returnCodes error -match glob -result {*ta in stage has 0 MOS gates*}
+
+test gate-copy-missing {a subcircuit that the netlist lacks fails} -body {
+    ingamp::loop_break::gate_copy $stage output output_break va
+} -returnCodes error -match glob -result {*no subcircuit output*}
+
+test gate-copy-garbled {a garbled element line fails} -body {
+    ingamp::loop_break::gate_copy [string map {{xc va vss cap_cmim} {qc va vss cap_cmim}} $stage] stage stage_break va
+} -returnCodes error -match glob -result {*cannot carry*}
+
 cleanupTests

@@ -376,3 +376,97 @@ proc ::ingamp::loop_break::top_copy {text top core core_copy top_copy} {
     lappend lines ".ends $top_copy"
     return "[join $lines \n]\n"
 }
+
+# A copy of one subcircuit with a net opened at every MOS gate on it: the gates move to a new
+# net, and both come out as two more ports after the subcircuit's own
+proc ::ingamp::loop_break::gate_copy {text name copy net} {
+    variable mos_models
+    set circuits [subcircuits $text]
+    if {![dict exists $circuits $name]} {
+        error "loop break: the netlist has no subcircuit $name"
+    }
+    set ports [dict get $circuits $name ports]
+    if {$net in $ports} {
+        error "loop break: $net is a port of $name, so the loop does not close inside it"
+    }
+    set elements {}
+    foreach words [dict get $circuits $name lines] {
+        lappend elements [element $words]
+    }
+    set sink_net [free_name $elements $ports ${net}_sink]
+    set lines [list ".subckt $copy [join $ports] $net $sink_net"]
+    set gates 0
+    set others 0
+    foreach item $elements {
+        lassign $item element nodes model parameters
+        if {[dict exists $mos_models $model] && [lindex $nodes 1] eq $net} {
+            lset nodes 1 $sink_net
+            incr gates
+        } elseif {$net in $nodes} {
+            incr others
+        }
+        if {[string match {[CR]} $model]} {
+            lappend lines [join [concat [list $element] $nodes $parameters]]
+        } else {
+            lappend lines [join [concat [list $element] $nodes [list $model] $parameters]]
+        }
+    }
+    if {!$gates || !$others} {
+        error "loop break: $net in $name has $gates MOS gates and $others other terminals, so there is no loop to open"
+    }
+    lappend lines ".ends $copy"
+    return [dict create text "[join $lines \n]\n" net $net sink_net $sink_net gates $gates]
+}
+
+# Two-injection deck around a top-level copy whose two last ports are the loop's amplifier side
+# (loop_amp) and driven side (loop_sink); each mode and code writes PREFIX_MODE_codeCODE.txt
+proc ::ingamp::loop_break::deck {title includes top prefix codes modes} {
+    set lines [list $title ".param mode_v=0 code=8 offset=0"]
+    foreach path $includes {
+        lappend lines ".include \"$path\""
+    }
+    lappend lines "" \
+        "vsupply vdd 0 {vdd}" \
+        "vcm cm_in 0 {vdd/2}" \
+        "rinp cm_in inp 10k" \
+        "rinn cm_in inn 10k" \
+        "xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd 0 loop_amp loop_sink $top" \
+        "" \
+        "* voltage and current injection between the amplifier and the driven gates" \
+        "vinj loop_sink loop_amp dc 0 ac 1" \
+        "iinj 0 loop_sink dc 0 ac 0" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "op" \
+        "let supply = v(vdd)" \
+        "set vsupply = \"\$&supply\""
+    foreach mode $modes {
+        lappend lines [expr {$mode eq "eog" ? "alter vmode dc = \$vsupply" : "alter vmode dc = 0"}]
+        foreach code $codes {
+            for {set bit 0} {$bit < 4} {incr bit} {
+                lappend lines [expr {($code >> $bit) & 1 ? "alter vtrim$bit dc = \$vsupply" : "alter vtrim$bit dc = 0"}]
+            }
+            lappend lines \
+                "alter vinj acmag=1" \
+                "alter iinj acmag=0" \
+                "ac dec 50 0.01 10meg" \
+                "let tv = -v(loop_amp)/v(loop_sink)" \
+                "set tv_plot = \$curplot" \
+                "alter vinj acmag=0" \
+                "alter iinj acmag=1" \
+                "ac dec 50 0.01 10meg" \
+                "let ti = i(vinj)/(1-i(vinj))" \
+                "let tv = {\$tv_plot}.tv" \
+                "let tv_re = real(tv)" \
+                "let tv_im = imag(tv)" \
+                "let ti_re = real(ti)" \
+                "let ti_im = imag(ti)" \
+                "wrdata ${prefix}_${mode}_code$code.txt tv_re tv_im ti_re ti_im"
+        }
+    }
+    lappend lines "echo \"stb_done = 1\"" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
