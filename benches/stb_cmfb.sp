@@ -23,7 +23,7 @@ xdac trim3 trim2 trim1 trim0 vctrl vref vdd 0 ingamp_dac
 xoffset offset4 offset3 offset2 offset1 offset0 fold_p fold_n pb vdd 0 ingamp_offset
 xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp fold_p fold_n ncm_a ncm_s vdd 0 core_break
 * the varactor well's junction estimate, as in ingamp
-xwell vctrl 0 cparasitic c=46p
+xwell vctrl 0 cparasitic c=42p
 
 * voltage and current injection; the sink gates keep their own load on the far side
 vinj ncm_s ncm_a dc 0 ac 1

@@ -2,7 +2,7 @@
 
 * varactor size
 * Fingers stay at the hv model's 10 um limits on width and length, so the size is set by the finger
-* count and the bank has about 2070 gates.
+* count and the bank has about 1890 gates.
 * Magic extracts each finger's channel once more as gate-to-well capacitance (9.5 fF where the
 * poly outside the channel gives about 1.2 fF), which adds 8% to every varactor but not to the
 * MIMs. The counts are set on the extracted core.
@@ -10,19 +10,20 @@
 .param varactor_length=10u
 * 2.1 kHz at code 8 with its MIM, so that the typical part trims to code 5 and the codes 2 to 13
 * cover the spread before trim with the MIM's own corner spread added
-.param varactor_ch_fingers=84
-* 18.2 Hz at code 8 with its MIM on the EOG node's 35 nS. The EOG band edge rises 20% against the
-* EMG one from tt to ff at 70 C, so it is centred low.
-.param varactor_cl_fingers=953
+.param varactor_ch_fingers=79
+* 19 Hz at code 8 with its MIM on the EOG node's 33 nS, the middle of the window. The follower
+* bias now follows the outputs' common mode, so the EOG band edge no longer climbs against the EMG
+* one from tt to ff at 70 C.
+.param varactor_cl_fingers=867
 
 * MIM beside each varactor, about 79 um2 per finger for both pairs
 * One MIM fraction (about a third of the EMG node at code 8) for CH and CL keeps the EOG band edge
 * on the EMG code. More MIM would narrow the code's range below the spread before trim, and the
 * kit's deck allows 174800 um2 of MIM in all (MIM.gR).
-.param mim_ch_width=82u
-.param mim_ch_length=82u
-.param mim_cl_width=274u
-.param mim_cl_length=274u
+.param mim_ch_width=79.5u
+.param mim_ch_length=79.5u
+.param mim_cl_width=261u
+.param mim_cl_length=261u
 
 .subckt ingamp_varactor outp outn vctrl vref en en_b park park_b vss
 
