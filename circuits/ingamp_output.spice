@@ -43,7 +43,7 @@ xnrr rf nu vss vss sg13_hv_nmos w=6u l=10u ng=2
 
 * common-mode sense capacitors, beside the loop's own 1 pF
 * At twice the signal frequency the sense pseudo-resistors move cm away from the outputs' common
-* mode, which then ripples and modulates every follower. Three times the capacitance cuts that
+* mode, which then ripples and modulates every follower. Twice the capacitance cuts that
 * ripple and the EMG THD.
 xcsp cm outp cap_cmim w=26u l=26u
 xcsn cm outn cap_cmim w=26u l=26u

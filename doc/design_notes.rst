@@ -139,7 +139,7 @@ Datasheet benches
 -----------------
 
 Recovery bench lost its step at power-up
-   With the electrodes 0.1 mV apart, the recovery bench stopped with "timestep too small" at ibias during the supply ramp. It now takes at most 5 us steps with gear integration, as the start-up bench does.
+   With the electrodes 0.1 mV apart, the recovery bench stopped with "timestep too small" at ibias during the supply ramp. It now takes at most 5 us steps with gear integration, as the start-up bench does (2 us since the output stage came within the model range).
 
 Power-up counted from a sample that is not there
    The recovery script expected a sample at t = 0, but ngspice writes its first one 0.1 us into the ramp, so the power-up interval had no start. It now counts from the first sample.
@@ -341,7 +341,7 @@ Each side now has one live unit, on in both modes, and one joined unit of seven 
 
 The followers' gate line vg3 comes from a PMOS source follower inside a loop. A thick-oxide amplifier compares the source of a two-unit replica follower with the mean of vref and the CMFB's sensed common mode cm, which the CMFB now has as a port, and sets the source follower's gate. The source follower supplies the followers' gate tunnelling current, which a diode replica would lose from its own current. A 1 pF capacitor from each output to cm, beside the CMFB's own, makes the sense follow the outputs' common mode at twice the signal frequency. The replica loop has 49 to 51 dB of DC gain and 77 to 80 degrees of phase margin in EMG mode (3.4 to 3.8 kHz) and 86 to 87 degrees in EOG mode (1.7 to 1.9 kHz), read at every corner by a copy of the stage with the amplifier's output broken for two-injection.
 
-The stage has 103 MOS devices (47 before) and 6 pF of MIM. The figures below are from ``signoff sim`` runs on the core's schematic, nominal unless samples are given, with the landed stage measured by the same commands.
+The stage has 105 MOS devices (47 before) and 4 pF of MIM. The figures below are from ``signoff sim`` runs on the core's schematic, nominal unless samples are given, with the landed stage measured by the same commands.
 
 .. list-table::
    :header-rows: 1
@@ -423,7 +423,7 @@ Power-up with the compensation on one rail
    With the amplifier's compensation to vss, va started at 0 V and held vg3 low for 0.7 ms at slow, and the start-up bench lost its step at ibias. To vdd, vg3 rose to the supply, the outputs overshot to 0.72 V and the recovery bench stopped at tt. A third of the capacitance to vdd and two thirds to vss start va near its working level, and the start-up bench runs at every corner and the recovery bench at tt and fast.
 
 Recovery bench at slow
-   The recovery bench, with its 5 us maximum step, stops at 22.6 us at slow (timestep too small at ibias) with every variant of the new stage tried, also with the followers as single devices and with the landed unit line and sinks, while the landed stage runs. With a 2 us maximum step, as the start-up bench takes, it runs at every corner (0.89 ms to power up at slow). The bench is left at 5 us.
+   The recovery bench, with its 5 us maximum step, stops at 22.6 us at slow (timestep too small at ibias) with every variant of the new stage tried, also with the followers as single devices and with the landed unit line and sinks, while the landed stage runs. With a 2 us maximum step, as the start-up bench takes, it runs at every corner (0.89 ms to power up at slow), and the bench now takes 2 us steps.
 
 Thick-oxide sinks and the offset
    A thick-oxide sink of 3 by 10 um scatters by about 3.6% of its current against 2.2% for the thin 0.3 by 80 um one, because of the kit's 7 mV um matching coefficient. The EOG output offset with the inputs shorted went from 22.7 to 23.3 mV (1 sigma over 20 samples at tt), so the offset DAC's range is hardly touched.

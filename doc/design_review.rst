@@ -298,3 +298,88 @@ The compact core's circuit (EOG scaling in the bias and on the unit line, MIM be
      - minor
      - Corrected: the live unit is about 2.0 nA at tt, the EOG step 0.143 nA, the well estimate 46 pF for both sides.
      - Reading.
+
+Review of the landed channel
+----------------------------
+
+After the compact core landed, two reviewers read its circuits and benches, one as a designer and one for what each bench measures, with a few single runs at one corner. Their six findings were fixed by bringing the channel within the kit's model range, and the figures in the fix column come from the design runs of that work (schematic unless said).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 39
+     - 80 devices of the channel were longer than the 10 um that the kit's models are fitted for (followers and replica at 150 um, mirrors, tails and folding devices at 80 um, input pairs at 40 and 20 um). At ff and 70 C one 0.3 by 80 um NMOS draws twice the subthreshold current of eight 0.3 by 10 um in series, so the off units' leakage, the live EOG unit and the gain rested on extrapolated figures.
+     - serious
+     - Every device within L = 0.13 to 10 um (sg13_lv) or 0.45 and 0.40 to 10 um (sg13_hv) and at most 10 um a finger. Mirrors, tails and cascode biases are single 10 um devices at the old current density, the folding devices, input pairs, followers and replica are series stacks of 10 um elements, the sinks and unit line are thick-oxide. Each side's seven EMG-only units are one joined unit behind a series switch. The channel has 361 MOS devices.
+     - ``make rules`` (``scripts/model_range.tcl`` on every circuit and on the merged extraction, with ``tests/model_range.test``), and every locked row on the re-extracted core.
+   * - 40
+     - The CMFB phase margin was read at code 8 only, and at fast in EMG mode codes 11 and 15 gave 53.6 and 52.2 deg against the 55 deg row.
+     - serious
+     - ``stb_cmfb`` reads every code in both modes. A fixed 100 nA joins the ncm diode, so the controlled sinks' current gain is 1 and the ncm pole moves up, and the shorter sinks load ncm less. The worst margin is 75.4 deg (EMG, code 15, fast).
+     - ``cmfb_phase_margin`` and the project's ``cmfb_phase_margin_60`` at every code, mode and corner; ``cmfb_phase_margin_extracted`` (``stb_extracted``) reports the margin with the loop opened in a copy of the merged extraction.
+   * - 41
+     - The followers' gate line was set by a replica with its sources on vref, while the outputs sat 12 to 16 mV low at ff and 70 C and about 43000 um2 of thin-oxide gate on pb took 13% of xnpb's current, so the live EOG follower carried 22 to 27% more than its replica and the EOG band edge at the electrode limit reached 24.9 Hz at ff, 70 C and 1.14 V.
+     - serious
+     - vg3 comes from a loop that holds the replica's source at the mean of the sensed common mode and vref. xnpb is cascoded and the gate area on pb fell to about 4900 um2 (1.5% of its current at ff and 70 C). At fast the outputs sit 5 to 7 mV low and the live follower carries 1.05 to 1.13 times its replica.
+     - ``eog_band_edge_at_dc_limit_supply_ends`` and the other held-code rows at both supply ends; ``follower_bias_phase_margin`` (``stb_replica``) for the new loop.
+   * - 42
+     - Each corner held its trimmed code at one supply and temperature only, so the held code was never judged where the crossings put the EOG band edge at its worst (ff, 70 C, 1.14 V).
+     - serious
+     - Project rows on the trimmed EMG and EOG band edges and on the EOG band edge at the electrode limit, with 20 samples and at = {vdd = [1.14, 1.26]} at every corner.
+     - ``emg_band_edge_trimmed_supply_ends``, ``eog_band_edge_trimmed_supply_ends``, ``eog_band_edge_at_dc_limit_supply_ends``.
+   * - 43
+     - The finger merge joined the seven EMG followers of a side into one device, so they drew one mismatch sample instead of seven.
+     - minor
+     - The merge joins only the fingers of one schematic instance, recovered from the flattened schematic, and fails when the counts do not add up. The joined unit is now one instance anyway.
+     - ``tests/merge_fingers.test``; the merged extraction's count (214 instances and 2 dummies).
+   * - 44
+     - The PSRR bench held the code pins and the bias current from sources that do not follow the supply's AC.
+     - minor
+     - The pins come from two kit inverters on the channel's own supply, so a high pin rides vdd. The bench fails if a pin is off its rail.
+     - ``psrr_50hz`` (stretch).
+
+Review of the follower-bias loop
+--------------------------------
+
+The loop that sets vg3 is a new active element, so the output stage was given to a reviewer who had no part in it, with the requirements and the design notes, before the rest of the channel joined it. The reviewer read the circuits and ran about seventeen single benches on the core's schematic with the bias of the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 45
+     - On the schematic the trimmed EOG band edge fell to 14.46 Hz at fast (sample 19), and 6 of 20 fast parts were rejected by the trim, because CL was still sized for the old climb of the EOG band edge from tt to ff at 70 C that the new stage removes.
+     - serious
+     - CL and CH retuned on the extraction of the redrawn core (867 and 79 fingers), EOG 19.1 Hz and EMG 2095 Hz at code 8 at tt, and the trim table regenerated.
+     - ``eog_band_edge_trimmed``, ``emg_band_edge_trimmed`` and their supply-end rows at 20 samples and every corner.
+   * - 46
+     - The thin 0.5 by 0.5 um unit-line switches held 0.33 to 0.37 V while off and leaked 2 to 2.5 nA each at ff and 70 C, about 9% of the unit line, so every sink lost current at 70 C only.
+     - serious
+     - Minimum-length switches (0.3 by 0.13 um), which leak about a tenth as much. The live EOG sink at fast rose from 2.02 to 2.18 nA.
+     - The held-code rows at fast; ``eog_live_unit``.
+   * - 47
+     - ac_eog read the leakage and the live unit through device paths of the schematic, which the extraction does not have, so on the extracted core every ac_eog figure would have failed.
+     - serious
+     - The two readings moved to ``margins``, which simulates a schematic copy of the core.
+     - ``eog_leak_off`` and ``eog_live_unit`` from ``margins``; ``tests/leak_off.test``.
+   * - 48
+     - The new loop's stability was shown by an uncommitted deck only.
+     - minor
+     - ``stb_replica`` opens the loop at the gate that va drives in a copy of the output stage made from the circuit at run time, and reads it by two-injection in both modes.
+     - ``follower_bias_phase_margin`` (at least 60 deg, 77 to 87 deg on the design runs).
+   * - 49
+     - Comments and notes gave the cm capacitors as three times the bypass capacitance (twice), the stage's MIM as 6 pF (4 pF), and the recovery bench's step as 5 us (2 us).
+     - minor
+     - Corrected.
+     - Reading.
