@@ -35,8 +35,14 @@ rsp sp inp 10k
 rsn sn inn 10k
 
 .control
-op
+* the AC analysis keeps its own operating point as the plot before it, so none is solved twice
+option keepopinfo
+ac lin 1 50 50
+let adiff = mag(v(outp)-v(outn))
+set adiff_value = "$&adiff"
+
 * the buffered pins must sit at their rails, or the code is not the one asked for
+setplot previous
 let trim3_error = abs(v(trim3_chip) - v(vdd))
 let trim0_error = abs(v(trim0_chip))
 let mode_error = abs(v(mode_chip))
@@ -44,10 +50,6 @@ if trim3_error > 0.01 or trim0_error > 0.01 or mode_error > 0.01
   echo "psrr: buffered pins off their rails"
   quit 1
 end
-
-ac lin 1 50 50
-let adiff = mag(v(outp)-v(outn))
-set adiff_value = "$&adiff"
 
 alter vinp acmag=0
 alter vinn acmag=0

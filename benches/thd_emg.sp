@@ -9,13 +9,14 @@ xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset
 vcm cm_in 0 {vdd/2}
 vinp sp electrode_dc sin(0 0.5m {f0})
 vinn sn cm_in sin(0 0.5m {f0} 0 0 180)
-* electrode DC difference, 0 in the first run and 0.1 mV (the ports' limit) in the second
-vdifference electrode_dc cm_in dc 0
+* electrode DC difference: 0, or the ports' limit of 0.1 mV where a row sets electrode_dc_v
+.param electrode_dc_v=0
+vdifference electrode_dc cm_in dc {electrode_dc_v}
 rsp sp inp 10k
 rsn sn inn 10k
 
-* five periods to settle, 10 us maximum step; fourier takes the last period
-.tran 10u {6/f0} 0 10u
+* five periods to settle, 20 us maximum step (248 points a period); fourier takes the last period
+.tran 20u {6/f0} 0 20u
 
 .control
 set nfreqs=10
@@ -24,11 +25,5 @@ run
 let thd_out = v(outp,outn)
 let thd_in = v(inp,inn)
 fourier 101.318359375 thd_out thd_in
-
-alter vdifference dc = 0.1m
-run
-let thd_dc_limit_out = v(outp,outn)
-let thd_dc_limit_in = v(inp,inn)
-fourier 101.318359375 thd_dc_limit_out thd_dc_limit_in
 .endc
 .end

@@ -40,7 +40,7 @@ proc options {arguments} {
 proc thd_deck {includes code offset input_dc f0} {
     set lines [ingamp::band_edge::circuit "* ingamp EMG distortion, code $code, offset $offset" \
         $includes emg $code $offset $input_dc $f0]
-    lappend lines ".tran 10u [expr {6 / $f0}] 0 10u" \
+    lappend lines ".tran 20u [expr {6 / $f0}] 0 20u" \
         ".control" \
         "set num_threads=1" \
         "set nfreqs=10" \

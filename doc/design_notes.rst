@@ -466,6 +466,9 @@ EOG band edge 3% lower on the schematic
 Held offset residue at fast
    At ff and 70 C the pb gate current used to take 14% off the offset DAC's step, which by chance cancelled most of the 14% that a PTAT step grows by from 27 to 70 C while the offset it corrects does not. Without that current the held residue at fast reaches 1.23 steps (trim, fast, 19 of 20 samples; the 20th was rejected at its band edge, 2162.5 Hz after trim against 2162 Hz), against 0.64 before on the schematic. At tt it is unchanged (0.47 steps at most, against 0.50).
 
+Planted reference-length fault no longer caught
+   The planted fault that draws pb's pulling NMOS (xnpb) at 5 um instead of 10 um doubled the pb line when that line fed only PMOS mirrors, and raised the EMG gain by about 5 dB. On the model-range channel the same patch raised it by 0.9 dB only (34.72 dB, ac_emg, tt, schematic of the bias), because the pb line now also sets the unit line, so the live followers' gm rises with the PMOS input pair's and the two nearly cancel; CI's fault run found no emg_gain item that went from pass to fail. The patch now draws that device 1 um long, a dropped zero, and the EMG gain falls to 14.1 dB (ac_emg, tt), which the row catches. The circuit is unchanged.
+
 Model-range core layout
 -----------------------
 

@@ -22,22 +22,25 @@ foreach {option value} $argv {
 set signoff [dict get $options --signoff]
 
 # Folder of one bench's tt run: a new signoff sim run, the one left in --out by an earlier call
-# with --reuse 1, or with --from-signoff 1 the sign-off's own
-proc bench_run {bench} {
+# with --reuse 1, or with --from-signoff 1 the sign-off's own. A run at a set parameter (at, as
+# NAME=VALUE) is never taken from the sign-off, whose rows run at other values.
+proc bench_run {bench {at {}}} {
     global options signoff
-    if {[dict get $options --from-signoff]} {
+    set run [expr {$at eq "" ? "tt" : "tt_[string map {= _} $at]"}]
+    set extra [expr {$at eq "" ? {} : [list --at $at]}]
+    if {[dict get $options --from-signoff] && $at eq ""} {
         set base $signoff
-    } elseif {[dict get $options --reuse] && [file isdirectory [file join [dict get $options --out] $bench spec $bench tt]]} {
+    } elseif {[dict get $options --reuse] && [file isdirectory [file join [dict get $options --out] $bench spec $bench $run]]} {
         set base [file join [dict get $options --out] $bench]
     } else {
         set base [file join [dict get $options --out] $bench]
         file delete -force $base
-        puts "plots: signoff sim $bench --corner tt --samples 0 --out $base"
-        if {[catch {exec signoff sim [dict get $options --config] $bench --corner tt --samples 0 --out $base 2>@1} message]} {
+        puts "plots: signoff sim $bench --corner tt --samples 0 $extra --out $base"
+        if {[catch {exec signoff sim [dict get $options --config] $bench --corner tt --samples 0 {*}$extra --out $base 2>@1} message]} {
             error "signoff sim $bench at tt failed: $message"
         }
     }
-    set folder [file join $base spec $bench tt]
+    set folder [file join $base spec $bench $run]
     if {![file isdirectory $folder]} {
         error "$folder does not exist"
     }
@@ -45,12 +48,13 @@ proc bench_run {bench} {
 }
 
 # Run named in a plot's title
-proc run_label {bench} {
+proc run_label {bench {at {}}} {
     global options signoff
-    if {[dict get $options --from-signoff]} {
+    if {[dict get $options --from-signoff] && $at eq ""} {
         return "sign-off in $signoff"
     }
-    return "signoff sim $bench --corner tt, [file join [dict get $options --out] $bench] (nominal run)"
+    set extra [expr {$at eq "" ? "" : " --at $at"}]
+    return "signoff sim $bench --corner tt$extra, [file join [dict get $options --out] $bench] (nominal run)"
 }
 
 proc require {path} {
@@ -159,8 +163,9 @@ set ylabel 'noise density (nV/sqrt(Hz))'
 set grid
 plot '$data' using 1:(\$2*1e9) with lines lw 2 notitle"
 
-    # THD spectrum of the EMG distortion run, from the bench's own fourier table (last period)
-    set folder [bench_run thd_emg]
+    # THD spectrum of the EMG distortion run with the electrodes at one DC level, from the bench's
+    # own fourier table (last period)
+    set folder [bench_run thd_emg electrode_dc_v=0]
     set source [ingamp::plotdata::run_source [file join $folder cells.spice]]
     set analysis [ingamp::fourier::analysis [ingamp::fourier::read_log [require [file join $folder run.log]]] thd_out]
     set thd [dict get $analysis thd_pct]
@@ -169,7 +174,7 @@ plot '$data' using 1:(\$2*1e9) with lines lw 2 notitle"
     set data [write_data [file join $scratch thd_levels.txt] $lines]
     gnuplot "$terminal
 set output '[file join $root doc thd_emg.png]'
-set title \"EMG output harmonics, 1 mV peak at 101.3 Hz, code 8, tt, THD [format %.3f $thd] %\\n$source\\n[run_label thd_emg]\"
+set title \"EMG output harmonics, 1 mV peak at 101.3 Hz, code 8, tt, THD [format %.3f $thd] %\\n$source\\n[run_label thd_emg electrode_dc_v=0]\"
 set xlabel 'harmonic'
 set ylabel 'level (dBc)'
 set xrange \[1.5:9.5\]

@@ -21,7 +21,7 @@ proc ngspice_fourier {terms} {
     set deck [makeFile [join [list "* known harmonics" \
         "bsignal signal 0 v=$source" \
         "rload signal 0 1k" \
-        ".tran 10u [expr {6 / 101.318359375}] 0 10u" \
+        ".tran 20u [expr {6 / 101.318359375}] 0 20u" \
         ".control" \
         "set nfreqs=10" \
         "set fourgridsize=4096" \

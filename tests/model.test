@@ -96,6 +96,27 @@ test model-admittance-1.4 {an output at a rail fails} -body {
     ingamp::model::admittance_table [dict replace [admittance_values] common_eog_code2 0.02]
 } -returnCodes error -match glob -result {*operating point is not valid}
 
+test model-admittance-1.5 {each code's common mode is read from its own AC's operating point} {
+    set lines [split [ingamp::model::admittance_deck {}] \n]
+    set acs [lsearch -all $lines {ac lin *}]
+    set reads [lsearch -all $lines {let common_* = *}]
+    list [llength [lsearch -all $lines op]] [llength $acs] \
+        [lmap ac $acs read $reads {expr {[lindex $lines [expr {$ac + 6}]] eq "setplot previous"
+            && $read == $ac + 7}}]
+} [list 1 32 [lrepeat 32 1]]
+# ngspice: after an AC with keepopinfo, the plot before it holds that AC's own operating point
+test model-admittance-1.6 {setplot previous reaches each AC's own operating point} {
+    set folder [makeDirectory kept_op]
+    set deck [makeFile [join [list "* kept op" "vdc top 0 dc 1 ac 1" "rup top mid 7k" "rdown mid 0 3k" \
+        ".control" "option keepopinfo" "op" "alter vdc dc = 2" "ac lin 1 100 100" "setplot previous" \
+        "echo \"first = \$&v(mid)\"" "alter vdc dc = 3" "ac lin 1 100 100" "setplot previous" \
+        "echo \"second = \$&v(mid)\"" ".endc" ".end"] \n] kept.sp $folder]
+    set text [exec ngspice -b $deck 2>@1]
+    removeDirectory kept_op
+    set values [ingamp::band_edge::measures $text {first second}]
+    list [format %.2f [dict get $values first]] [format %.2f [dict get $values second]]
+} {0.60 0.90}
+
 # parameter file in Tcl
 test model-parameters-1.1 {the text reads back to the same values} {
     set values [sample_parameters]

@@ -184,20 +184,23 @@ proc ::ingamp::band_edge::deck {includes mode code {settings {}}} {
 
     set lines [circuit "* ingamp band edge, [string toupper $mode] mode, code $code, offset $offset" \
         $includes $mode $code $offset $input_dc]
+    # the AC analysis solves its own operating point; keepopinfo keeps it as the plot op1, so
+    # the outputs' DC comes from the same solution and no second operating point is solved
     lappend lines ".control" \
         "set num_threads=1" \
-        "op" \
+        "option keepopinfo" \
+        "ac dec $points_per_decade [format %g [expr {$passband / 10.0}]] [format %g [expr {$passband * 1000.0}]]" \
+        "let gain_diff = vdb(outp,outn)" \
+        "meas ac gain_db find gain_diff at=$passband" \
+        "let gain_drop = gain_diff - gain_db" \
+        "meas ac fc_hz when gain_drop=-$drop_db fall=1 from=$passband" \
+        "setplot op1" \
         "let offset_out_v = v(outp) - v(outn)" \
         "let common_v = (v(outp) + v(outn)) / 2" \
         "let supply_v = v(vdd)" \
         "echo \"offset_out_v = \$&offset_out_v\"" \
         "echo \"common_v = \$&common_v\"" \
         "echo \"supply_v = \$&supply_v\"" \
-        "ac dec $points_per_decade [format %g [expr {$passband / 10.0}]] [format %g [expr {$passband * 1000.0}]]" \
-        "let gain_diff = vdb(outp,outn)" \
-        "meas ac gain_db find gain_diff at=$passband" \
-        "let gain_drop = gain_diff - gain_db" \
-        "meas ac fc_hz when gain_drop=-$drop_db fall=1 from=$passband" \
         ".endc" \
         ".end"
     return "[join $lines \n]\n"

@@ -56,6 +56,7 @@ proc ::ingamp::model::admittance_deck {includes} {
     lappend lines "itest outn outp dc 0 ac 1" "" \
         ".control" \
         "set num_threads=1" \
+        "option keepopinfo" \
         "alter vinp acmag = 0" \
         "alter vinn acmag = 0" \
         "op" \
@@ -70,16 +71,17 @@ proc ::ingamp::model::admittance_deck {includes} {
             for {set bit 3} {$bit >= 0} {incr bit -1} {
                 lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? "\$supply" : "0"}]"
             }
+            # the AC's own operating point, kept as the plot before it, gives the common mode
             lappend lines \
-                "op" \
-                "let common_$suffix = (v(outp) + v(outn)) / 2" \
-                "echo \"common_$suffix = \$&common_$suffix\"" \
                 "ac lin 1 $probe $probe" \
                 "let admittance = 1 / v(outp,outn)" \
                 "let g_${suffix}_s = real(admittance)" \
                 "let c_${suffix}_f = imag(admittance) / (2 * pi * $probe)" \
                 "echo \"g_${suffix}_s = \$&g_${suffix}_s\"" \
-                "echo \"c_${suffix}_f = \$&c_${suffix}_f\""
+                "echo \"c_${suffix}_f = \$&c_${suffix}_f\"" \
+                "setplot previous" \
+                "let common_$suffix = (v(outp) + v(outn)) / 2" \
+                "echo \"common_$suffix = \$&common_$suffix\""
         }
     }
     lappend lines ".endc" ".end"

@@ -152,6 +152,27 @@ test band_edge-3.11 {missing top level} -body {
     ingamp::band_edge::top_file [file join $root tests cases]
 } -returnCodes error -match glob -result {*circuits/ingamp.spice does not exist*}
 
+test band_edge-3.12 {the outputs' DC is read from the AC's own operating point, solved once} {
+    set lines [split [ingamp::band_edge::deck {} emg 8] \n]
+    list [lsearch -all $lines op] [expr {[lsearch $lines {option keepopinfo}] < [lsearch $lines {ac dec *}]}] \
+        [expr {[lsearch $lines {setplot op1}] < [lsearch $lines {let offset_out_v = *}]}]
+} {{} 1 1}
+# ngspice keeps the AC's operating point as op1: a divider at 0.3 V DC whose AC node reads 0.5
+test band_edge-3.13 {ngspice keeps the AC analysis's operating point} {
+    set folder [file join [tcltest::temporaryDirectory] keepopinfo]
+    file mkdir $folder
+    set deck [ingamp::band_edge::write_text [file join $folder keep.sp] [join [list "* kept op" \
+        "vdc top 0 dc 1 ac 1" "rup top mid 7k" "rdown mid 0 3k" \
+        "vac drive 0 dc 0 ac 1" "rac drive node 1k" "rnode node 0 1k" \
+        ".control" "option keepopinfo" "ac lin 1 100 100" \
+        "let ac_mid = mag(v(node))" "echo \"ac_node = \$&ac_mid\"" \
+        "setplot op1" "echo \"op_mid = \$&v(mid)\"" ".endc" ".end"] \n]\n]
+    set text [exec ngspice -b $deck 2>@1]
+    file delete -force $folder
+    set values [ingamp::band_edge::measures $text {op_mid ac_node}]
+    list [format %.3f [dict get $values op_mid]] [format %.3f [dict get $values ac_node]]
+} {0.300 0.500}
+
 # offset and input settings
 test band_edge-4.1 {offset and input DC reach the deck} {
     set lines [split [ingamp::band_edge::deck {} eog 8 {offset -3 input_dc 0.00021}] \n]
