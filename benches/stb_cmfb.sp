@@ -25,6 +25,9 @@ xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp fold_p fold_n ncm_a ncm
 * the varactor well's junction estimate, as in ingamp
 xwell vctrl 0 cparasitic c=42p
 
+* first guess of the DAC string, each tap at its share of the supply, as in the trim decks
+.nodeset v(xdac.tap1)={vdd*1/16} v(xdac.tap2)={vdd*2/16} v(xdac.tap3)={vdd*3/16} v(xdac.tap4)={vdd*4/16} v(xdac.tap5)={vdd*5/16} v(xdac.tap6)={vdd*6/16} v(xdac.tap7)={vdd*7/16} v(vref)={vdd/2} v(xdac.tap9)={vdd*9/16} v(xdac.tap10)={vdd*10/16} v(xdac.tap11)={vdd*11/16} v(xdac.tap12)={vdd*12/16} v(xdac.tap13)={vdd*13/16} v(xdac.tap14)={vdd*14/16} v(xdac.tap15)={vdd*15/16}
+
 * voltage and current injection; the sink gates keep their own load on the far side
 vinj ncm_s ncm_a dc 0 ac 1
 iinj 0 ncm_s dc 0 ac 0

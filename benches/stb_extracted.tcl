@@ -33,13 +33,7 @@ try {
 
     puts stderr "stb_extracted: loop opened at net [dict get $broken net], [llength [dict get $broken sinks]] sink devices"
     set figures [list "loop_sink_devices = [llength [dict get $broken sinks]]"]
-    foreach mode $modes {
-        foreach code $codes {
-            set columns [ingamp::wrdata::read_wrdata [file join $folder stb_extracted_${mode}_code$code.txt]]
-            lassign [ingamp::loop::record_margin $columns] crossover margin low_db
-            lappend figures {*}[ingamp::loop::point_lines extracted $mode $code $crossover $margin $low_db]
-        }
-    }
+    lappend figures {*}[ingamp::loop::record_lines $folder stb_extracted extracted $modes $codes]
 } on error message {
     puts stderr "stb_extracted: $message"
     exit 1

@@ -43,13 +43,7 @@ try {
             $includes ingamp_replica_break stb_replica $codes $modes] stb_done
 
     set figures {}
-    foreach mode $modes {
-        foreach code $codes {
-            set columns [ingamp::wrdata::read_wrdata [file join $folder stb_replica_${mode}_code$code.txt]]
-            lassign [ingamp::loop::record_margin $columns] crossover margin low_db
-            lappend figures {*}[ingamp::loop::point_lines replica $mode $code $crossover $margin $low_db]
-        }
-    }
+    lappend figures {*}[ingamp::loop::record_lines $folder stb_replica replica $modes $codes]
 } on error message {
     puts stderr "stb_replica: $message"
     exit 1

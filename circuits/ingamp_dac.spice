@@ -2,13 +2,6 @@
 
 .subckt ingamp_dac trim3 trim2 trim1 trim0 vctrl vref vdd vss
 
-* First guess for the simulator: the two taps beside vref at 7/16 and 9/16 of a 1.2 V supply.
-* Started from zero, Newton steps drove the rhigh model past its range to NaN, and the
-* operating point failed in 3 of about 2000 sign-off runs (tt at 1.26 V, slow at 0 C). The
-* guess is released after the first iterations, and the solution it reaches matches the one
-* reached without it within 3 uV on every node.
-.nodeset v(tap7)=0.525 v(tap9)=0.675
-
 * Segments are 120 kOhm (1.92 MOhm in all), a little under 2 MOhm, because
 * rhigh is 1.33 times higher at the slow corner and 0 C, and the mid tap must
 * stay under 700 kOhm with four switches in series.

@@ -485,4 +485,10 @@ MIM top plates off their drops
 First redraw larger than the landed core
    The first clean draw came to 0.491 mm2 with 90 trunks, against 0.485 mm2 before, because every inner net of a stack had a track of its own through the row to a trunk. Nets that stay in one row now run only between their own pins and share heights, the sinks go two elements to a row so that only every second inner net leaves it, and a group goes back into an earlier row of its own kind where it has room (74 trunks). Putting the sinks before the output units filled the rows better but made more inner nets leave their rows (0.490 mm2), so that order was dropped.
 
-The redrawn core is 1296.8 by 365.4 um (0.474 mm2, ``make layout``), and its merged extraction holds 216 MOS devices (214 schematic instances and 2 dummies, from 4243 drawn fingers) and 40 MIM tiles (``make merge``).
+The redrawn core was 1296.8 by 365.4 um (0.474 mm2, ``make layout``), and its merged extraction holds 216 MOS devices (214 schematic instances and 2 dummies, from 4243 drawn fingers) and 40 MIM tiles (``make merge``).
+
+Band edges low on the model-range extraction
+   The in-range folding stacks give the output nodes a few tenths of a nS where the extrapolated 80 um devices gave about 1 nS, so with the compact core's bank (84 CH and 953 CL fingers a side) the EOG band edge fell to 15 Hz for some samples at tt. The bank was resized on the merged extraction to 79 CH and 867 CL fingers a side, with the MIM beside each finger scaled with it, the varactor well's wiring estimate in the schematic benches scaled from 46 to 42 pF, and the trim table regenerated on the extraction (``make trim-table``: 2095.6 Hz at code 8, ratios 0.868 to 1.061). At code 8 the EMG band edge is 2095, 1959 and 2149 Hz and the EOG band edge 19.1, 17.3 and 20.2 Hz at tt, slow and fast (ac_emg and ac_eog on the extraction). The smaller bank makes the core 1296.8 by 341.8 um (0.443 mm2), with 38 MIM tiles in its merged extraction.
+
+Operating points lost at 1.26 V and at 0 C
+   In the first sign-off run of the model-range channel, three of about 2000 operating points failed through every gmin and source stepping and the transient fallback: a held-code run at tt and 1.26 V (sample 16), the CMFB margin run at slow (EMG, code 1) and the model's admittance run at slow. Every node voltage went to NaN during the Newton steps, and a copy of the failing deck with the DAC string's rhigh segments replaced by plain resistors converged in 3 s, so the rhigh model's Newton steps ran off its range. A first guess (``.nodeset``) on the two taps beside vref, written into the DAC circuit, mended those three, but in the next run it lost another held-code run (tt, 1.26 V, sample 13) that had passed without it, and it moved the start-up transients, which start from zero with ``uic`` and took the guess as their initial state (the slow start-up run stopped at 31 us with "timestep too small", and the whole-channel run at slow had not settled by its end). The guess now sits in the benches that solve operating points, not in the circuit: the band-edge, offset and model decks (``band_edge.tcl``) and stb_cmfb put every tap of the string at its share of the supply and vref at half of it, and a run whose guess names a node that does not exist fails. With it, the held-code run of sample 13 converged in 3.9 s, all 20 samples at tt and 1.26 V passed (``signoff sim ... trim --corner tt --at vdd=1.26``), and stb_cmfb at slow gave 83.1 degrees at worst. Sample 13 at 1.26 V also converges with no guess at all; there the guess moved the output offset by 0.4 uV and the EMG band edge by 0.002%.

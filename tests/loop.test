@@ -124,6 +124,27 @@ test record-short-column {a record whose columns differ in length fails} -body {
     ingamp::loop::record_margin $columns
 } -returnCodes error -match glob -result {*differ in length*}
 
+test record-lines-known {each mode and code's record gives its own lines, in order} -body {
+    source [file join $::root benches lib wrdata.tcl]
+    set folder [makeDirectory record_lines]
+    write_record [file join $folder run_emg_code0.txt] [record 100.0 {10.0 1000.0}]
+    write_record [file join $folder run_emg_code15.txt] [record 10.0 {10.0}]
+    set lines [ingamp::loop::record_lines $folder run replica emg {0 15}]
+    removeDirectory record_lines
+    list [llength $lines] [lindex $lines 1] [lindex $lines 5]
+} -result {8 {pm_replica_emg_code0_deg = 52.56} {pm_replica_emg_code15_deg = 95.74}}
+
+test record-lines-missing {a mode or code without its record fails} -body {
+    source [file join $::root benches lib wrdata.tcl]
+    set folder [makeDirectory record_lines_missing]
+    write_record [file join $folder run_emg_code0.txt] [record 100.0 {10.0 1000.0}]
+    try {
+        ingamp::loop::record_lines $folder run replica {emg eog} 0
+    } finally {
+        removeDirectory record_lines_missing
+    }
+} -returnCodes error -match glob -result {*run_eog_code0.txt does not exist*}
+
 test point-lines-known {a reading prints the row's figure, then its mode and code} -body {
     ingamp::loop::point_lines "" emg 8 17412.3 55.7234 20.733
 } -result {{pm_deg = 55.72} {pm_emg_code8_deg = 55.72} {ugf_emg_code8_hz = 17412} {loop_gain_emg_code8_db = 20.73}}

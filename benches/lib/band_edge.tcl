@@ -140,6 +140,16 @@ proc ::ingamp::band_edge::check_code {code} {
     }
 }
 
+# .nodeset line for the DAC string's taps (within, the prefix of the DAC instance) and vref
+# (within, the prefix of the channel), each at its share of the supply
+proc ::ingamp::band_edge::string_guess {within outside} {
+    set guesses {}
+    for {set tap 1} {$tap < 16} {incr tap} {
+        lappend guesses [expr {$tap == 8 ? "v(${outside}vref)={vdd/2}" : "v(${within}tap$tap)={vdd*$tap/16}"}]
+    }
+    return ".nodeset [join $guesses]"
+}
+
 # Title, pins, supply, electrodes through their source resistors and the channel.
 # The electrodes carry 1 V differential for AC, or 1 mV peak at sine_hz.
 proc ::ingamp::band_edge::circuit {title includes mode code offset input_dc {sine_hz {}}} {
@@ -170,6 +180,10 @@ proc ::ingamp::band_edge::circuit {title includes mode code offset input_dc {sin
         "rinn inn_source inn 10k" \
         "" \
         "xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd 0 ingamp" \
+        "" \
+        "* first guess of the DAC string, each tap at its share of the supply: started from zero," \
+        "* Newton steps took the rhigh model to NaN in a few operating points" \
+        [string_guess xdut.xdac. xdut.] \
         ""
     return $lines
 }
@@ -265,7 +279,7 @@ proc ::ingamp::band_edge::measures {text names} {
                 lappend failed [string tolower $name]
             }
         } elseif {[regexp -nocase {^\s*(?:error|fatal)\M(?!\s*=)} $line]
-                || [regexp -nocase {simulation\(s\) aborted|interrupted due to error|timestep too small|no such command|is not a valid .* line|undefined parameter|unable to open|too (?:few|many) parameters for subcircuit|could not find a valid modelname|unknown subckt} $line]} {
+                || [regexp -nocase {simulation\(s\) aborted|interrupted due to error|timestep too small|nodeset on non-existent node|no such command|is not a valid .* line|undefined parameter|unable to open|too (?:few|many) parameters for subcircuit|could not find a valid modelname|unknown subckt} $line]} {
             lappend errors [string trim $line]
         }
     }

@@ -99,6 +99,20 @@ proc ::ingamp::loop::point_lines {variant mode code crossover margin low_db} {
         "loop_gain${suffix}_${point}_db = [format %.4g $low_db]"]
 }
 
+# Printed lines of every mode and code of a loop bench, from the records RUN_MODE_codeCODE.txt
+# that its deck wrote in folder (needs wrdata.tcl)
+proc ::ingamp::loop::record_lines {folder run variant modes codes} {
+    set lines {}
+    foreach mode $modes {
+        foreach code $codes {
+            set columns [ingamp::wrdata::read_wrdata [file join $folder ${run}_${mode}_code$code.txt]]
+            lassign [record_margin $columns] crossover margin low_db
+            lappend lines {*}[point_lines $variant $mode $code $crossover $margin $low_db]
+        }
+    }
+    return $lines
+}
+
 # Readings of a bench's output, as a list of {mode code margin}. Every FIGURE_deg line (pm or
 # pm_extracted) must be followed by its tagged copy with the same value, so that each judged
 # value has a known point.

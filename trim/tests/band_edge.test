@@ -173,6 +173,34 @@ test band_edge-3.13 {ngspice keeps the AC analysis's operating point} {
     list [format %.3f [dict get $values op_mid]] [format %.3f [dict get $values ac_node]]
 } {0.300 0.500}
 
+# every tap that the first guess names is a node of the DAC circuit, and vref is its port
+test band_edge-3.14 {the DAC string's first guess names nodes of the DAC circuit} {
+    set text [ingamp::band_edge::read_text [file join $root circuits ingamp_dac.spice]]
+    set nodes {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt\s+ingamp_dac\s+(.*)$} $line -> ports]} {
+            lappend nodes {*}$ports
+        } elseif {[regexp {^x\S+\s+(\S+)\s+(\S+)\s+\S+\s+rhigh\M} $line -> a b]} {
+            lappend nodes $a $b
+        }
+    }
+    set guess [ingamp::band_edge::string_guess xdut.xdac. xdut.]
+    set missing {}
+    foreach {-> node} [regexp -all -inline {v\(xdut\.(?:xdac\.)?(\w+)\)} $guess] {
+        if {$node ni $nodes} {
+            lappend missing $node
+        }
+    }
+    list [llength [regexp -all -inline {v\(} $guess]] $missing
+} {15 {}}
+test band_edge-3.15 {the first guess is in every band-edge deck, at vdd/2 on vref} {
+    set lines [split [ingamp::band_edge::deck {} eog 3] \n]
+    regexp {v\(xdut\.vref\)=\{vdd/2\}} [lsearch -inline $lines {.nodeset v(xdut.xdac.tap1)*}]
+} 1
+test band_edge-3.16 {a first guess on a node that does not exist fails the run} -body {
+    ingamp::band_edge::measures "Warning : Nodeset on non-existent node - xdut.xdac.tap99, ignored\ngain_db = 1\n" gain_db
+} -returnCodes error -match glob -result {ngspice reported: *non-existent node*}
+
 # offset and input settings
 test band_edge-4.1 {offset and input DC reach the deck} {
     set lines [split [ingamp::band_edge::deck {} eog 8 {offset -3 input_dc 0.00021}] \n]
