@@ -6,6 +6,7 @@
 set root [pwd]
 source [file join $root benches lib band_edge.tcl]
 source [file join $root benches lib fourier.tcl]
+source [file join $root benches lib trim_record.tcl]
 source [file join $root trim trim.tcl]
 
 # electrodes' DC difference for the rows at the ports' limit
@@ -54,25 +55,9 @@ proc thd_deck {includes code offset input_dc f0} {
     return "[join $lines \n]\n"
 }
 
-try {
-    lassign [options $argv] input_dc thd
-    set folder [ingamp::band_edge::environment SIGNOFF_DIR]
-    set header [ingamp::band_edge::environment SIGNOFF_HEADER]
-    set netlist [ingamp::band_edge::environment SIGNOFF_NETLIST]
-    set top [ingamp::band_edge::top_file $root]
-    set fixture [ingamp::band_edge::fixture_file $root]
-
-    set table [file join $root trim fc_ratio_table.tcl]
-    if {![file isfile $table]} {
-        error "$table is missing; make trim-table writes it"
-    }
-    source $table
-
-    # trim at 27 C and 1.2 V: offset code from the EOG output with the inputs shorted
-    set trim_header [file join $folder header_trim.spice]
-    ingamp::band_edge::write_text $trim_header \
-        [ingamp::band_edge::retarget_header [ingamp::band_edge::read_text $header] 27 1.2]
-    set trim_includes [list $trim_header $netlist $top $fixture]
+# Offset code from the EOG output with the inputs shorted, then the band-edge code with that
+# offset applied, at 27 C and 1.2 V
+proc trim_part {folder trim_includes input_dc} {
     set start $ingamp::trim::start_code
     set session [ingamp::band_edge::offset_session $folder trim_offset $trim_includes $start \
         [list input_dc $input_dc]]
@@ -90,10 +75,47 @@ try {
         ingamp::band_edge::offset_close $session
     }
 
-    # then the band-edge code, with that offset code applied
     set untrimmed [dict get [ingamp::band_edge::run $folder trim_emg $trim_includes emg $start \
         [list offset $offset input_dc $input_dc]] fc_hz]
     set code [ingamp::trim::choose_code $untrimmed $ingamp::trim::fc_ratio]
+    return [dict create offset_trim $offset_trim step $step operating_points $operating_points \
+        untrimmed $untrimmed code $code]
+}
+
+try {
+    lassign [options $argv] input_dc thd
+    set folder [ingamp::band_edge::environment SIGNOFF_DIR]
+    set header [ingamp::band_edge::environment SIGNOFF_HEADER]
+    set netlist [ingamp::band_edge::environment SIGNOFF_NETLIST]
+    set top [ingamp::band_edge::top_file $root]
+    set fixture [ingamp::band_edge::fixture_file $root]
+
+    set table [file join $root trim fc_ratio_table.tcl]
+    if {![file isfile $table]} {
+        error "$table is missing; make trim-table writes it"
+    }
+    source $table
+
+    # trim at 27 C and 1.2 V, once per part: the runs of this sign-off that hold the same part's
+    # codes at other supplies take its record
+    set trim_header [file join $folder header_trim.spice]
+    set trim_text [ingamp::band_edge::retarget_header [ingamp::band_edge::read_text $header] 27 1.2]
+    ingamp::band_edge::write_text $trim_header $trim_text
+    set trim_includes [list $trim_header $netlist $top $fixture]
+    set sources [lmap path [list $netlist $top $fixture $table [info script] \
+        [file join $root benches lib band_edge.tcl] [file join $root trim trim.tcl]] {
+        ingamp::band_edge::read_text $path
+    }]
+    set record_path [ingamp::trim_record::path [file dirname $folder] \
+        [ingamp::trim_record::key $trim_text [list {*}$sources "input_dc $input_dc"]]]
+    set record [ingamp::trim_record::read $record_path]
+    set shared [expr {[dict size $record] > 0}]
+    if {!$shared} {
+        set record [trim_part $folder $trim_includes $input_dc]
+        ingamp::trim_record::write $record_path $record
+    }
+    dict with record {}
+    set offset [dict get $offset_trim code]
 
     # codes held at the corner's supply and temperature
     set includes [list $header $netlist $top $fixture]
@@ -113,6 +135,7 @@ try {
         "offset_code = $offset" \
         "offset_readings = [dict get $offset_trim measurements]" \
         "offset_operating_points = $operating_points" \
+        "trim_shared = $shared" \
         "offset_out_untrimmed_mv = [format %.4g [expr {1e3 * [dict get $offset_trim untrimmed]}]]" \
         "offset_out_trimmed_mv = [format %.4g [expr {1e3 * [dict get $offset_trim offset]}]]" \
         "fc_emg_untrimmed_hz = [format %.6g $untrimmed]" \
