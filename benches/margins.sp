@@ -23,7 +23,7 @@ xbias ibias mode pb vcn vcp vdd 0 ingamp_bias
 xdac trim3 trim2 trim1 trim0 vctrl vref vdd 0 ingamp_dac
 xoffset offset4 offset3 offset2 offset1 offset0 fold_p fold_n pb vdd 0 ingamp_offset
 xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp fold_p fold_n vdd 0 core_schematic
-xwell vctrl 0 cparasitic c=42p
+xwell vctrl 0 cparasitic c=45p
 
 vcm cm_in 0 {vdd/2}
 rsp cm_in inp 10k

@@ -23,7 +23,7 @@ xdac trim3 trim2 trim1 trim0 vctrl vref vdd 0 ingamp_dac
 xoffset offset4 offset3 offset2 offset1 offset0 fold_p fold_n pb vdd 0 ingamp_offset
 xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp fold_p fold_n ncm_a ncm_s vdd 0 core_break
 * the varactor well's junction estimate, as in ingamp
-xwell vctrl 0 cparasitic c=42p
+xwell vctrl 0 cparasitic c=45p
 
 * first guess of the DAC string, each tap at its share of the supply, as in the trim decks
 .nodeset v(xdac.tap1)={vdd*1/16} v(xdac.tap2)={vdd*2/16} v(xdac.tap3)={vdd*3/16} v(xdac.tap4)={vdd*4/16} v(xdac.tap5)={vdd*5/16} v(xdac.tap6)={vdd*6/16} v(xdac.tap7)={vdd*7/16} v(vref)={vdd/2} v(xdac.tap9)={vdd*9/16} v(xdac.tap10)={vdd*10/16} v(xdac.tap11)={vdd*11/16} v(xdac.tap12)={vdd*12/16} v(xdac.tap13)={vdd*13/16} v(xdac.tap14)={vdd*14/16} v(xdac.tap15)={vdd*15/16}

@@ -8,7 +8,7 @@ xcore inp inn outp outn vctrl vref mode ibias pb vcn vcp fold_p fold_n vdd vss i
 
 * varactor well junction, estimated
 * Neither the MOS models nor the extraction include the bank's n-well to substrate junction, so
-* its capacitance is a load here: 0.2 fF/um2 over a well 1.1 times the 0.095 mm2 of gate on
+* its capacitance is a load here: 0.2 fF/um2 over a well 1.1 times the 0.102 mm2 of gate on
 * each side. Its leakage, about 1 nA at ff, is not modelled.
-xwell_varactor vctrl vss cparasitic c=42p
+xwell_varactor vctrl vss cparasitic c=45p
 .ends ingamp

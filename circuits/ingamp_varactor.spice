@@ -11,10 +11,13 @@
 * 2.1 kHz at code 8 with its MIM, so that the typical part trims to code 5 and the codes 2 to 13
 * cover the spread before trim with the MIM's own corner spread added
 .param varactor_ch_fingers=79
-* 19 Hz at code 8 with its MIM on the EOG node's 33 nS, the middle of the window. The follower
-* bias now follows the outputs' common mode, so the EOG band edge no longer climbs against the EMG
-* one from tt to ff at 70 C.
-.param varactor_cl_fingers=867
+* 18 Hz at code 8 with its MIM on the EOG node's 33 nS, below the window's middle: with the
+* electrodes 0.1 mV apart a part's EOG band edge rises by up to 40% at slow (25.8 Hz for one of
+* 20 samples at 867 fingers), while the lowest trimmed part sits 7% below code 8's at fast. The
+* MIM stays at its size, which fills the tiles that the bank carries, so the fingers grow by 9%
+* for 6% more of the node. The follower bias follows the outputs' common mode, so the EOG band
+* edge no longer climbs against the EMG one from tt to ff at 70 C.
+.param varactor_cl_fingers=945
 
 * MIM beside each varactor, about 79 um2 per finger for both pairs
 * One MIM fraction (about a third of the EMG node at code 8) for CH and CL keeps the EOG band edge

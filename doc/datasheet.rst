@@ -203,7 +203,7 @@ The real-number model ``ingamp_model`` reproduces the gain, band edge and noise 
 Layout
 ------
 
-The drawn core is 1296.8 by 341.8 um (0.443 mm2, from ``make layout``). ``layout/ingamp_core.py`` places the kit's PCells and wires them, and ``make layout`` writes the GDS. The varactor bank is 18 abutted rows of thick-oxide PMOS fingers (79 CH and 867 CL fingers a side, 0.19 mm2 of gate) with the two output sides alternating, under an array of MIM tiles (154000 um2 of MIM in the core with the CMFB bypass, output and folding-node capacitors, near the 174800 um2 that the kit allows in one GDS). The input pairs are 2 by 2 common-centroid quads of series stacks with shorted dummies. An integrator who places several channels in one GDS must keep their MIM together under that limit.
+The drawn core is 1296.8 by 365.4 um (0.474 mm2, from ``make layout``). ``layout/ingamp_core.py`` places the kit's PCells and wires them, and ``make layout`` writes the GDS. The varactor bank is 18 abutted rows of thick-oxide PMOS fingers (79 CH and 945 CL fingers a side, 0.20 mm2 of gate) with the two output sides alternating, under an array of MIM tiles (154000 um2 of MIM in the core with the CMFB bypass, output and folding-node capacitors, near the 174800 um2 that the kit allows in one GDS). The input pairs are 2 by 2 common-centroid quads of series stacks with shorted dummies. An integrator who places several channels in one GDS must keep their MIM together under that limit.
 
 Every MOS device of the circuits and of the drawn core's merged extraction lies within the range that the kit's model files state: L from 0.13 to 10 um and a finger width from 0.15 to 10 um for the thin-oxide devices (sg13_lv), L from 0.45 um (NMOS) or 0.40 um (PMOS) to 10 um and a finger width from 0.30 to 10 um for the thick-oxide ones (sg13_hv). A longer device is a series stack of such devices. ``make rules`` checks this on ``circuits/*.spice`` and on the merged extraction and refuses any device outside its range.
 

@@ -100,7 +100,7 @@ Offset search time
    The trim bench's offset deck solved all 32 offset codes in one ngspice run (35 s of a 47 s trim run at tt on the extracted core) before the bisection read about nine of them. Every ngspice start loads the kit and the extracted core, and one operating point takes about 1.3 s because it runs gmin stepping every time, so separate runs per code would not have been faster. The search now drives one ngspice kept open in pipe mode (``ngspice -p``), which loads once (1.7 s) and solves only the codes that the bisection and the residue's two neighbours ask for (8 or 9 operating points, 8 s at tt). On the same part the trim figures were identical (code 8, 2005.9 Hz, EOG 19.02 Hz, residue 0.0084 steps), and ``offset_session.test`` reads four recorded parts both ways and gets the same code from each.
 
 THD settling
-   The THD benches settle five periods of 101.318359375 Hz and analyse the sixth, at a 10 us maximum step. Shorter settling was tried by rerunning the thd_emg deck with only the ``.tran`` stop time changed, on the extracted core before the compact bank, at tt and slow (THD without and with 0.1 mV of electrode DC):
+   The THD benches settle five periods of 101.318359375 Hz and analyse the sixth, at a 10 us maximum step (20 us since the model-range channel, see "CI over 30 minutes"). Shorter settling was tried by rerunning the thd_emg deck with only the ``.tran`` stop time changed, on the extracted core before the compact bank, at tt and slow (THD without and with 0.1 mV of electrode DC):
 
    .. list-table::
       :header-rows: 1
@@ -337,7 +337,7 @@ The tightest points are the EOG band edge at the DC limit at ff, 70 C and 1.14 V
 Output stage in the model range
 -------------------------------
 
-Each side now has one live unit, on in both modes, and one joined unit of seven times its width in place of the seven EMG-only units. The joined unit's follower and sink sit on a sub-node that a 1 by 0.5 um NMOS connects to the output in EMG mode. In EOG mode the switch opens, the follower's gate is parked at vref, the sink is off and the sub-node is held at vref, so the output sees only the switch's own tunnelling and junction current, which ``ac_eog`` prints as ``leak_off_na`` beside the live unit's current. Every follower is a stack of fifteen 10 um fingers. The sinks, the unit-line diode and the replica's sinks are single thick-oxide devices at L = 10 um, which sit 0.4 to 0.6 V above vss at every corner. The unit line is a 1 by 10 um PMOS on pb that runs ten unit currents in EMG mode and 10/13 of them in EOG mode.
+Each side now has one live unit, on in both modes, and one joined unit of seven times its width in place of the seven EMG-only units. The joined unit's follower and sink sit on a sub-node that a 1 by 0.5 um NMOS connects to the output in EMG mode. In EOG mode the switch opens, the follower's gate is parked at vref, the sink is off and the sub-node is held at vref, so the output sees only the switch's own tunnelling and junction current. The ``margins`` bench prints it as ``leak_off_na`` beside the live unit's current (``live_unit_na``) from an EOG operating point; it reads the devices of the core's schematic copy, because the extraction renumbers them (the table below, from the output stage's own runs, had them in ``ac_eog``). Every follower is a stack of fifteen 10 um fingers. The sinks, the unit-line diode and the replica's sinks are single thick-oxide devices at L = 10 um, which sit 0.4 to 0.6 V above vss at every corner. The unit line is a 1 by 10 um PMOS on pb that runs ten unit currents in EMG mode and 10/13 of them in EOG mode.
 
 The followers' gate line vg3 comes from a PMOS source follower inside a loop. A thick-oxide amplifier compares the source of a two-unit replica follower with the mean of vref and the CMFB's sensed common mode cm, which the CMFB now has as a port, and sets the source follower's gate. The source follower supplies the followers' gate tunnelling current, which a diode replica would lose from its own current. A 1 pF capacitor from each output to cm, beside the CMFB's own, makes the sense follow the outputs' common mode at twice the signal frequency. The replica loop has 49 to 51 dB of DC gain and 77 to 80 degrees of phase margin in EMG mode (3.4 to 3.8 kHz) and 86 to 87 degrees in EOG mode (1.7 to 1.9 kHz), read at every corner by a copy of the stage with the amplifier's output broken for two-injection.
 
@@ -469,6 +469,15 @@ Held offset residue at fast
 Planted reference-length fault no longer caught
    The planted fault that draws pb's pulling NMOS (xnpb) at 5 um instead of 10 um doubled the pb line when that line fed only PMOS mirrors, and raised the EMG gain by about 5 dB. On the model-range channel the same patch raised it by 0.9 dB only (34.72 dB, ac_emg, tt, schematic of the bias), because the pb line now also sets the unit line, so the live followers' gm rises with the PMOS input pair's and the two nearly cancel; CI's fault run found no emg_gain item that went from pass to fail. The patch now draws that device 1 um long, a dropped zero, and the EMG gain falls to 14.1 dB (ac_emg, tt), which the row catches. The circuit is unchanged.
 
+CI over 30 minutes
+   The first CI run of the model-range channel took 2283 s, over the 30 minutes allowed, and its ``signoff run signoff/ingamp.toml`` alone took 35.8 minutes in a local run of the same revision (2095 s of rows, 261 core-minutes). Summed over the runs of each bench, the trim took 7776 s (183 runs, 120 of them new with the rows at the supply ends) and thd_emg 4428 s (51 runs, up to 101 s each), against about 3300 s for every other bench together. Three changes, none of which cuts a row, a sample or a corner:
+
+   - ngspice's AC analysis solves its own operating point, and the band-edge, admittance and PSRR decks solved one more before it. They now keep the AC's own (``option keepopinfo``) and read the outputs' DC from it. On one held-code deck at tt this took 3.2 s against 5.9 s, with the same gain, band edge and offset to every printed digit. The model's admittance run at slow fell from 323 s to 113 s.
+   - The THD decks ran at a 10 us maximum step, which set the step everywhere (5930 time points in six periods). At 20 us, one thd_emg run at tt took 37 s against 70 s, and the THD without and with 0.1 mV of electrode DC read 0.1131 and 0.1559% against 0.1131 and 0.1558% (tt), 0.0588 and 0.0718% against 0.0587 and 0.0718% (slow), and 0.5535 and 0.7907% against 0.5535 and 0.7906% (fast, sample 2, the worst), all within 0.05%. The second transient, with the electrodes 0.1 mV apart, ran in every one of the 48 mismatch runs, whose rows read only the first; it is now a run of its own, which the row at the ports' limit asks for through ``at = {electrode_dc_v = 1e-4}``.
+   - The rows at the supply ends trimmed each part again before holding its codes at 1.14 and 1.26 V, although the trim at 27 C and 1.2 V of a corner and sample does not depend on the supply at which its codes are held. The trim bench now writes each part's trim (offset code, band-edge code, the readings and the step) as a record keyed on a SHA-256 of everything that the trim reads: the retargeted header without its comment line (so the seed, corner and 1.2 V are in it), the cells, the channel's top level, the fixture, the trim table and the code that searches. The runs at the supply ends take the record that their part's run at the corner's own supply wrote, and print ``trim_shared = 1``. The records live beside the runs of one sign-off, which empties them with its folder. In a check at tt with two samples, the held runs at 1.14 and 1.26 V took the same offset and band-edge codes as the nominal runs, and as the same samples had when each trimmed itself.
+
+   With the first two, the same local ``signoff run`` took 24.7 minutes (1421 s of rows, 173 core-minutes; thd_emg 1080 s, trim 5994 s).
+
 Model-range core layout
 -----------------------
 
@@ -491,4 +500,4 @@ Band edges low on the model-range extraction
    The in-range folding stacks give the output nodes a few tenths of a nS where the extrapolated 80 um devices gave about 1 nS, so with the compact core's bank (84 CH and 953 CL fingers a side) the EOG band edge fell to 15 Hz for some samples at tt. The bank was resized on the merged extraction to 79 CH and 867 CL fingers a side, with the MIM beside each finger scaled with it, the varactor well's wiring estimate in the schematic benches scaled from 46 to 42 pF, and the trim table regenerated on the extraction (``make trim-table``: 2095.6 Hz at code 8, ratios 0.868 to 1.061). At code 8 the EMG band edge is 2095, 1959 and 2149 Hz and the EOG band edge 19.1, 17.3 and 20.2 Hz at tt, slow and fast (ac_emg and ac_eog on the extraction). The smaller bank makes the core 1296.8 by 341.8 um (0.443 mm2), with 38 MIM tiles in its merged extraction.
 
 Operating points lost at 1.26 V and at 0 C
-   In the first sign-off run of the model-range channel, three of about 2000 operating points failed through every gmin and source stepping and the transient fallback: a held-code run at tt and 1.26 V (sample 16), the CMFB margin run at slow (EMG, code 1) and the model's admittance run at slow. Every node voltage went to NaN during the Newton steps, and a copy of the failing deck with the DAC string's rhigh segments replaced by plain resistors converged in 3 s, so the rhigh model's Newton steps ran off its range. A first guess (``.nodeset``) on the two taps beside vref, written into the DAC circuit, mended those three, but in the next run it lost another held-code run (tt, 1.26 V, sample 13) that had passed without it, and it moved the start-up transients, which start from zero with ``uic`` and took the guess as their initial state (the slow start-up run stopped at 31 us with "timestep too small", and the whole-channel run at slow had not settled by its end). The guess now sits in the benches that solve operating points, not in the circuit: the band-edge, offset and model decks (``band_edge.tcl``) and stb_cmfb put every tap of the string at its share of the supply and vref at half of it, and a run whose guess names a node that does not exist fails. With it, the held-code run of sample 13 converged in 3.9 s, all 20 samples at tt and 1.26 V passed (``signoff sim ... trim --corner tt --at vdd=1.26``), and stb_cmfb at slow gave 83.1 degrees at worst. Sample 13 at 1.26 V also converges with no guess at all; there the guess moved the output offset by 0.4 uV and the EMG band edge by 0.002%.
+   In the first sign-off run of the model-range channel, three of about 2000 operating points failed through every gmin and source stepping and the transient fallback: a held-code run at tt and 1.26 V (sample 16), the CMFB margin run at slow (EMG, code 1) and the model's admittance run at slow. Every node voltage went to NaN during the Newton steps, and a copy of the failing deck with the DAC string's rhigh segments replaced by plain resistors converged in 3 s, so the rhigh model's Newton steps ran off its range. A first guess (``.nodeset``) on the two taps beside vref, written into the DAC circuit, mended those three, but in the next run it lost another held-code run (tt, 1.26 V, sample 13) that had passed without it, and it moved the start-up transients, which start from zero with ``uic`` and took the guess as their initial state (the slow start-up run stopped at 31 us with "timestep too small", and the whole-channel run at slow had not settled by its end). The guess now sits in the benches that solve operating points, not in the circuit: the band-edge, offset and model decks (``band_edge.tcl``) and stb_cmfb put every tap of the string at its share of the supply and vref at half of it, and a run whose guess names a node that does not exist fails. With it, the held-code run of sample 13 converged in 3.9 s, all 20 samples at tt and 1.26 V passed (``signoff sim ... trim --corner tt --at vdd=1.26``), and stb_cmfb at slow gave 83.1 degrees at worst. Sample 13 at 1.26 V also converges with no guess at all; there the guess moved the output offset by 0.4 uV and the EMG band edge by 0.002%. In the next run the guess in turn lost a held EOG run at slow (sample 6, at all three supplies) that converges with no guess, and another at slow and 1.26 V (sample 11). So a band-edge run that finds no operating point from the guess is now solved once more from zero (``NAME_from_zero`` in its run folder, with a line on the bench's error output); a run that fails both ways still fails. Sample 6 at slow then passed at all three supplies, each through its second start.

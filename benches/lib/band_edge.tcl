@@ -152,7 +152,8 @@ proc ::ingamp::band_edge::string_guess {within outside} {
 
 # Title, pins, supply, electrodes through their source resistors and the channel.
 # The electrodes carry 1 V differential for AC, or 1 mV peak at sine_hz.
-proc ::ingamp::band_edge::circuit {title includes mode code offset input_dc {sine_hz {}}} {
+# guess 0 leaves out the first guess of the DAC string.
+proc ::ingamp::band_edge::circuit {title includes mode code offset input_dc {sine_hz {}} {guess 1}} {
     set inp_dc [expr {$input_dc == 0 ? "{vdd/2}" : "{vdd/2+$input_dc}"}]
     set inn_dc "{vdd/2}"
     if {$sine_hz eq ""} {
@@ -180,15 +181,18 @@ proc ::ingamp::band_edge::circuit {title includes mode code offset input_dc {sin
         "rinn inn_source inn 10k" \
         "" \
         "xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd 0 ingamp" \
-        "" \
-        "* first guess of the DAC string, each tap at its share of the supply: started from zero," \
-        "* Newton steps took the rhigh model to NaN in a few operating points" \
-        [string_guess xdut.xdac. xdut.] \
         ""
+    if {$guess} {
+        lappend lines \
+            "* first guess of the DAC string, each tap at its share of the supply: started from zero," \
+            "* Newton steps took the rhigh model to NaN in a few operating points" \
+            [string_guess xdut.xdac. xdut.] \
+            ""
+    }
     return $lines
 }
 
-proc ::ingamp::band_edge::deck {includes mode code {settings {}}} {
+proc ::ingamp::band_edge::deck {includes mode code {settings {}} {guess 1}} {
     variable drop_db
     variable points_per_decade
 
@@ -197,7 +201,7 @@ proc ::ingamp::band_edge::deck {includes mode code {settings {}}} {
     set passband [mode_setting $mode passband_hz]
 
     set lines [circuit "* ingamp band edge, [string toupper $mode] mode, code $code, offset $offset" \
-        $includes $mode $code $offset $input_dc]
+        $includes $mode $code $offset $input_dc {} $guess]
     # the AC analysis solves its own operating point; keepopinfo keeps it as the plot op1, so
     # the outputs' DC comes from the same solution and no second operating point is solved
     lappend lines ".control" \
@@ -340,10 +344,27 @@ proc ::ingamp::band_edge::check_common {common supply what} {
     }
 }
 
-# Gain, band edge and output offset of one mode and code
+# Whether an ngspice log says that the operating point was not found
+proc ::ingamp::band_edge::op_failed {text} {
+    regexp -nocase {operating point could not be simulated|transient op failed} $text
+}
+
+# Gain, band edge and output offset of one mode and code. ngspice's Newton steps can run the
+# rhigh model to NaN from one start and not from another, so a run that finds no operating point
+# from the DAC string's first guess is solved once more from zero, as NAME_from_zero.
 proc ::ingamp::band_edge::run {folder name includes mode code {settings {}}} {
-    set values [simulate $folder $name [deck $includes $mode $code $settings] \
-        {gain_db fc_hz offset_out_v common_v supply_v}]
+    set names {gain_db fc_hz offset_out_v common_v supply_v}
+    try {
+        set values [simulate $folder $name [deck $includes $mode $code $settings] $names]
+    } on error message {
+        if {![op_failed [read_text [file join [file normalize $folder] $name.log]]]} {
+            error $message
+        }
+        puts stderr "band edge: $name found no operating point from the first guess;\
+            solved again from zero as ${name}_from_zero"
+        set name ${name}_from_zero
+        set values [simulate $folder $name [deck $includes $mode $code $settings 0] $names]
+    }
     try {
         check_common [dict get $values common_v] [dict get $values supply_v] "in $name"
     } on error message {

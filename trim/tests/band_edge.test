@@ -201,6 +201,16 @@ test band_edge-3.16 {a first guess on a node that does not exist fails the run} 
     ingamp::band_edge::measures "Warning : Nodeset on non-existent node - xdut.xdac.tap99, ignored\ngain_db = 1\n" gain_db
 } -returnCodes error -match glob -result {ngspice reported: *non-existent node*}
 
+test band_edge-3.17 {a deck solved from zero has no first guess} {
+    list [llength [lsearch -all [split [ingamp::band_edge::deck {} emg 8 {} 0] \n] {.nodeset *}]] \
+        [llength [lsearch -all [split [ingamp::band_edge::deck {} emg 8] \n] {.nodeset *}]]
+} {0 1}
+# lines as ngspice 45 printed them for a held EOG run at slow that found no operating point
+test band_edge-3.18 {a log without an operating point is told from one with a failed measure} {
+    list [ingamp::band_edge::op_failed "Warning: source stepping failed\nNote: Transient op started\nError: Transient op failed, timestep too small\n\nError: The operating point could not be simulated successfully."] \
+        [ingamp::band_edge::op_failed "Note: Dynamic gmin stepping completed\n meas ac fc_hz when gain_drop=-3.010300e+00 fall=1 from=1 failed!"]
+} {1 0}
+
 # offset and input settings
 test band_edge-4.1 {offset and input DC reach the deck} {
     set lines [split [ingamp::band_edge::deck {} eog 8 {offset -3 input_dc 0.00021}] \n]

@@ -1,6 +1,6 @@
 # ingamp
 
-ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where seven of the eight output units per side are switched off and the whole bias runs at 4/7 of its EMG current, so that the one live unit carries about 2 nA and the EOG node needs only about 290 pF per side. Switched pairs of MOS varactors, each with a MIM capacitor stacked over it, set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement. A 5-bit current DAC into the folding nodes cancels the channel's own input offset, which would otherwise unbalance the single live output unit of each side in EOG mode. Both codes are picked at one test insertion. The configuration logic `ingamp_ctrl` loads the mode and both codes from a four-wire serial port, and the real-number model `ingamp_model` stands in for the channel in the chip's own simulations. The datasheet for integrators is `doc/datasheet.rst`.
+ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where each side's EMG unit (seven units' width joined behind one series switch) is switched off and the whole bias runs at 4/7 of its EMG current, so that the one live unit carries about 2 nA and the EOG node needs only about 270 pF per side. Switched pairs of MOS varactors, each with a MIM capacitor stacked over it, set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement. A 5-bit current DAC into the folding nodes cancels the channel's own input offset, which would otherwise unbalance the single live output unit of each side in EOG mode. Both codes are picked at one test insertion. The configuration logic `ingamp_ctrl` loads the mode and both codes from a four-wire serial port, and the real-number model `ingamp_model` stands in for the channel in the chip's own simulations. The datasheet for integrators is `doc/datasheet.rst`.
 
 ```
       ibias (PTAT)  mode      trim[3:0]      offset[4:0]        mode
@@ -13,7 +13,7 @@ ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP S
     tails, folds, cascodes     |     |         |      |           |
         +----------------------v-----v---------v------v-----------v----+
  inp -->| inverter pairs --> folded cascodes --+--> outp, outn         |--> outp
- inn -->|   (23 uS per side in EMG)            |    output units 8/1   |--> outn
+ inn -->|   (23 uS per side in EMG)            |    live + EMG units   |--> outn
         |                                      |    varactors + MIM    |
         |          fold sinks <-- cmfb <-- pseudo-R sense              |
         +------------------------ ingamp_core (drawn) -----------------+
@@ -78,9 +78,9 @@ The plots are drawn by `make datasheet-plots` (`doc/plots.tcl`, with gnuplot) fr
 
 ![Drawn core](doc/layout.png)
 
-`layout/ingamp_core.py` places the kit's PCells one at a time and wires them with straight metal, and `make layout` writes `build/gds/ingamp_core.gds`. It reads the bank's finger counts and MIM sizes from the `.param` lines of `circuits/ingamp_varactor.spice`, so a retune of the bank redraws with no edit, and it stops with no GDS if one is missing or garbled. The core is 1296.8 by 365.4 um (0.474 mm2, from `make layout`). The bank is 18 abutted rows of pmosHV fingers, in pairs about a shared ntap strip, with the two output sides alternating in 20-finger CL and 10-finger CH units and the gate and vss tracks on Metal2 over the gates. Equal MIM tiles (TopMetal1 on the varactor's gate net, the Metal5 bottom plate on vctrl) cover the bank. Every MOS device lies within the kit's model range, so a long device is a series stack of elements at most 10 um long. A stack of single fingers is one PCell with a gate per element, and any other stack is drawn as one device per element, joined by its inner nets. The input pairs are common-centroid quads with shorted dummies, with each stack element split between the two rows and the sides swapped in the second. The folding sources, sinks and output units alternate side by side, each element beside the same element of the other side. The core is above the 0.36 mm2 aimed at, which is on `signoff/pending` with its attempts in the design notes: the bank needs about 0.26 mm2, because the trim code's range allows a MIM of only about a third of each node and the kit's deck caps the MIM of one GDS at 174800 um2, and the amplifier rows and trunks take 0.22 mm2 for 0.044 mm2 of gate.
+`layout/ingamp_core.py` places the kit's PCells one at a time and wires them with straight metal, and `make layout` writes `build/gds/ingamp_core.gds`. It reads the bank's finger counts and MIM sizes from the `.param` lines of `circuits/ingamp_varactor.spice`, so a retune of the bank redraws with no edit, and it stops with no GDS if one is missing or garbled. The core is 1296.8 by 365.4 um (0.474 mm2, from `make layout`), with the bank retuned on the extraction of the model-range core to 79 CH and 945 CL fingers a side. The bank is 18 abutted rows of pmosHV fingers, in pairs about a shared ntap strip, with the two output sides alternating in 20-finger CL and 10-finger CH units and the gate and vss tracks on Metal2 over the gates. Equal MIM tiles (TopMetal1 on the varactor's gate net, the Metal5 bottom plate on vctrl) cover the bank. Every MOS device lies within the kit's model range, so a long device is a series stack of elements at most 10 um long. A stack of single fingers is one PCell with a gate per element, and any other stack is drawn as one device per element, joined by its inner nets. The input pairs are common-centroid quads with shorted dummies, with each stack element split between the two rows and the sides swapped in the second. The folding sources, sinks and output units alternate side by side, each element beside the same element of the other side. The core is above the 0.36 mm2 aimed at, which is on `signoff/pending` with its attempts in the design notes: the bank needs about 0.26 mm2, because the trim code's range allows a MIM of only about a third of each node and the kit's deck caps the MIM of one GDS at 174800 um2, and the amplifier rows and trunks take 0.21 mm2 for 0.044 mm2 of gate.
 
-`make merge` extracts the core with Magic through signoff and merges the fingers of each schematic instance back into one device with ng (`scripts/merge_fingers.tcl`), which brings 4243 MOS fingers down to 216 devices (214 instances and 2 dummies) and keeps every capacitor, the 32 MIM tiles of the bank and the eight other MIMs among them. `make rules` measures LU.b and the wide-metal spacing rules on the GDS with our own script (`layout/rules.py`) and checks every MOS device of the circuits and of the merged extraction against the models' range (`scripts/model_range.tcl`), and finds no violation.
+`make merge` extracts the core with Magic through signoff and merges the fingers of each schematic instance back into one device with ng (`scripts/merge_fingers.tcl`), which brings 4243 MOS fingers down to 216 devices (214 instances and 2 dummies) and keeps every capacitor, the 30 MIM tiles of the bank and the eight other MIMs among them (154000 um2 of MIM). `make rules` measures LU.b and the wide-metal spacing rules on the GDS with our own script (`layout/rules.py`) and checks every MOS device of the circuits and of the merged extraction against the models' range (`scripts/model_range.tcl`), and finds no violation.
 
 ## Ports
 
@@ -121,7 +121,7 @@ The `logic` bench runs a self-checking testbench around `ingamp_ctrl` and the mo
 | `circuits/ingamp.spice` | top level: bias, DACs, core and the varactor well's junction estimate |
 | `circuits/ingamp_core.spice` | the amplifier with its varactor bank, the drawn part |
 | `circuits/ingamp_input.spice` | inverter pairs, folding sources and sinks, cascodes |
-| `circuits/ingamp_output.spice` | eight common-drain units per side, their sinks, the vg3 replica, the unit enables and the unit line's extra EOG fingers |
+| `circuits/ingamp_output.spice` | per side a live common-drain unit and an EMG unit of seven times its width behind a series switch, their thick-oxide sinks, the follower-bias replica loop on the sensed common mode, the unit enables and the unit line's extra EOG fingers |
 | `circuits/ingamp_cmfb.spice` | pseudo-resistor common-mode sense and the CMFB amplifier |
 | `circuits/ingamp_varactor.spice` | CH and CL varactors, each with a MIM beside it, behind PMOS switches, with parking switches |
 | `circuits/ingamp_mode.spice` | break-before-make enables from the mode pin |
@@ -129,7 +129,7 @@ The `logic` bench runs a self-checking testbench around `ingamp_ctrl` and the mo
 | `circuits/ingamp_dac.spice` | 16-segment rhigh string, 4-level transmission-gate tree, vref tap |
 | `circuits/ingamp_offset.spice` | offset DAC: thick-oxide unit cells steered between the PMOS folding nodes |
 
-Each bench in `benches/` is a plain ngspice deck that `signoff` runs at every corner, except the trim benches (`benches/trim.tcl`), which run the trim procedure between their simulations. The trim procedure is `trim/trim.tcl`. With the inputs shorted through their source resistors, in EOG mode, it bisects the offset code on the sign of the output offset, from the ends of the range inwards, and keeps the best of the final pair and their neighbours (eight or nine DC readings, which the bench solves one at a time in one ngspice kept open in pipe mode, as a tester would measure a part) and rejects a part whose offset keeps one sign over the whole range. It then reads one EMG band edge measured at code 8 with that offset code applied, and picks the code whose predicted band edge is nearest 2 kHz from `trim/fc_ratio_table.tcl`, which `make trim-table` generates at tt on the extracted core. A part whose predicted band edge after trim lies outside 1802 to 2162 Hz (the specification's window less a 6% drift budget for the held code) is rejected, never clamped to an end code. Every trim runs at 27 C and 1.2 V. The design notes are in `doc/design_notes.rst` and the review findings in `doc/design_review.rst`.
+Each bench in `benches/` is a plain ngspice deck that `signoff` runs at every corner, except the trim benches (`benches/trim.tcl`), which run the trim procedure between their simulations. The trim procedure is `trim/trim.tcl`. With the inputs shorted through their source resistors, in EOG mode, it bisects the offset code on the sign of the output offset, from the ends of the range inwards, and keeps the best of the final pair and their neighbours (eight or nine DC readings, which the bench solves one at a time in one ngspice kept open in pipe mode, as a tester would measure a part) and rejects a part whose offset keeps one sign over the whole range. It then reads one EMG band edge measured at code 8 with that offset code applied, and picks the code whose predicted band edge is nearest 2 kHz from `trim/fc_ratio_table.tcl`, which `make trim-table` generates at tt on the extracted core. A part whose predicted band edge after trim lies outside 1802 to 2162 Hz (the specification's window less a 6% drift budget for the held code) is rejected, never clamped to an end code. Every trim runs at 27 C and 1.2 V, once per part and sign-off: the runs that hold a part's codes at the supply ends take the record of its trim, keyed on everything that the trim reads (`benches/lib/trim_record.tcl`). The design notes are in `doc/design_notes.rst` and the review findings in `doc/design_review.rst`.
 
 ## Use
 
