@@ -82,12 +82,8 @@ try {
     ingamp::band_edge::write_text $trim_header \
         [ingamp::band_edge::retarget_header [ingamp::band_edge::read_text $header] 27 1.2]
     set trim_includes [list $trim_header $netlist $top $fixture]
-    set session [ingamp::band_edge::offset_session $folder trim_offset $trim_includes $start]
-    try {
-        set offset [dict get [ingamp::trim::choose_offset [list ingamp::band_edge::offset_reading $session]] code]
-    } finally {
-        ingamp::band_edge::offset_close $session
-    }
+    set offset [dict get [ingamp::band_edge::offset_search $folder trim_offset $trim_includes $start] \
+        trim code]
     set untrimmed [dict get [ingamp::band_edge::run $folder trim_emg $trim_includes emg $start \
         [list offset $offset]] fc_hz]
     set code [ingamp::trim::choose_code $untrimmed $ingamp::trim::fc_ratio]

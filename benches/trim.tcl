@@ -59,21 +59,12 @@ proc thd_deck {includes code offset input_dc f0} {
 # offset applied, at 27 C and 1.2 V
 proc trim_part {folder trim_includes input_dc} {
     set start $ingamp::trim::start_code
-    set session [ingamp::band_edge::offset_session $folder trim_offset $trim_includes $start \
+    set search [ingamp::band_edge::offset_search $folder trim_offset $trim_includes $start \
         [list input_dc $input_dc]]
-    try {
-        set offset_trim [ingamp::trim::choose_offset [list ingamp::band_edge::offset_reading $session]]
-        set offset [dict get $offset_trim code]
-
-        # both neighbours of the chosen code, for the residue's slope
-        set lower [expr {max($offset - 1, $ingamp::trim::offset_lowest)}]
-        set upper [expr {min($offset + 1, $ingamp::trim::offset_highest)}]
-        set step [expr {abs([ingamp::band_edge::offset_reading $session $upper]
-            - [ingamp::band_edge::offset_reading $session $lower]) / double($upper - $lower)}]
-        set operating_points [dict size [ingamp::band_edge::offset_readings $session]]
-    } finally {
-        ingamp::band_edge::offset_close $session
-    }
+    set offset_trim [dict get $search trim]
+    set offset [dict get $offset_trim code]
+    set step [dict get $search step]
+    set operating_points [dict get $search operating_points]
 
     set untrimmed [dict get [ingamp::band_edge::run $folder trim_emg $trim_includes emg $start \
         [list offset $offset input_dc $input_dc]] fc_hz]

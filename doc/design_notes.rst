@@ -469,6 +469,9 @@ Held offset residue at fast
 Planted reference-length fault no longer caught
    The planted fault that draws pb's pulling NMOS (xnpb) at 5 um instead of 10 um doubled the pb line when that line fed only PMOS mirrors, and raised the EMG gain by about 5 dB. On the model-range channel the same patch raised it by 0.9 dB only (34.72 dB, ac_emg, tt, schematic of the bias), because the pb line now also sets the unit line, so the live followers' gm rises with the PMOS input pair's and the two nearly cancel; CI's fault run found no emg_gain item that went from pass to fail. The patch now draws that device 1 um long, a dropped zero, and the EMG gain falls to 14.1 dB (ac_emg, tt), which the row catches. The circuit is unchanged.
 
+EOG band edge over 25 Hz at the electrode limit
+   The new rows at the supply ends run the EOG band edge with the electrodes 0.1 mV apart on all 20 samples, where the row at the corner's own supply runs only the nominal part. At slow, samples 2 and 7 held 25.76 and 25.27 Hz at 1.2 V and 25.81 and 25.37 Hz at 1.26 V (clean-clone CI run of revision d507a8e), with the bank of 867 CL fingers a side, whose code-8 EOG band edge was 19.1 Hz at tt. The electrodes' DC moves the single live unit's operating point and raises the EOG node's conductance by up to 40% for those parts, so the spread at the limit reaches higher than the 21% of the nominal part. CL is now 945 fingers a side with its MIM kept at its size, because the MIM tiles already fill the bank that carries them and 32 tiles would not fit over 30 (the first try, at 919 fingers with the MIM scaled, drew no GDS for that reason). The code-8 EOG band edge is 18.1, 16.4 and 19.1 Hz at tt, slow and fast (ac_eog, extracted core), and over 20 samples at slow and fast the EOG band edge at the limit is 16.9 to 24.0 Hz at the three supplies, the trimmed EOG band edge 15.8 to 17.7 Hz and the 3-sigma part's 16.2 to 17.2 Hz (``signoff sim ... trim trim_3sigma --corner slow,fast``). The EMG node is unchanged. This takes more than half of the trimmed EOG row's margin: its lowest value fell from 16.8 Hz (fast, sample 10) to 15.8 Hz (fast, sample 17), a margin of 0.8 Hz against 1.8 Hz, so that the row at the electrode limit keeps 1.0 Hz. The core grew to 1296.8 by 365.4 um (0.474 mm2) and the well estimate to 45 pF.
+
 CI over 30 minutes
    The first CI run of the model-range channel took 2283 s, over the 30 minutes allowed, and its ``signoff run signoff/ingamp.toml`` alone took 35.8 minutes in a local run of the same revision (2095 s of rows, 261 core-minutes). Summed over the runs of each bench, the trim took 7776 s (183 runs, 120 of them new with the rows at the supply ends) and thd_emg 4428 s (51 runs, up to 101 s each), against about 3300 s for every other bench together. Three changes, none of which cuts a row, a sample or a corner:
 

@@ -409,21 +409,21 @@ namespace eval ::ingamp::band_edge {
     variable session_lines 100000
 }
 
-proc ::ingamp::band_edge::session_deck {includes code {settings {}}} {
+proc ::ingamp::band_edge::session_deck {includes code {settings {}} {guess 1}} {
     check_code $code
     lassign [settings $settings] offset input_dc
     set lines [circuit "* ingamp output offset, one offset code at a time, EOG mode, code $code" \
-        $includes eog $code 0 $input_dc]
+        $includes eog $code 0 $input_dc {} $guess]
     lappend lines ".end"
     return "[join $lines \n]\n"
 }
 
-proc ::ingamp::band_edge::offset_session {folder name includes code {settings {}}} {
+proc ::ingamp::band_edge::offset_session {folder name includes code {settings {}} {guess 1}} {
     variable sessions
     variable session_count
 
     set folder [file normalize $folder]
-    set deck [write_text [file join $folder $name.sp] [session_deck $includes $code $settings]]
+    set deck [write_text [file join $folder $name.sp] [session_deck $includes $code $settings $guess]]
     set log [file join $folder $name.log]
     write_text $log ""
     set here [pwd]
@@ -446,6 +446,36 @@ proc ::ingamp::band_edge::offset_session {folder name includes code {settings {}
     }
     dict set sessions $session supply [dict get $values supply_v]
     return $session
+}
+
+# Offset code of a part by the trim's search (ingamp::trim::choose_offset, from trim/trim.tcl) in
+# one session, with the slope of the readings around it. A session that finds no operating point
+# at some code from the DAC string's first guess is run once more from zero, as NAME_from_zero.
+# Returns a dict: trim (choose_offset's result), step (V a code) and operating_points.
+proc ::ingamp::band_edge::offset_search {folder name includes code {settings {}}} {
+    foreach guess {1 0} {
+        set session [offset_session $folder $name $includes $code $settings $guess]
+        try {
+            set trim [ingamp::trim::choose_offset [list ingamp::band_edge::offset_reading $session]]
+            set chosen [dict get $trim code]
+            set lower [expr {max($chosen - 1, $ingamp::trim::offset_lowest)}]
+            set upper [expr {min($chosen + 1, $ingamp::trim::offset_highest)}]
+            set step [expr {abs([offset_reading $session $upper] - [offset_reading $session $lower])
+                / double($upper - $lower)}]
+            set operating_points [dict size [offset_readings $session]]
+            return [dict create trim $trim step $step operating_points $operating_points]
+        } on error {message options} {
+            set log [file join [file normalize $folder] $name.log]
+            if {!$guess || ![file isfile $log] || ![op_failed [read_text $log]]} {
+                return -options $options $message
+            }
+            puts stderr "band edge: $name found no operating point from the first guess;\
+                solved again from zero as ${name}_from_zero"
+            set name ${name}_from_zero
+        } finally {
+            catch {offset_close $session}
+        }
+    }
 }
 
 # Send commands, read up to their end marker, and return the named values
