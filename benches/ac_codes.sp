@@ -5,6 +5,10 @@ ingamp passband of both modes at every trim code
 vdd vdd 0 {vdd}
 xdut inp inn outp outn ibias mode trim3 trim2 trim1 trim0 offset4 offset3 offset2 offset1 offset0 vdd 0 ingamp
 
+* first guess of vref at half the supply: with no guess the operating point at slow, and with
+* every tap of the DAC string guessed the one at tt, ran the rhigh model to NaN
+.nodeset v(xdut.vref)={vdd/2}
+
 vcm cm_in 0 {vdd/2}
 vinp sp cm_in dc 0 ac 0.5
 vinn sn cm_in dc 0 ac 0.5 180

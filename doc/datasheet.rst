@@ -149,7 +149,7 @@ Every part is trimmed once, at 27 C and 1.2 V, and both codes are then held over
 
 The insertion needs a supply at 1.2 V, the PTAT reference, the part at 27 C, a DC reading of outp minus outn, and one EMG band-edge measurement, and each code is loaded through the serial port before its reading. The procedure refuses a missing, non-numeric or out-of-range reading with an error.
 
-One offset step is 0.25 nA per side at 27 C in EMG mode by design. The step follows the bias, so it is 0.143 nA in EOG mode, about 7% of the current of the live EOG output unit at tt. The code is picked in EOG mode and held in both. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 to 12 and holds up to 1.67 steps at fast, about 10% of the live unit's current (``trim_3sigma`` bench of the sign-off in the results table, extracted core). The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
+One offset step is 0.25 nA per side at 27 C in EMG mode by design. The step follows the bias, so it is 0.143 nA in EOG mode, about 7% of the current of the live EOG output unit at tt. The code is picked in EOG mode and held in both. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 and holds up to 1.13 steps at fast, about 7% of the live unit's current, and the worst of the 20 samples per corner holds 1.51 steps, about 9% (``trim_3sigma`` and ``trim`` benches of the sign-off in the results table, extracted core). The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
 
 The EMG band-edge step between codes is 0.7 to 3.3% over the corners, largest at the low codes, because a MIM of about a third of each node sits beside the varactors (``ac_codes`` bench of the sign-off in the results table, extracted core with schematic bias and DACs). The ``ac_codes`` bench sweeps every code in both modes at offset code 0, and the rows ``emg_band_edge_code0``, ``emg_band_edge_code8``, ``emg_band_edge_code15`` and their EOG counterparts in the results table give the tuning range at each corner. These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so they show the tuning range rather than the codes that the trim would pick.
 
@@ -169,26 +169,26 @@ Input impedance
 
 The inputs see the gates of the input inverters, which are large (2000 um2 or more) thin-oxide devices, so the input is mostly capacitive with a small gate-tunnelling leak. The ``zin_emg`` bench drives both electrodes through their 10 kOhm, reads the current into each pin, and takes the capacitance from the admittance at 100 Hz in EMG mode. The differential capacitance is the current into inp over the voltage across the pins with the two electrodes driven in antiphase. The common-mode capacitance is the current into each pin over its own voltage with both electrodes in phase. The leakage is the DC current into each pin with both electrodes at the common mode, positive into the pin. The rows are ``input_capacitance_diff``, ``input_capacitance_cm_inp``, ``input_capacitance_cm_inn``, ``input_leakage_inp`` and ``input_leakage_inn``.
 
-In the sign-off of the results table (extracted core with schematic bias and DACs), the inputs show 20.9 to 22.1 pF across the pins, 11.0 to 11.4 pF from each pin to ground, and 0.08 to 0.13 nA flowing out of each pin. The common-mode figure is the smaller, as expected where the shared tail node of each input pair follows a common-mode signal and so bootstraps the gate-source capacitance. With 10 kOhm per electrode, 21 pF across the inputs puts a pole near 380 kHz, far above both band edges. A leak of 0.13 nA drops 1.3 uV across the electrode resistance and is equal on both pins to within 1%, so its difference is far inside the 0.1 mV of DC difference that the channel tolerates.
+In the sign-off of the results table (extracted core with schematic bias and DACs), the inputs show 24.1 to 25.9 pF across the pins, 11.3 to 11.6 pF from each pin to ground, and a DC current from 0.07 nA out of each pin at tt to 0.19 nA into it at fast. The common-mode figure is the smaller, as expected where the shared tail node of each input pair follows a common-mode signal and so bootstraps the gate-source capacitance. With 10 kOhm per electrode, 26 pF across the inputs puts a pole near 310 kHz, far above both band edges. A leak of 0.19 nA drops 1.9 uV across the electrode resistance and is equal on both pins to within 1%, so its difference is far inside the 0.1 mV of DC difference that the channel tolerates.
 
 EOG input range
 ---------------
 
 We state the EOG input range as 0.1 mV peak differential, which covers EOG signals of 0.01 to 0.1 mV. The ``thd_eog`` bench applies a 5 Hz sine through the 10 kOhm electrodes in EOG mode at code 8 with no offset correction, settles for four periods, and takes the THD of the differential output over the last period with ngspice's ``fourier``. The row ``eog_thd_input_range`` gives the THD at 0.1 mV peak and ``eog_thd_above_range`` at 0.2 mV.
 
-The third harmonic dominates, so THD grows about as the square of the amplitude. In the sign-off of the results table it reads 0.54 to 0.77% at 0.1 mV and 1.63 to 2.34% at 0.2 mV over the corners, so 1% is reached near 0.11 mV at tt. The first estimate, 1% at 0.2 mV, was optimistic, which is why the stated range is 0.1 mV. The live EOG unit runs at about 2 nA, in weak inversion, so its distortion is larger than the EMG units'. The EOG input-referred noise from 0.5 to 20 Hz is 0.68 to 0.69 uVrms at code 8 (row ``eog_noise``, noiseless electrode resistors).
+The third harmonic dominates, so THD grows about as the square of the amplitude. In the sign-off of the results table it reads 0.34 to 0.67% at 0.1 mV and 1.02 to 2.09% at 0.2 mV over the corners, so 1% is reached near 0.12 mV at tt. The first estimate, 1% at 0.2 mV, was optimistic, which is why the stated range is 0.1 mV. The live EOG unit runs at about 2 nA, in weak inversion, so its distortion is larger than the EMG units'. The EOG input-referred noise from 0.5 to 20 Hz is 0.88 to 0.92 uVrms at code 8 (row ``eog_noise``, noiseless electrode resistors).
 
 Electrode DC difference
 -----------------------
 
-A DC difference between the electrodes is amplified like the signal and shifts the outputs apart, by about 5 mV per 0.1 mV in EMG mode and 35 mV per 0.1 mV in EOG mode. In EOG mode it also unbalances the single live output unit of each side, which moves the band edge. After the offset trim, each mode tolerates 0.1 mV, and the rows ``emg_gain_at_dc_limit``, ``emg_thd_at_dc_limit``, ``eog_gain_at_dc_limit`` and ``eog_band_edge_at_dc_limit`` hold the channel to the specification's limits at that difference. The EOG band edge is the tightest of them.
+A DC difference between the electrodes is amplified like the signal and shifts the outputs apart, by about 5 mV per 0.1 mV in EMG mode and 38 mV per 0.1 mV in EOG mode. In EOG mode it also unbalances the single live output unit of each side, which moves the band edge. After the offset trim, each mode tolerates 0.1 mV, and the rows ``emg_gain_at_dc_limit``, ``emg_thd_at_dc_limit``, ``eog_gain_at_dc_limit`` and ``eog_band_edge_at_dc_limit`` hold the channel to the specification's limits at that difference. The EOG band edge is the tightest of them.
 
 Recovery times
 --------------
 
 The ``recovery`` bench ramps the supply from 0 V in 100 us without an operating point, with the PTAT reference ramping alongside, code 8 and the electrodes 0.1 mV apart at DC. It switches the mode pin through 1 kOhm with 5 ns edges to EOG at 10 ms and back to EMG at 50 ms. A recovery time is the time from the event until the output common mode stays within 5 mV and the differential output within 1 mV of the values that they hold at the end of the interval. The rows are ``powerup_recovery``, ``mode_change_to_eog`` and ``mode_change_to_emg``.
 
-In the sign-off of the results table, power-up takes 0.92 to 0.96 ms, the switch back to EMG 0.33 to 0.45 ms, and the switch to EOG 21 to 27 ms. A mode change also switches the bias between its EMG current and 4/7 of it, and the lines settle within the EMG recovery time. The switch to EOG is the slow one because the 0.1 mV difference moves the differential output by about 35 mV in EOG mode, and the output follows with the time constant of the 20 Hz band edge (8 ms), so it takes about 3.5 time constants to come within 1 mV. A part whose electrodes sit at the same DC level settles much faster, because only the glitch of the mode switches is left to settle. The switch back to EMG is fast in both cases because the EMG time constant is 80 us. The whole-channel bench ``top`` also switches modes, through serial frames, and prints the common-mode recovery after its return to EMG (``recovery_ms``).
+In the sign-off of the results table, power-up takes 0.53 to 1.64 ms, the switch back to EMG 0.13 to 0.19 ms, and the switch to EOG 25 to 28 ms. A mode change also switches the bias between its EMG current and 4/7 of it, and the lines settle within the EMG recovery time. The switch to EOG is the slow one because the 0.1 mV difference moves the differential output by about 38 mV in EOG mode, and the output follows with the time constant of the EOG band edge (about 9 ms at 18 Hz), so it takes about three time constants to come within 1 mV. A part whose electrodes sit at the same DC level settles much faster, because only the glitch of the mode switches is left to settle. The switch back to EMG is fast in both cases because the EMG time constant is 80 us. The whole-channel bench ``top`` also switches modes, through serial frames, and prints the common-mode recovery after its return to EMG (``recovery_ms``).
 
 Spread before trim
 ------------------
@@ -198,7 +198,7 @@ The EMG band edge at the start code 8, before trim, is reported at every corner 
 Model
 -----
 
-The real-number model ``ingamp_model`` reproduces the gain, band edge and noise of each mode from block simulations at the same corner, for the chip's own simulations. Its parameters come from a plain file that the ``model`` bench writes at each corner from the transistors (``model/ingamp_model_tt.params`` is the tt file). In the sign-off of the results table, its trimmed EMG band edge lies 0.10 to 0.37% from the transistors' (row ``model_agreement``, at most 5%), and its gain matches the AC bench's to the digits printed. The model's own trim yield over 1000 parts per corner is in ``doc/model_yield.rst``: every part lands inside 1700 to 2300 Hz. Its input noise is 50 nV/sqrt(Hz) white with a flicker part of 310 nV/sqrt(Hz) at 1 Hz (EMG, tt), as fitted from ``.noise`` at two frequencies.
+The real-number model ``ingamp_model`` reproduces the gain, band edge and noise of each mode from block simulations at the same corner, for the chip's own simulations. Its parameters come from a plain file that the ``model`` bench writes at each corner from the transistors (``model/ingamp_model_tt.params`` is the tt file). In the sign-off of the results table, its trimmed EMG band edge lies 0.19 to 0.43% from the transistors' (row ``model_agreement``, at most 5%), and its gain matches the AC bench's to the digits printed. The model's own trim yield over 1000 parts per corner is in ``doc/model_yield.rst``: every part lands inside 1700 to 2300 Hz. Its input noise is 51 nV/sqrt(Hz) white with a flicker part of 420 nV/sqrt(Hz) at 1 Hz (EMG, tt, ``make model-params`` on the model-range channel), as fitted from ``.noise`` at two frequencies.
 
 Layout
 ------
@@ -214,7 +214,7 @@ Every MOS device of the circuits and of the drawn core's merged extraction lies 
 Plots
 -----
 
-``make datasheet-plots`` redraws every plot below from the sign-off in ``build/signoff/ingamp``, here the clean-clone sign-off of revision aa7d57f that also made the results table, and ``make plots`` draws them from its own ``signoff sim`` runs at tt instead. Each plot names its run and netlist in its title.
+``make datasheet-plots`` redraws every plot below from the sign-off in ``build/signoff/ingamp``, and ``make plots`` draws them from its own ``signoff sim`` runs at tt instead. The plots in ``doc/`` are still those of the clean-clone sign-off of revision aa7d57f (the compact core, before the channel was brought within the models' range), because gnuplot is not on the machine that made the results table, so they show the earlier figures; the drawn core's picture is from ``make layout-plot`` on the current GDS. Each plot names its run and netlist in its title.
 
 .. figure:: ac_response.png
 

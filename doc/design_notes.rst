@@ -503,4 +503,147 @@ Band edges low on the model-range extraction
    The in-range folding stacks give the output nodes a few tenths of a nS where the extrapolated 80 um devices gave about 1 nS, so with the compact core's bank (84 CH and 953 CL fingers a side) the EOG band edge fell to 15 Hz for some samples at tt. The bank was resized on the merged extraction to 79 CH and 867 CL fingers a side, with the MIM beside each finger scaled with it, the varactor well's wiring estimate in the schematic benches scaled from 46 to 42 pF, and the trim table regenerated on the extraction (``make trim-table``: 2095.6 Hz at code 8, ratios 0.868 to 1.061). At code 8 the EMG band edge is 2095, 1959 and 2149 Hz and the EOG band edge 19.1, 17.3 and 20.2 Hz at tt, slow and fast (ac_emg and ac_eog on the extraction). The smaller bank makes the core 1296.8 by 341.8 um (0.443 mm2), with 38 MIM tiles in its merged extraction.
 
 Operating points lost at 1.26 V and at 0 C
-   In the first sign-off run of the model-range channel, three of about 2000 operating points failed through every gmin and source stepping and the transient fallback: a held-code run at tt and 1.26 V (sample 16), the CMFB margin run at slow (EMG, code 1) and the model's admittance run at slow. Every node voltage went to NaN during the Newton steps, and a copy of the failing deck with the DAC string's rhigh segments replaced by plain resistors converged in 3 s, so the rhigh model's Newton steps ran off its range. A first guess (``.nodeset``) on the two taps beside vref, written into the DAC circuit, mended those three, but in the next run it lost another held-code run (tt, 1.26 V, sample 13) that had passed without it, and it moved the start-up transients, which start from zero with ``uic`` and took the guess as their initial state (the slow start-up run stopped at 31 us with "timestep too small", and the whole-channel run at slow had not settled by its end). The guess now sits in the benches that solve operating points, not in the circuit: the band-edge, offset and model decks (``band_edge.tcl``) and stb_cmfb put every tap of the string at its share of the supply and vref at half of it, and a run whose guess names a node that does not exist fails. With it, the held-code run of sample 13 converged in 3.9 s, all 20 samples at tt and 1.26 V passed (``signoff sim ... trim --corner tt --at vdd=1.26``), and stb_cmfb at slow gave 83.1 degrees at worst. Sample 13 at 1.26 V also converges with no guess at all; there the guess moved the output offset by 0.4 uV and the EMG band edge by 0.002%. In the next run the guess in turn lost a held EOG run at slow (sample 6, at all three supplies) that converges with no guess, and another at slow and 1.26 V (sample 11). So a band-edge run that finds no operating point from the guess is now solved once more from zero (``NAME_from_zero`` in its run folder, with a line on the bench's error output); a run that fails both ways still fails. Sample 6 at slow then passed at all three supplies, each through its second start.
+   In the first sign-off run of the model-range channel, three of about 2000 operating points failed through every gmin and source stepping and the transient fallback: a held-code run at tt and 1.26 V (sample 16), the CMFB margin run at slow (EMG, code 1) and the model's admittance run at slow. Every node voltage went to NaN during the Newton steps, and a copy of the failing deck with the DAC string's rhigh segments replaced by plain resistors converged in 3 s, so the rhigh model's Newton steps ran off its range. A first guess (``.nodeset``) on the two taps beside vref, written into the DAC circuit, mended those three, but in the next run it lost another held-code run (tt, 1.26 V, sample 13) that had passed without it, and it moved the start-up transients, which start from zero with ``uic`` and took the guess as their initial state (the slow start-up run stopped at 31 us with "timestep too small", and the whole-channel run at slow had not settled by its end). The guess now sits in the benches that solve operating points, not in the circuit: the band-edge, offset and model decks (``band_edge.tcl``) and stb_cmfb put every tap of the string at its share of the supply and vref at half of it, and a run whose guess names a node that does not exist fails. With it, the held-code run of sample 13 converged in 3.9 s, all 20 samples at tt and 1.26 V passed (``signoff sim ... trim --corner tt --at vdd=1.26``), and stb_cmfb at slow gave 83.1 degrees at worst. Sample 13 at 1.26 V also converges with no guess at all; there the guess moved the output offset by 0.4 uV and the EMG band edge by 0.002%. In the next run the guess in turn lost a held EOG run at slow (sample 6, at all three supplies) that converges with no guess, and another at slow and 1.26 V (sample 11). So a band-edge run that finds no operating point from the guess is now solved once more from zero (``NAME_from_zero`` in its run folder, with a line on the bench's error output); a run that fails both ways still fails. Sample 6 at slow then passed at all three supplies, each through its second start. The CI run after that lost the offset search of sample 3 at tt in the same way, so the search too is run once more from zero when one of its codes finds no operating point (``trim_offset_from_zero``); sample 3 at tt then passed at the three supplies. The ``ac_codes`` bench, a plain deck that solves 33 operating points in one run, lost its slow corner with no guess in the same run, and its tt corner with every tap guessed; with vref alone guessed at half the supply it passed at all three corners (``signoff sim ... ac_codes``).
+
+Binding rows before and after the model-range channel
+-----------------------------------------------------
+
+Each binding row's worst figure before (the clean-clone CI run of aa7d57f, whose figures the README of ca5b706 gives) and after (the clean-clone CI run of revision e65ff08), over every corner and sample of the row, with its margin to the nearer limit. Both runs simulate the extracted core with schematic bias and DACs. The mismatch samples are new draws after the redraw, since the extraction orders the devices anew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - before (ca5b706)
+     - margin before
+     - after
+     - margin after
+   * - ``supply_current``
+     - at most 10 uA
+     - 2.31 to 3.43
+     - 6.57
+     - 2.359 to 3.576
+     - 6.424
+   * - ``emg_gain``
+     - 32.5 to 35.5 dB
+     - 34.03 to 34.34
+     - 1.16
+     - 33.72 to 33.96
+     - 1.219
+   * - ``emg_band_edge_trimmed``
+     - 1700 to 2300 Hz
+     - 1750 to 2043
+     - 50
+     - 1857 to 2027
+     - 157.4
+   * - ``emg_noise``
+     - at most 4 uVrms
+     - 2.22 to 2.53
+     - 1.47
+     - 2.384 to 2.638
+     - 1.362
+   * - ``emg_thd``
+     - at most 1 %
+     - 0.09 to 0.64
+     - 0.36
+     - 0.04928 to 0.6684
+     - 0.3316
+   * - ``eog_band_edge_trimmed``
+     - 15 to 25 Hz
+     - 16.1 to 21.6
+     - 1.1
+     - 15.82 to 17.62
+     - 0.8215
+   * - ``cmfb_phase_margin``
+     - at least 55 deg
+     - 55.7 to 89.9
+     - 0.7
+     - 74.91 to 113.2
+     - 19.91
+   * - ``startup``
+     - at most 30 mV
+     - 1.8 to 17.8
+     - 12.2
+     - 0.0519 to 10.36
+     - 19.64
+   * - ``main_function``
+     - 32.5 to 35.5 dB
+     - 34.04 to 34.34
+     - 1.16
+     - 33.72 to 34.23
+     - 1.219
+   * - ``model_agreement``
+     - at most 5 %
+     - 0.1 to 0.37
+     - 4.63
+     - 0.1873 to 0.4321
+     - 4.568
+   * - ``core_emg_gain``
+     - 32.5 to 35.5 dB
+     - 34.03 to 34.34
+     - 1.16
+     - 33.72 to 33.96
+     - 1.219
+   * - ``emg_gain_at_dc_limit``
+     - 32.5 to 35.5 dB
+     - 34.03 to 34.33
+     - 1.17
+     - 33.71 to 33.96
+     - 1.213
+   * - ``emg_thd_at_dc_limit``
+     - at most 1 %
+     - 0.12 to 0.49
+     - 0.51
+     - 0.07174 to 0.397
+     - 0.603
+   * - ``eog_band_edge_at_dc_limit``
+     - 15 to 25 Hz
+     - 21.4 to 24.0
+     - 1
+     - 18.69 to 21.99
+     - 3.005
+   * - ``eog_band_edge_3sigma``
+     - 15 to 25 Hz
+     - 16.7 to 21.6
+     - 1.7
+     - 16.2 to 17.2
+     - 1.195
+   * - ``emg_thd_3sigma``
+     - at most 1 %
+     - 0.11 to 0.44
+     - 0.56
+     - 0.05749 to 0.3162
+     - 0.6838
+   * - ``emg_band_edge_trimmed_supply_ends``
+     - 1700 to 2300 Hz
+     - no row
+     - -
+     - 1857 to 2039
+     - 157.4
+   * - ``eog_band_edge_trimmed_supply_ends``
+     - 15 to 25 Hz
+     - no row
+     - -
+     - 15.82 to 17.74
+     - 0.8215
+   * - ``eog_band_edge_at_dc_limit_supply_ends``
+     - 15 to 25 Hz
+     - no row
+     - -
+     - 16.95 to 24.02
+     - 0.9788
+   * - ``cmfb_phase_margin_60``
+     - at least 60 deg
+     - no row
+     - -
+     - 74.91 to 113.2
+     - 14.91
+   * - ``follower_bias_phase_margin``
+     - at least 60 deg
+     - no row
+     - -
+     - 76.95 to 87.26
+     - 16.95
+
+No row lost more than half of its margin against ca5b706. The EOG rows lost the most: the trimmed EOG band edge went from 1.1 to 0.82 Hz of margin and the 3-sigma part's from 1.7 to 1.2 Hz, because the EOG bank was enlarged so that the new rows at the supply ends, with every sample 0.1 mV apart at DC, stay under 25 Hz (see "EOG band edge over 25 Hz at the electrode limit", where that change alone took 54% of the trimmed EOG row's margin of the time). The EMG noise lost 0.11 of 1.47 uVrms and the EMG THD 0.03 of 0.36 percentage points (a new draw of samples; its worst part is another one). The EMG gain now sits low in its window (margin 1.22 dB below against 1.16 dB above before), the trimmed EMG band edge gained 107 Hz of margin, and the CMFB margin 19 degrees.

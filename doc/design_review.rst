@@ -266,8 +266,8 @@ The compact core's circuit (EOG scaling in the bias and on the unit line, MIM be
    * - 32
      - The offset DAC's step follows the bias (4/7 in EOG) but the live unit falls by a further 5/7, so one step is about 7% of the live unit instead of 5%. The correction grows by about 14% from 27 to 70 C while the offset does not, so a 3-sigma part holds 1.67 steps at fast, about 10% of the live unit.
      - serious
-     - Open. Scaling the step by a further 5/7 would need 1.4 times the codes, which the five bits do not have at 3 sigma. The EOG band edge of that part is inside its row.
-     - ``eog_band_edge_3sigma`` and ``offset_residue_steps`` (reported); listed on ``signoff/pending``.
+     - Left as designed, and off the pending list since the model-range channel: there the 3-sigma part holds 1.13 steps at fast (about 7% of the 2.29 nA live unit) and the worst of the 20 samples 1.51 steps (about 9%), under the 10% aimed at (clean-clone CI run of revision e65ff08, extracted core). Scaling the step by a further 5/7 would need 1.4 times the codes, which the five bits do not have at 3 sigma.
+     - ``eog_band_edge_3sigma`` and ``offset_residue_steps`` (reported).
    * - 33
      - The EOG scaling sits in the bias block, which the planned array shares between four channels, so one channel in EOG would move every other channel's EMG gain and band edge.
      - serious
@@ -321,7 +321,7 @@ After the compact core landed, two reviewers read its circuits and benches, one 
    * - 40
      - The CMFB phase margin was read at code 8 only, and at fast in EMG mode codes 11 and 15 gave 53.6 and 52.2 deg against the 55 deg row.
      - serious
-     - ``stb_cmfb`` reads every code in both modes. A fixed 100 nA joins the ncm diode, so the controlled sinks' current gain is 1 and the ncm pole moves up, and the shorter sinks load ncm less. The worst margin is 75.4 deg (EMG, code 15, fast).
+     - ``stb_cmfb`` reads every code in both modes. A fixed 100 nA joins the ncm diode, so the controlled sinks' current gain is 1 and the ncm pole moves up, and the shorter sinks load ncm less. The worst margin is 74.9 deg (fast; clean-clone CI run of revision e65ff08).
      - ``cmfb_phase_margin`` and the project's ``cmfb_phase_margin_60`` at every code, mode and corner; ``cmfb_phase_margin_extracted`` (``stb_extracted``) reports the margin with the loop opened in a copy of the merged extraction.
    * - 41
      - The followers' gate line was set by a replica with its sources on vref, while the outputs sat 12 to 16 mV low at ff and 70 C and about 43000 um2 of thin-oxide gate on pb took 13% of xnpb's current, so the live EOG follower carried 22 to 27% more than its replica and the EOG band edge at the electrode limit reached 24.9 Hz at ff, 70 C and 1.14 V.

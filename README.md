@@ -21,48 +21,53 @@ ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP S
 
 ## Results
 
-The figures below come from one `make test` run (`signoff run` on both configurations), made by `.ci/run` on a clean clone of revision aa7d57f on 2026-12-25, whose `make sim` and `make test` took 17 minutes on 8 cores. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, parallel fingers merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. Mismatch rows use 20 fixed-seed samples (both trimmed band edges) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's supply and temperature. `doc/datasheet_results.rst` has every row of that run with its minimum, typical and maximum.
+The figures below come from one `make test` run (`signoff run` on both configurations), made by `.ci/run` on a clean clone of revision e65ff08 on 2026-12-25, whose `make sim` and `make test` took 23.6 minutes on 8 cores. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, the fingers of each schematic instance merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. Every MOS device of the circuits and of the merged extraction lies within its model's range (`make rules`). Mismatch rows use 20 fixed-seed samples (both trimmed band edges, at the corner's supply and at 1.14 and 1.26 V) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's temperature and at each supply. `doc/datasheet_results.rst` has every row of that run with its minimum, typical and maximum.
 
 | row | limit | result | corners and samples | source |
 |---|---|---|---|---|
-| supply current | at most 10 uA | 2.31 uA (EOG), 3.43 uA (EMG) | tt | extracted core |
-| supply current at the corners | reported | 2.00 to 3.95 uA | both modes, every corner | extracted core |
-| EMG gain | 34 +- 1.5 dB | 34.03 to 34.34 dB | every corner | extracted core |
-| EMG band edge, trimmed | 2 kHz +- 15% | 1750 to 2043 Hz | every corner, 20 samples | extracted core |
-| EMG band edge, untrimmed (code 8) | reported | 2041 to 2104 Hz nominal, 1947 to 2168 Hz over the samples | every corner | extracted core |
-| trimmed codes | reported | 3 to 11 of 0 to 15 | every corner, 20 samples | extracted core |
-| EMG noise, 20 Hz to 2 kHz | at most 4 uVrms | 2.22 to 2.53 uVrms | every corner | extracted core |
-| EMG THD, 1 mV peak | at most 1% | 0.09 to 0.64% | every corner, 16 samples, no offset trim | extracted core |
-| EOG band edge, trimmed | 20 Hz +- 25% | 16.1 to 21.6 Hz | every corner, 20 samples | extracted core |
-| EOG gain at 1 Hz | reported | 49.2 to 51.8 dB | every corner | extracted core |
-| EOG noise, 0.5 to 20 Hz | reported | 0.68 to 0.69 uVrms | every corner | extracted core |
-| CMFB phase margin | at least 55 deg | 55.7 to 89.9 deg | both modes, every corner | schematic |
-| start-up common-mode error at 20 ms | at most 30 mV | 1.8 to 17.8 mV | both modes, every corner | extracted core |
-| whole-channel EMG gain (transient, `ingamp_ctrl` co-simulated) | 34 +- 1.5 dB | 34.04 to 34.34 dB | every corner | extracted core |
-| model against transistors, trimmed EMG band edge | at most 5% | 0.10 to 0.37% | every corner | model and extracted core |
+| supply current | at most 10 uA | 2.36 uA (EOG), 3.58 uA (EMG) | tt | extracted core |
+| supply current at the corners | reported | 2.00 to 4.34 uA | both modes, every corner | extracted core |
+| EMG gain | 34 +- 1.5 dB | 33.72 to 33.96 dB | every corner | extracted core |
+| EMG band edge, trimmed | 2 kHz +- 15% | 1857 to 2027 Hz | every corner, 20 samples | extracted core |
+| EMG band edge, trimmed, at 1.14 and 1.26 V | 2 kHz +- 15% | 1857 to 2039 Hz | every corner, 20 samples | extracted core |
+| EMG band edge, untrimmed (code 8) | reported | 1953 to 2231 Hz nominal, 1877 to 2321 Hz over the samples | every corner | extracted core |
+| trimmed codes | reported | 0 to 15 of 0 to 15 | every corner, 20 samples | extracted core |
+| EMG noise, 20 Hz to 2 kHz | at most 4 uVrms | 2.38 to 2.64 uVrms | every corner | extracted core |
+| EMG THD, 1 mV peak | at most 1% | 0.05 to 0.67% | every corner, 16 samples, no offset trim | extracted core |
+| EOG band edge, trimmed | 20 Hz +- 25% | 15.8 to 17.6 Hz | every corner, 20 samples | extracted core |
+| EOG band edge, trimmed, at 1.14 and 1.26 V | 20 Hz +- 25% | 15.8 to 17.7 Hz | every corner, 20 samples | extracted core |
+| EOG gain at 1 Hz | reported | 51.5 to 52.0 dB | every corner | extracted core |
+| EOG noise, 0.5 to 20 Hz | reported | 0.88 to 0.92 uVrms | every corner | extracted core |
+| CMFB phase margin | at least 55 deg (and 60, the project's own) | 74.9 to 113.2 deg | every code, both modes, every corner | schematic copy of the core |
+| CMFB phase margin, loop opened in the extraction | reported | 73.0 to 98.9 deg | codes 0, 8 and 15, both modes, every corner | extracted core |
+| follower-bias loop phase margin | at least 60 deg (the project's own) | 77.0 to 87.3 deg | code 8, both modes, every corner | schematic copy of the core |
+| start-up common-mode error at 20 ms | at most 30 mV | 0.05 to 10.4 mV | both modes, every corner | extracted core |
+| whole-channel EMG gain (transient, `ingamp_ctrl` co-simulated) | 34 +- 1.5 dB | 33.72 to 34.23 dB | every corner | extracted core |
+| model against transistors, trimmed EMG band edge | at most 5% | 0.19 to 0.43% | every corner | model and extracted core |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus | logic |
 | routed logic: setup slack, hold slack, route violations | at least 0 ns, at least 0 ns, 0 | 19.08 ns, 0.19 ns, 0 | slow and fast Liberty, 5% derate | logic |
-| core alone, EMG gain | 34 +- 1.5 dB | 34.03 to 34.34 dB | every corner | extracted core (`ingamp_core.toml`) |
-| core area | at most 0.36 mm2 (the project's own) | 0.485 mm2, pending | drawn | layout (`ingamp_core.toml`) |
-| EMG gain, electrodes 0.1 mV apart | 34 +- 1.5 dB | 34.03 to 34.33 dB | every corner | extracted core |
-| EMG THD, electrodes 0.1 mV apart | at most 1% | 0.12 to 0.49% | every corner | extracted core |
-| EOG band edge, trimmed, electrodes 0.1 mV apart | 15 to 25 Hz | 21.4 to 24.0 Hz | every corner | extracted core |
-| EOG band edge, 3-sigma part (0.23 mV) | 15 to 25 Hz | 16.7 to 21.6 Hz | every corner | extracted core |
-| EMG THD, 3-sigma part | at most 1% | 0.11 to 0.44% | every corner | extracted core |
-| EOG output offset before trim | reported | up to 60 mV over the samples | every corner, 20 samples | extracted core |
-| held offset residue | reported | at most 1.19 DAC steps over the samples, 1.67 for the 3-sigma part | every corner | extracted core |
-| EOG THD, 0.1 mV peak at 5 Hz | reported | 0.54 to 0.77% | every corner | extracted core |
-| input capacitance across the pins, each pin to ground | reported | 20.9 to 22.1 pF, 11.0 to 11.4 pF | every corner | extracted core |
-| PSRR at 50 Hz (stretch) | at least 60 dB | 88.0 to 130.1 dB | every corner, 16 samples | extracted core |
-| CMRR at 50 Hz (stretch) | at least 80 dB | 90.4 to 129.4 dB | every corner, 16 samples | extracted core |
+| core alone, EMG gain | 34 +- 1.5 dB | 33.72 to 33.96 dB | every corner | extracted core (`ingamp_core.toml`) |
+| core area | at most 0.36 mm2 (the project's own) | 0.474 mm2, pending | drawn | layout (`ingamp_core.toml`) |
+| EMG gain, electrodes 0.1 mV apart | 34 +- 1.5 dB | 33.71 to 33.96 dB | every corner | extracted core |
+| EMG THD, electrodes 0.1 mV apart | at most 1% | 0.07 to 0.40% | every corner | extracted core |
+| EOG band edge, trimmed, electrodes 0.1 mV apart | 15 to 25 Hz | 18.7 to 22.0 Hz nominal; 16.9 to 24.0 Hz over 20 samples at 1.14, 1.2 and 1.26 V | every corner | extracted core |
+| EOG band edge, 3-sigma part (0.23 mV) | 15 to 25 Hz | 16.2 to 17.2 Hz | every corner | extracted core |
+| EMG THD, 3-sigma part | at most 1% | 0.06 to 0.32% | every corner | extracted core |
+| EOG output offset before trim | reported | up to 45 mV over the samples | every corner, 20 samples | extracted core |
+| held offset residue | reported | at most 1.51 DAC steps over the samples, 1.13 for the 3-sigma part | every corner | extracted core |
+| EOG current through the open EMG unit, against the live unit | reported | -0.00065 nA against 2.29 nA at fast | both sides, every corner | schematic copy of the core |
+| EOG THD, 0.1 mV peak at 5 Hz | reported | 0.34 to 0.67% | every corner | extracted core |
+| input capacitance across the pins, each pin to ground | reported | 24.1 to 25.9 pF, 11.3 to 11.6 pF | every corner | extracted core |
+| PSRR at 50 Hz (stretch) | at least 60 dB | 90.4 to 126.3 dB | every corner, 16 samples | extracted core |
+| CMRR at 50 Hz (stretch) | at least 80 dB | 88.0 to 111.2 dB | every corner, 16 samples | extracted core |
 
-`signoff run signoff/ingamp.toml` ends SIGNOFF PASS. `signoff run signoff/ingamp_core.toml` ends SIGNOFF OPEN with only the core's area pending: it has zero DRC errors, an LVS match of 110 devices and 15 ports, and the core's own gain row. All four planted faults are caught: a bias mirror drawn at the wrong length (`emg_gain`), the NMOS reference drawn with half its fingers (`emg_gain`, and it moves the model's figures), a frame loaded on any count of ten or more bits (`logic_bench`), and a cascode wired to the wrong output in the layout script (LVS). `signoff/pending` holds the channel multiplexer and the three undrawn periphery blocks (later work), the core's area (0.485 mm2 against 0.36 mm2, after three recorded attempts) and the held offset residue of a 3-sigma part at fast (about 10% of the live EOG unit, where under 10% is aimed at). The CMFB phase margin is measured on a schematic copy of the core, because the two-injection break sits inside the drawn block. signoff labels the channel's rows "schematic" because the bias and DACs around the extracted core are schematics.
+`signoff run signoff/ingamp.toml` ends SIGNOFF PASS. `signoff run signoff/ingamp_core.toml` ends SIGNOFF OPEN with only the core's area pending: it has zero DRC errors, an LVS match of 226 devices and 15 ports, and the core's own gain row. All four planted faults are caught: the NMOS that pulls the PMOS reference drawn 1 um long instead of 10 um, a dropped zero (`emg_gain`), the NMOS reference drawn with half its fingers (`emg_gain`, and it moves the model's figures), a frame loaded on any count of ten or more bits (`logic_bench`), and a cascode wired to the wrong output in the layout script (LVS). `signoff/pending` holds the channel multiplexer and the three undrawn periphery blocks (later work) and the core's area (0.474 mm2 against 0.36 mm2, after three recorded attempts). The CMFB and follower-bias margins are measured on a schematic copy of the core, because their breaks sit inside the drawn block; the CMFB margin is also reported with its loop opened in a copy of the merged extraction. signoff labels the channel's rows "schematic" because the bias and DACs around the extracted core are schematics. In this run two of the 183 trim runs found no operating point from the DAC string's first guess and were solved again from zero (design notes, "Operating points lost at 1.26 V and at 0 C"), and the runs at 1.14 and 1.26 V took the trim of their part's run at the corner's own supply.
 
-In EOG mode the whole bias runs at 4/7 of its EMG current and the unit line at 5/7 of that again, so the live EOG unit carries about 2.0 nA at tt (schematic, from the circuit's design runs) and the EOG node's conductance is 34.5 nS (`ac_eog` at tt in the run above, extracted core), against 4.6 nA and 58.6 nS before the compact core (schematic, `ac_eog` at tt on revision 770d122). One step of the offset DAC follows the bias: 0.25 nA per side in EMG mode and 0.143 nA in EOG mode (design values, the latter measured on the schematic at tt), about 7% of the live unit at tt. The held residue stays at most 1.19 steps over the samples. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 to 12 of 15 and holds up to 1.67 steps at fast, about 10% of the live unit, with its EOG band edge at 21.6 Hz.
+In EOG mode the whole bias runs at 4/7 of its EMG current and the unit line at 10/13 of that again, so the live EOG unit carries 1.99 nA at tt and 1.68 to 2.29 nA over the corners (`margins`, schematic copy of the core), and the EOG node's conductance is 32.9 nS at tt (`ac_eog`, extracted core). The joined EMG unit behind its open switch passes at most 0.00065 nA into an output, at fast. One step of the offset DAC follows the bias: 0.25 nA per side in EMG mode and 0.143 nA in EOG mode (design values, the latter measured on the schematic at tt), about 7% of the live unit at tt. The held residue stays at most 1.51 steps over the samples (fast, sample 2), about 9% of the live unit. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 and holds up to 1.13 steps at fast, about 7% of the live unit, with its EOG band edge at 16.2 Hz.
 
-The EOG band edge climbs against the trimmed EMG one from tt to the fast corner (the EOG node's conductance rises 20% from tt to ff at 70 C, the EMG node's much less), so CL is sized to put the EOG band edge at 18.2 Hz at code 8 at tt and the spread of 16.1 to 24.0 Hz, the electrode DC limit included, inside 15 to 25 Hz. The trimmed EMG band edge at fast falls to 1750 Hz for the worst sample, 9% below its trimmed value, against a trim window that budgets 6% of drift. The row holds.
+The EOG band edge sits low in its window (18.1 Hz at code 8 at tt, `ac_eog`) because with the electrodes 0.1 mV apart it rises by up to 40% for some parts at slow, to 24.0 Hz at worst over the 20 samples and three supplies, while the lowest trimmed part holds 15.8 Hz at fast. The trimmed EMG band edge spans 1857 to 2039 Hz over every corner, sample and supply, and the trim uses the whole code range (0 to 15) at the extreme corners.
 
-The model's trim yield (`make model-yield`, 1000 parts per corner drawn from that run's spread before trim) is 100% at every corner, with trimmed band edges of 1793 to 2056 Hz (`doc/model_yield.rst`).
+The model's trim yield (`make model-yield`, 1000 parts per corner drawn from a sign-off's spread before trim) is in `doc/model_yield.rst`; the run recorded there is still the one from the compact core's sign-off of revision aa7d57f and was not repeated on the model-range channel.
 
 ![Passband in both modes](doc/ac_response.png)
 
@@ -72,7 +77,7 @@ The model's trim yield (`make model-yield`, 1000 parts per corner drawn from tha
 
 ![Band edge before and after trim](doc/band_edge_spread.png)
 
-The plots are drawn by `make datasheet-plots` (`doc/plots.tcl`, with gnuplot) from the waveforms and values of the last `signoff run`, and each names its run in its title. The datasheet has every plot with its caption.
+The plots are drawn by `make datasheet-plots` (`doc/plots.tcl`, with gnuplot) from the waveforms and values of the last `signoff run`, and each names its run in its title. The four above are still those of the clean-clone sign-off of revision aa7d57f (the compact core, before the channel was brought within the models' range): gnuplot is not on the machine that made the results table, so they have not been redrawn. The datasheet has every plot with its caption.
 
 ## Layout
 
