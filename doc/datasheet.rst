@@ -151,7 +151,7 @@ The insertion needs a supply at 1.2 V, the PTAT reference, the part at 27 C, a D
 
 One offset step is 0.25 nA per side at 27 C in EMG mode by design. The step follows the bias, so it is 0.143 nA in EOG mode, about 7% of the current of the live EOG output unit at tt. The code is picked in EOG mode and held in both. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 and holds up to 1.13 steps at fast, about 7% of the live unit's current, and the worst of the 20 samples per corner holds 1.51 steps, about 9% (``trim_3sigma`` and ``trim`` benches of the sign-off in the results table, extracted core). The EOG band edge is not measured at trim, because it tracks the EMG one through the shared varactor type and vctrl.
 
-The EMG band-edge step between codes is 0.7 to 3.3% over the corners, largest at the low codes, because a MIM of about a third of each node sits beside the varactors (``ac_codes`` bench of the sign-off in the results table, extracted core with schematic bias and DACs). The ``ac_codes`` bench sweeps every code in both modes at offset code 0, and the rows ``emg_band_edge_code0``, ``emg_band_edge_code8``, ``emg_band_edge_code15`` and their EOG counterparts in the results table give the tuning range at each corner. These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so they show the tuning range rather than the codes that the trim would pick.
+The EMG band-edge step between codes is 0.65 to 3.1% over the corners, largest at the low codes, because a MIM of about a third of each node sits beside the varactors (``ac_codes`` bench of the sign-off in the results table, extracted core with schematic bias and DACs). The ``ac_codes`` bench sweeps every code in both modes at offset code 0, and the rows ``emg_band_edge_code0``, ``emg_band_edge_code8``, ``emg_band_edge_code15`` and their EOG counterparts in the results table give the tuning range at each corner. These band edges are taken at each corner's own supply and temperature, whereas the trim reads the band edge at 27 C and 1.2 V on the part's process, so they show the tuning range rather than the codes that the trim would pick.
 
 Results
 -------

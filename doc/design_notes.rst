@@ -284,7 +284,7 @@ Inner nets of a stack unnamed in the extraction
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest bench once, outside CI, at five points that the three sign-off corners leave out, with the compact core extracted: ss at 0 C and 1.14 V with typical passives (ss_cold_low), ff at 70 C and 1.14 V (ff_hot_low), ff at 0 C and 1.26 V (ff_cold_high), ss at 0 C and 1.14 V with bcs passives (ss_bcs), and ff at 70 C and 1.26 V with wcs passives (ff_wcs). The benches were supply, ac_emg, ac_eog, margins, stb_cmfb, startup and trim (nominal part). All 35 runs completed, and every figure that has a row met it. The EOG band edge is given as trimmed and, in parentheses, with the electrodes 0.1 mV apart at DC:
+``make crossings`` ran each block's shortest bench once, outside CI, at five points that the three sign-off corners leave out, with the model-range core extracted (the circuits and benches of revision e65ff08): ss at 0 C and 1.14 V with typical passives (ss_cold_low), ff at 70 C and 1.14 V (ff_hot_low), ff at 0 C and 1.26 V (ff_cold_high), ss at 0 C and 1.14 V with bcs passives (ss_bcs), and ff at 70 C and 1.26 V with wcs passives (ff_wcs). The benches were supply, ac_emg, ac_eog, margins, stb_cmfb (every code, both modes), startup and trim (nominal part). All 35 runs completed, and every figure that has a row met it. The EOG band edge is given as trimmed and, in parentheses, with the electrodes 0.1 mV apart at DC:
 
 .. list-table::
    :header-rows: 1
@@ -297,42 +297,42 @@ Crossings
      - start-up error (mV)
      - smallest Vds margin (V)
    * - ss_cold_low
-     - 2.11 to 3.15
-     - 34.06
-     - 2017 / 16.4 (21.4)
-     - 60.6
-     - 3.0 to 5.9
-     - 0.096 (PMOS tail)
+     - 2.11 to 3.20
+     - 33.96
+     - 2007 / 16.7 (22.1)
+     - 81.9
+     - 8.0 to 10.9
+     - 0.101 (PMOS tail)
    * - ff_hot_low
-     - 2.48 to 3.60
-     - 34.18
-     - 1837 / 22.1 (24.9)
-     - 57.2
-     - 17.3 to 19.5
-     - 0.128 (CMFB sink)
+     - 2.67 to 4.02
+     - 33.67
+     - 1924 / 16.7 (19.5)
+     - 76.9
+     - 6.4 to 8.8
+     - 0.099 (NMOS cascode)
    * - ff_cold_high
-     - 2.12 to 3.11
-     - 34.06
-     - 2055 / 18.9 (22.3)
-     - 59.0
-     - 5.9 to 6.9
-     - 0.091 (CMFB sink)
+     - 2.18 to 3.27
+     - 33.53
+     - 2023 / 17.4 (21.5)
+     - 78.3
+     - 8.0 to 10.6
+     - 0.086 (CMFB sink)
    * - ss_bcs
-     - 2.30 to 3.33
-     - 34.06
-     - 2009 / 16.3 (21.3)
-     - 59.5
-     - 2.2 to 5.6
-     - 0.096 (PMOS tail)
+     - 2.29 to 3.39
+     - 33.96
+     - 1997 / 16.4 (21.8)
+     - 80.5
+     - 8.2 to 11.3
+     - 0.101 (PMOS tail)
    * - ff_wcs
-     - 2.44 to 3.56
-     - 34.34
-     - 1834 / 21.4 (24.3)
-     - 57.9
-     - 15.8 to 18.5
-     - 0.129 (CMFB sink)
+     - 2.61 to 3.96
+     - 33.71
+     - 1922 / 16.9 (19.8)
+     - 77.6
+     - 8.9 to 10.8
+     - 0.111 (CMFB sink)
 
-The tightest points are the EOG band edge at the DC limit at ff, 70 C and 1.14 V (24.9 Hz against 25 Hz) and the CMFB-controlled NMOS folding sink at ff, 0 C and 1.26 V, with 91 mV above its saturation voltage, which is still out of triode. No block stopped working or missed a row, so no crossing was added as a row.
+The EOG band edge at the DC limit at ff, 70 C and 1.14 V, 24.9 Hz on the compact core, is now 19.5 Hz: the follower bias follows the outputs' common mode and the EOG bank is larger. The tightest points are the CMFB-controlled NMOS folding sink at ff, 0 C and 1.26 V, 86 mV above its saturation voltage and still out of triode, and the lowest trimmed EOG band edge, 16.4 Hz at ss_bcs. No block stopped working or missed a row, so no crossing was added as a row.
 
 Output stage in the model range
 -------------------------------
@@ -480,6 +480,8 @@ CI over 30 minutes
    - The rows at the supply ends trimmed each part again before holding its codes at 1.14 and 1.26 V, although the trim at 27 C and 1.2 V of a corner and sample does not depend on the supply at which its codes are held. The trim bench now writes each part's trim (offset code, band-edge code, the readings and the step) as a record keyed on a SHA-256 of everything that the trim reads: the retargeted header without its comment line (so the seed, corner and 1.2 V are in it), the cells, the channel's top level, the fixture, the trim table and the code that searches. The runs at the supply ends take the record that their part's run at the corner's own supply wrote, and print ``trim_shared = 1``. The records live beside the runs of one sign-off, which empties them with its folder. In a check at tt with two samples, the held runs at 1.14 and 1.26 V took the same offset and band-edge codes as the nominal runs, and as the same samples had when each trimmed itself.
 
    With the first two, the same local ``signoff run`` took 24.7 minutes (1421 s of rows, 173 core-minutes; thd_emg 1080 s, trim 5994 s).
+
+   The clean-clone CI runs of revisions e65ff08 and f434c1c then ended rc 0 in 23.6 and 25.9 minutes on 8 cores. In the second, by the bench run times that its log prints, one thd_emg run took 26 s on average and at most 35 s (one transient at 20 us, against two at 10 us in the 32 s of the landed channel's schematic run that the issue's budget counts from), and one trim run at the corner's own supply took 37 s at the median and 142 s at most (a run that solved its offset search a second time from zero), while a run at 1.14 or 1.26 V that took its part's record took 8 to 15 s. Per time point the transient of the model-range channel still costs about 1.8 times what the landed channel's did, because of the input pairs' stacks; the step and the single transient hide it.
 
 Model-range core layout
 -----------------------

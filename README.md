@@ -21,7 +21,7 @@ ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP S
 
 ## Results
 
-The figures below come from one `make test` run (`signoff run` on both configurations), made by `.ci/run` on a clean clone of revision e65ff08 on 2026-12-25, whose `make sim` and `make test` took 23.6 minutes on 8 cores. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, the fingers of each schematic instance merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. Every MOS device of the circuits and of the merged extraction lies within its model's range (`make rules`). Mismatch rows use 20 fixed-seed samples (both trimmed band edges, at the corner's supply and at 1.14 and 1.26 V) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's temperature and at each supply. `doc/datasheet_results.rst` has every row of that run with its minimum, typical and maximum.
+The figures below come from one `make test` run (`signoff run` on both configurations), made by `.ci/run` on a clean clone of revision f434c1c on 2026-12-25, whose `make sim` and `make test` took 25.9 minutes on 8 cores (its values equal those of the clean-clone run of e65ff08 that the design notes cite, which took 23.6 minutes, with the `ac_codes` rows added). The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, the fingers of each schematic instance merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. Every MOS device of the circuits and of the merged extraction lies within its model's range (`make rules`). Mismatch rows use 20 fixed-seed samples (both trimmed band edges, at the corner's supply and at 1.14 and 1.26 V) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's temperature and at each supply. `doc/datasheet_results.rst` has every row of that run with its minimum, typical and maximum.
 
 | row | limit | result | corners and samples | source |
 |---|---|---|---|---|
