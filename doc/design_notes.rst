@@ -481,7 +481,7 @@ CI over 30 minutes
 
    With the first two, the same local ``signoff run`` took 24.7 minutes (1421 s of rows, 173 core-minutes; thd_emg 1080 s, trim 5994 s).
 
-   The clean-clone CI runs of revisions e65ff08 and f434c1c then ended rc 0 in 23.6 and 25.9 minutes on 8 cores. In the second, by the bench run times that its log prints, one thd_emg run took 26 s on average and at most 35 s (one transient at 20 us, against two at 10 us in the 32 s of the landed channel's schematic run that the issue's budget counts from), and one trim run at the corner's own supply took 37 s at the median and 142 s at most (a run that solved its offset search a second time from zero), while a run at 1.14 or 1.26 V that took its part's record took 8 to 15 s. Per time point the transient of the model-range channel still costs about 1.8 times what the landed channel's did, because of the input pairs' stacks; the step and the single transient hide it.
+   The clean-clone CI runs of revisions e65ff08 and f434c1c then ended rc 0 in 23.6 and 25.9 minutes on 8 cores. In the second, by the bench run times that its log prints, one thd_emg run took 26 s on average and at most 35 s (one transient at 20 us, against two at 10 us in the 32 s of the landed channel's schematic run that the issue's budget counts from), and one trim run at the corner's own supply took 37 s at the median and 142 s at most (a run that solved its offset search a second time from zero), while a run at 1.14 or 1.26 V that took its part's record took 8 to 17 s for 113 of the 120 and up to 27 s for the rest, except one of 93 s whose held run was solved a second time from zero. Per time point the transient of the model-range channel still costs about 1.8 times what the landed channel's did, because of the input pairs' stacks; the step and the single transient hide it.
 
 Model-range core layout
 -----------------------
