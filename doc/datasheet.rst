@@ -1,7 +1,7 @@
 ingamp datasheet
 ================
 
-ingamp is one fully differential biopotential channel for EMG and EOG electrodes on IHP SG13G2. It runs from 1.2 V, draws about 3.4 uA at tt, and has two modes: EMG with 34 dB of gain and a 2 kHz band edge, and EOG with about 51 dB and a 20 Hz band edge. The amplifier is an inverter-based current-mode instrumentation amplifier. Each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage, so the gain is set by the ratio of input transconductance to output conductance. EOG mode switches off seven of the eight output units of each side and runs the whole bias at 4/7 of its EMG current, so that the one live unit of each side carries about 2 nA. Switched pairs of MOS varactors, each with a MIM capacitor stacked over it, set the band edge, a 4-bit rhigh string DAC biases the varactors, and a 5-bit current DAC cancels the channel's own input offset. Both codes are picked by production trim at one test insertion and then held. The configuration logic ``ingamp_ctrl`` loads the mode and both codes from a serial port (clk, cs_n and sdi) and has its own reset (rst_n).
+ingamp is one fully differential biopotential channel for EMG and EOG electrodes on IHP SG13G2. It runs from 1.2 V, draws about 3.6 uA at tt, and has two modes: EMG with 34 dB of gain and a 2 kHz band edge, and EOG with about 51 dB and a 20 Hz band edge. The amplifier is an inverter-based current-mode instrumentation amplifier. Each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage, so the gain is set by the ratio of input transconductance to output conductance. EOG mode switches off each side's EMG unit (seven units' width joined behind one series switch) and runs the whole bias at 4/7 of its EMG current, so that the one live unit of each side carries about 2 nA. Switched pairs of MOS varactors, each with a MIM capacitor stacked over it, set the band edge, a 4-bit rhigh string DAC biases the varactors, and a 5-bit current DAC cancels the channel's own input offset. Both codes are picked by production trim at one test insertion and then held. The configuration logic ``ingamp_ctrl`` loads the mode and both codes from a serial port (clk, cs_n and sdi) and has its own reset (rst_n).
 
 The inputs are DC coupled. Each mode tolerates 0.1 mV of DC difference between the electrodes, so electrodes with a larger half-cell mismatch (wet electrodes, as a rule) must be AC coupled, with their own bias to vdd/2, ahead of ingamp.
 

@@ -1,6 +1,6 @@
 # ingamp
 
-ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.4 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where each side's EMG unit (seven units' width joined behind one series switch) is switched off and the whole bias runs at 4/7 of its EMG current, so that the one live unit carries about 2 nA and the EOG node needs only about 270 pF per side. Switched pairs of MOS varactors, each with a MIM capacitor stacked over it, set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement. A 5-bit current DAC into the folding nodes cancels the channel's own input offset, which would otherwise unbalance the single live output unit of each side in EOG mode. Both codes are picked at one test insertion. The configuration logic `ingamp_ctrl` loads the mode and both codes from a four-wire serial port, and the real-number model `ingamp_model` stands in for the channel in the chip's own simulations. The datasheet for integrators is `doc/datasheet.rst`.
+ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP SG13G2. It is one fully differential channel that runs from 1.2 V (1.14 to 1.26 V, 0 to 70 C) and draws about 3.6 uA at tt. The amplifier is an inverter-based current-mode instrumentation amplifier: each input drives an NMOS and a PMOS device whose drain currents fold through cascodes onto the outputs, and a common-drain output stage turns that current back into a voltage. The gain is the ratio of the input transconductance to the output conductance, 34 dB in EMG mode and about 51 dB in EOG mode, where each side's EMG unit (seven units' width joined behind one series switch) is switched off and the whole bias runs at 4/7 of its EMG current, so that the one live unit carries about 2 nA and the EOG node needs only about 270 pF per side. Switched pairs of MOS varactors, each with a MIM capacitor stacked over it, set the band edge to 2 kHz (EMG) or 20 Hz (EOG), and a 4-bit rhigh string DAC biases the varactors, so that production trim corrects the band edge from one measurement. A 5-bit current DAC into the folding nodes cancels the channel's own input offset, which would otherwise unbalance the single live output unit of each side in EOG mode. Both codes are picked at one test insertion. The configuration logic `ingamp_ctrl` loads the mode and both codes from a four-wire serial port, and the real-number model `ingamp_model` stands in for the channel in the chip's own simulations. The datasheet for integrators is `doc/datasheet.rst`.
 
 ```
       ibias (PTAT)  mode      trim[3:0]      offset[4:0]        mode
