@@ -349,6 +349,18 @@ proc ::ingamp::band_edge::op_failed {text} {
     regexp -nocase {operating point could not be simulated|transient op failed} $text
 }
 
+# The name under which a run that found no operating point from the DAC string's first guess
+# is solved again from zero; any other failure (its message and options) is raised again
+proc ::ingamp::band_edge::from_zero {folder name message options} {
+    set log [file join [file normalize $folder] $name.log]
+    if {![file isfile $log] || ![op_failed [read_text $log]]} {
+        return -options $options $message
+    }
+    puts stderr "band edge: $name found no operating point from the first guess;\
+        solved again from zero as ${name}_from_zero"
+    return ${name}_from_zero
+}
+
 # Gain, band edge and output offset of one mode and code. ngspice's Newton steps can run the
 # rhigh model to NaN from one start and not from another, so a run that finds no operating point
 # from the DAC string's first guess is solved once more from zero, as NAME_from_zero.
@@ -356,13 +368,8 @@ proc ::ingamp::band_edge::run {folder name includes mode code {settings {}}} {
     set names {gain_db fc_hz offset_out_v common_v supply_v}
     try {
         set values [simulate $folder $name [deck $includes $mode $code $settings] $names]
-    } on error message {
-        if {![op_failed [read_text [file join [file normalize $folder] $name.log]]]} {
-            error $message
-        }
-        puts stderr "band edge: $name found no operating point from the first guess;\
-            solved again from zero as ${name}_from_zero"
-        set name ${name}_from_zero
+    } on error {message options} {
+        set name [from_zero $folder $name $message $options]
         set values [simulate $folder $name [deck $includes $mode $code $settings 0] $names]
     }
     try {
@@ -465,13 +472,10 @@ proc ::ingamp::band_edge::offset_search {folder name includes code {settings {}}
             set operating_points [dict size [offset_readings $session]]
             return [dict create trim $trim step $step operating_points $operating_points]
         } on error {message options} {
-            set log [file join [file normalize $folder] $name.log]
-            if {!$guess || ![file isfile $log] || ![op_failed [read_text $log]]} {
+            if {!$guess} {
                 return -options $options $message
             }
-            puts stderr "band edge: $name found no operating point from the first guess;\
-                solved again from zero as ${name}_from_zero"
-            set name ${name}_from_zero
+            set name [from_zero $folder $name $message $options]
         } finally {
             catch {offset_close $session}
         }

@@ -211,6 +211,23 @@ test band_edge-3.18 {a log without an operating point is told from one with a fa
         [ingamp::band_edge::op_failed "Note: Dynamic gmin stepping completed\n meas ac fc_hz when gain_drop=-3.010300e+00 fall=1 from=1 failed!"]
 } {1 0}
 
+test band_edge-3.19 {a run that found no operating point is named again from zero} {
+    set folder [makeDirectory from_zero]
+    makeFile "Error: The operating point could not be simulated successfully." held_eog.log $folder
+    set name [ingamp::band_edge::from_zero $folder held_eog "ngspice failed" {-code 1}]
+    removeDirectory from_zero
+    set name
+} held_eog_from_zero
+test band_edge-3.20 {any other failure is raised again} -body {
+    set folder [makeDirectory not_from_zero]
+    makeFile " meas ac fc_hz when gain_drop=-3 fall=1 from=1 failed!" held_eog.log $folder
+    try {
+        ingamp::band_edge::from_zero $folder held_eog "measure fc_hz failed" {-code 1}
+    } finally {
+        removeDirectory not_from_zero
+    }
+} -returnCodes error -result {measure fc_hz failed}
+
 # offset and input settings
 test band_edge-4.1 {offset and input DC reach the deck} {
     set lines [split [ingamp::band_edge::deck {} eog 8 {offset -3 input_dc 0.00021}] \n]
