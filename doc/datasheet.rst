@@ -137,7 +137,7 @@ A frame is ten bits, sent mode first and then each code MSB first. sdi is sample
 
 For example, EOG mode with trim code 11 and offset code -3 is sent as ``1 1011 11101``.
 
-Because the varactor bias takes 25 to 60 us to settle after a code step (vref dipped by up to 180 mV while the string charged the varactor well, in the whole-channel bench on the first-cut schematic), codes should only be changed at reset and at trim, not while the channel records.
+A code step disturbs vctrl, vref and the outputs for much longer than 60 us: vctrl carries the bank's MIM bottom plates and varactor wells behind the string's tap resistance, and the varactor gates parked on vref couple the step onto vref. A step across the whole code range drives vref above vdd. Codes are therefore changed only at reset and at trim, never while the channel records, and the outputs are used only once they have settled.
 
 Trim
 ----

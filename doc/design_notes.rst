@@ -67,7 +67,7 @@ rhigh value
    The model takes 0.04 um off the width twice, so the usual value formula reads about 8% low. The segments were sized from a simulated resistor.
 
 vref dip on a code change
-   A step from code 8 to 15 pulls vref down by about 180 mV for 25 to 60 us while the string charges vctrl's well capacitance. Codes change only at reset and trim, so this is accepted. It showed at 1 ms in the whole-channel bench on the first-cut schematic, when that bench still loaded code 8 at 1 ms.
+   On the first-cut schematic, which had no MIM on vctrl, a step from code 8 to 15 pulled vref down by about 180 mV for 25 to 60 us while the string charged vctrl's well capacitance. It showed at 1 ms in the whole-channel bench, when that bench still loaded code 8 at 1 ms. These figures are of the first cut only; the datasheet's Configuration section says how codes are changed on the current channel.
 
 Simulation
 ----------
