@@ -27,17 +27,28 @@ sim: $(MERGED) $(COSIM)
 	$(SIGNOFF) sim signoff/ingamp.toml top --corner tt --out build/sim
 	cat build/sim/spec/table.md
 
-# what CI runs
-test: signoff rules pending tcltest
+# what CI runs. The whole-channel run and each configuration's sign-off run side by side, since
+# each spends minutes on one core (Magic's extraction, DRC, LVS, the fault runs) while the
+# channel's benches fill the rest; each one's output is printed whole when it ends.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run/%,$(CONFIGS))
+.PHONY: $(SIGNOFF_RUNS) run-times
+
+test: $(MERGED) $(COSIM)
+	@$(MAKE) --no-print-directory --output-sync=target -j$(words sim $(SIGNOFF_RUNS)) sim $(SIGNOFF_RUNS)
+	@$(MAKE) --no-print-directory run-times rules pending tcltest
 
 tcltest:
 	$(TCLSH) tests/all.tcl
 
 signoff: $(MERGED) $(COSIM)
-	@set -e; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+	@$(MAKE) --no-print-directory --output-sync=target -j$(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+	@$(MAKE) --no-print-directory run-times
+
+$(SIGNOFF_RUNS): signoff-run/%: $(MERGED) $(COSIM)
+	@echo "== signoff run signoff/$*.toml"
+	@$(SIGNOFF) run signoff/$*.toml
+
+run-times:
 	@echo "== bench run times (s), from each run's deck and log"
 	@for run in build/signoff/*/spec/*/*/; do \
 		start=$$(stat -c %Y $$run/run.sp $$run/command.log.cmd 2>/dev/null | head -n 1); \
