@@ -34,7 +34,12 @@ try {
     set work [file join $folder orfs]
     set platform_dir [file join $flow_home platforms $platform]
 
-    # synthesis to detailed route, every result inside this run's folder
+    # synthesis to detailed route, every result inside this run's folder. The stock flow's make
+    # runs apart from any make that started this bench: under make test's parallel sign-off it
+    # took that make's -j and jobserver from MAKEFLAGS and ran the floorplan before its inputs
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+        unset -nocomplain ::env($name)
+    }
     set make_log [file join $folder orfs.log]
     if {[catch {exec make -C $flow_home DESIGN_CONFIG=[file join $root flow config.mk] \
             WORK_HOME=$work NUM_CORES=$threads route >& $make_log}]} {

@@ -130,7 +130,7 @@ THD settling
    At tt two periods agree with five within 1.3%, but at slow four periods still read 3.9% high, so no cut meets 2% at every corner and the decks keep five. At slow the figure is still falling at five periods (3.3% above seven), which errs on the pessimistic side of the 1% row.
 
 ``make sim`` on a fresh clone
-   The whole-channel bench needs the merged extraction and the compiled logic, but ``sim`` had no prerequisites and ``layout``, ``merge`` and ``cosim`` were phony targets, so ``make sim`` stopped within a second on a fresh clone. The GDS, the merged extraction and the co-simulation object are now file targets with their sources as prerequisites, built once per make run, and CI runs ``make sim`` before ``make test``.
+   The whole-channel bench needs the merged extraction and the compiled logic, but ``sim`` had no prerequisites and ``layout``, ``merge`` and ``cosim`` were phony targets, so ``make sim`` stopped within a second on a fresh clone. The GDS, the merged extraction and the co-simulation object are now file targets with their sources as prerequisites, built once per make run, and ``make test``, which CI runs, runs ``make sim`` beside the sign-off.
 
 Hand-made decks and the kit's models
    A deck run outside ``signoff`` found no PSP model (``Unknown model type psp103va``). The script that records offset sweeps for the tests points ``SPICE_USERINIT_DIR`` at signoff's own ``.spiceinit``.
@@ -482,6 +482,15 @@ CI over 30 minutes
    With the first two, the same local ``signoff run`` took 24.7 minutes (1421 s of rows, 173 core-minutes; thd_emg 1080 s, trim 5994 s).
 
    The clean-clone CI runs of revisions e65ff08 and f434c1c then ended rc 0 in 23.6 and 25.9 minutes on 8 cores. In the second, by the bench run times that its log prints, one thd_emg run took 26 s on average and at most 35 s (one transient at 20 us, against two at 10 us in the 32 s of the landed channel's schematic run that the issue's budget counts from), and one trim run at the corner's own supply took 37 s at the median and 142 s at most (a run that solved its offset search a second time from zero), while a run at 1.14 or 1.26 V that took its part's record took 8 to 17 s for 113 of the 120 and up to 27 s for the rest, except one of 93 s whose held run was solved a second time from zero. Per time point the transient of the model-range channel still costs about 1.8 times what the landed channel's did, because of the input pairs' stacks; the step and the single transient hide it.
+
+CI over 20 minutes
+   The clean-clone CI run of revision a85734f took 26.4 minutes on 8 cores. Its ``make test`` ran the two sign-offs one after the other, after ``make sim``, and ``make sim``, the core's sign-off and the channel's own Magic extraction and fault runs each spend minutes on one core. ``make test`` now starts ``make sim`` and one ``signoff run`` for each configuration together (make's output sync prints each whole when it ends), and ``.ci/run`` calls ``make test`` alone.
+
+Stock flow under a parallel make
+   In the first CI run with the sign-offs side by side, the ``flow`` bench failed at tt ("No rule to make target ... 2_1_floorplan.sdc"): it runs the stock OpenROAD flow's make, which took the -j and jobserver of the make that started the sign-off from MAKEFLAGS and ran the floorplan before its inputs. ``make -j2 -O logic-flow`` showed the same failure, and passed once the bench cleared MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it starts the flow (setup slack 19.08 ns, hold 0.19 ns, no route violations).
+
+Operating points by gmin stepping
+   Every operating point of the channel is reached by dynamic gmin stepping, because ngspice's direct Newton steps end in NaN at every node. On the offset deck of the trim run at tt, sample 1 (from the clean-clone CI run of a85734f, run alone), one operating point took 1388 iterations and 2.6 s, of which 2.2 s loaded the devices; a longer itl1 (1000), a gmin factor of 3 or 100, or ``noopiter`` took 1014 to 2288 iterations. The trim DAC alone behaves the same: with its rhigh segments replaced by plain resistors it still took gmin stepping, without the PMOS switches of its tree it converged directly in 36 iterations, and with a guess at its tree's nodes in 12. On the whole channel, a guess at every node of the solved point converged in 4 iterations, but without the core's nodes, the trim DAC's or the offset DAC's, it took gmin stepping again. A guess from the solution at another offset code converged directly once it left out the nodes that the code drives (the offset pins, their sources' nodes and the offset DAC's select lines): 13 iterations at code -1 and 17 at code -16 from code 0, with the outputs within 10 uV of the gmin-stepped points. So the offset session now solves its first code as before, writes that solution (``wrnodev``), and loads the circuit again with it as the guess for every further code; the guess leaves out the code's nodes and fails on a line it cannot read or on a missing pin. The whole search at that part took 5.4 s against 31 s in CI, and picked the same code. ``signoff sim signoff/ingamp.toml trim --corner tt`` (working tree, extracted core) took 887 s of runs against 1689 s for the same 61 runs in the CI run of a85734f, and every one of its 165 values, codes and offset codes printed the same digits as that run.
 
 Model-range core layout
 -----------------------

@@ -406,23 +406,74 @@ proc ::ingamp::band_edge::offset_outputs {values where} {
 }
 
 # Offset session: one ngspice kept open in pipe mode on the offset circuit, which solves
-# only the codes that the trim search asks for. We keep it open because loading the kit's
-# models and the extracted core takes longer than one operating point.
+# only the codes that the trim search asks for. From zero or from the DAC string's guess,
+# ngspice's direct Newton steps on the channel end in NaN and each operating point takes
+# dynamic gmin stepping (about 1400 iterations, 2 to 4 s on the extracted core). So after its
+# first code the session loads the circuit again with that solution as the first guess at
+# every node that the code does not drive, and each further code then takes 5 to 20 iterations.
 namespace eval ::ingamp::band_edge {
-    # by handle: log, channel, supply and the readings so far
+    # by handle: log, channel, supply, the readings so far, the folder, deck and settings,
+    # and whether the circuit carries a solved code's guess (warm)
     variable sessions [dict create]
     variable session_count 0
     # lines that one command may print before its end marker
     variable session_lines 100000
+    # nodes that an offset code drives to a rail: the pins, their sources' nodes and the
+    # offset DAC's select lines
+    variable offset_driven {^(offset[0-4](_d)?|xdut\.xoffset\.select[0-4](_b)?)$}
 }
 
-proc ::ingamp::band_edge::session_deck {includes code {settings {}} {guess 1}} {
+# guess 0 leaves out the DAC string's first guess; extra lines go before .end
+proc ::ingamp::band_edge::session_deck {includes code {settings {}} {guess 1} {extra {}}} {
     check_code $code
     lassign [settings $settings] offset input_dc
     set lines [circuit "* ingamp output offset, one offset code at a time, EOG mode, code $code" \
         $includes eog $code 0 $input_dc {} $guess]
-    lappend lines ".end"
+    lappend lines {*}$extra ".end"
     return "[join $lines \n]\n"
+}
+
+# .nodeset lines from the node voltages that ngspice's wrnodev wrote at one offset code,
+# without the nodes that the code drives, as the first guess at any other code
+proc ::ingamp::band_edge::solution_guess {text} {
+    variable offset_driven
+    set guesses {}
+    set pins {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp {^\.ic v\(([^()\s]+)\) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)$} \
+                $line -> node value]} {
+            error "band edge: unparsed line in the solved node voltages: \"$line\""
+        }
+        if {[regexp $offset_driven $node]} {
+            if {[regexp {^offset[0-4]$} $node]} {
+                lappend pins $node
+            }
+            continue
+        }
+        lappend guesses ".nodeset v($node)=$value"
+    }
+    set pins [lsort -unique $pins]
+    if {[llength $pins] != 5} {
+        error "band edge: the solved node voltages hold [llength $pins] of the five offset pins"
+    }
+    return "[join $guesses \n]\n"
+}
+
+# Load the session's circuit again with its first solution as the guess (see above)
+proc ::ingamp::band_edge::warm_start {session} {
+    variable sessions
+    set base [file join [dict get $sessions $session folder] [dict get $sessions $session name]]
+    session_command $session [list "wrnodev ${base}_solved.ic"] {}
+    set guess [write_text ${base}_guess.spice [solution_guess [read_text ${base}_solved.ic]]]
+    set state [dict get $sessions $session]
+    set deck [write_text ${base}_warm.sp [session_deck [dict get $state includes] \
+        [dict get $state code] [dict get $state settings] 0 [list ".include \"$guess\""]]]
+    session_command $session [list remcirc "source $deck"] {}
+    dict set sessions $session warm 1
 }
 
 proc ::ingamp::band_edge::offset_session {folder name includes code {settings {}} {guess 1}} {
@@ -442,7 +493,8 @@ proc ::ingamp::band_edge::offset_session {folder name includes code {settings {}
     }
     fconfigure $channel -buffering line -translation lf
     set session "offset_session[incr session_count]"
-    dict set sessions $session [dict create log $log channel $channel supply {} readings [dict create]]
+    dict set sessions $session [dict create log $log channel $channel supply {} readings [dict create] \
+        folder $folder name $name includes $includes code $code settings $settings warm 0]
 
     try {
         set values [session_command $session [list "set num_threads=1" \
@@ -558,6 +610,9 @@ proc ::ingamp::band_edge::offset_reading {session offset} {
         error "$message; see [dict get $sessions $session log]"
     }
     dict set sessions $session readings $offset [dict get $values $name]
+    if {![dict get $sessions $session warm]} {
+        warm_start $session
+    }
     return [dict get $values $name]
 }
 

@@ -77,6 +77,47 @@ test offset_session-1.5 {the session deck carries the input DC and no analysis} 
         [lsearch -all -inline -regexp $lines {^\.(control|op|tran|ac)}]
 } {{vinp inp_source 0 dc {vdd/2+0.00023} ac 0.5} {.param mode_v=1 code=8 offset=0} {}}
 
+test offset_session-1.6 {after its first code the session solves from that code's solution} -body {
+    set folder [makeDirectory offset_session_9]
+    session_trim $folder [stand_in offset_channel.spice]
+    set log [ingamp::band_edge::read_text [file join $folder session.log]]
+    set guess [ingamp::band_edge::read_text [file join $folder session_guess.spice]]
+    list [llength [regexp -all -inline -line {^Circuit: } $log]] \
+        [regexp -line {^\.nodeset v\(xdut\.vref\)=0\.6$} $guess] \
+        [regexp {v\(offset[0-4](_d)?\)} $guess] \
+        [regexp {\.include "[^"]*session_guess\.spice"} \
+            [ingamp::band_edge::read_text [file join $folder session_warm.sp]]]
+} -result {2 1 0 1}
+
+# the first guess from a solved code
+set solved_text {* Intermediate Transient Solution
+* Circuit: * ingamp output offset
+.ic v(vdd) = 1.2
+.ic v(offset4_d) = 1.2
+.ic v(offset4) = 1.19999
+.ic v(offset3_d) = 0
+.ic v(offset3) = 9.5e-09
+.ic v(offset2) = 0
+.ic v(offset1) = 1.2
+.ic v(offset0) = 0
+.ic v(xdut.xoffset.select4) = 1.2
+.ic v(xdut.xoffset.select4_b) = 8.7e-08
+.ic v(xdut.xoffset.drain4) = 0.93857
+.ic v(xdut.xcore.n12) = -2.5e-3
+}
+test offset_session-4.1 {the guess keeps every node but those that the offset code drives} {
+    ingamp::band_edge::solution_guess $solved_text
+} ".nodeset v(vdd)=1.2\n.nodeset v(xdut.xoffset.drain4)=0.93857\n.nodeset v(xdut.xcore.n12)=-2.5e-3\n"
+test offset_session-4.2 {solved voltages without all five offset pins fail} -body {
+    ingamp::band_edge::solution_guess [string map {".ic v(offset2) = 0\n" ""} $solved_text]
+} -returnCodes error -result {band edge: the solved node voltages hold 4 of the five offset pins}
+test offset_session-4.3 {a garbled solved voltage fails} -body {
+    ingamp::band_edge::solution_guess [string map {"= 0.93857" "= nan"} $solved_text]
+} -returnCodes error -result {band edge: unparsed line in the solved node voltages: ".ic v(xdut.xoffset.drain4) = nan"}
+test offset_session-4.4 {no solved voltages fail} -body {
+    ingamp::band_edge::solution_guess ""
+} -returnCodes error -result {band edge: the solved node voltages hold 0 of the five offset pins}
+
 # failures
 test offset_session-2.1 {outputs at ground fail as an invalid operating point} -body {
     set folder [makeDirectory offset_session_5]

@@ -143,7 +143,7 @@ The project needs `signoff`, the sign-off command installed on the chip machines
 | command | what it does |
 |---|---|
 | `make sim` | runs the whole-channel bench at tt and prints its results table |
-| `make test` | what CI runs: the drawn core and its merged extraction, `signoff run` on every configuration in `signoff/`, the bench run times, the own rule check, `signoff/pending` and the tcltest cases |
+| `make test` | what CI runs: the drawn core and its merged extraction; then side by side `make sim` and `signoff run` on every configuration in `signoff/`, each printed whole when it ends; then the bench run times, the own rule check, `signoff/pending` and the tcltest cases |
 | `make layout`, `make merge`, `make rules` | the core's GDS, its merged extraction, and our own LU.b and wide-metal check |
 | `make trim-table` | regenerates the trim table at tt on the extracted core |
 | `make crossings` | each block's shortest bench once at the crossings of the corners' ranges (outside CI, results in `doc/design_notes.rst`) |
