@@ -18,6 +18,8 @@ namespace eval ::ingamp::band_edge {
     # offset pins, two's complement
     variable offset_lowest -16
     variable offset_highest 15
+    # a decimal number as ngspice prints it
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
 proc ::ingamp::band_edge::offset_codes {} {
@@ -274,6 +276,7 @@ proc ::ingamp::band_edge::offset_deck {includes code {settings {}}} {
 
 # Values of the named measures in an ngspice log; anything doubtful is an error
 proc ::ingamp::band_edge::measures {text names} {
+    variable number
     set failed {}
     set errors {}
     foreach line [split $text \n] {
@@ -304,7 +307,7 @@ proc ::ingamp::band_edge::measures {text names} {
             error "measure $name printed [expr {[llength $found] / 2}] values, not one"
         }
         set value [string trim [lindex $found 1]]
-        if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]
+        if {![regexp "^$number\$" $value]
                 || !(abs(double($value)) < Inf)} {
             error "measure $name printed \"$value\", which is not a number"
         }
@@ -437,6 +440,7 @@ proc ::ingamp::band_edge::session_deck {includes code {settings {}} {guess 1} {e
 # without the nodes that the code drives, as the first guess at any other code
 proc ::ingamp::band_edge::solution_guess {text} {
     variable offset_driven
+    variable number
     set guesses {}
     set pins {}
     foreach line [split $text \n] {
@@ -444,8 +448,7 @@ proc ::ingamp::band_edge::solution_guess {text} {
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
-        if {![regexp {^\.ic v\(([^()\s]+)\) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)$} \
-                $line -> node value]} {
+        if {![regexp "^\\.ic v\\((\[^()\\s\]+)\\) = ($number)\$" $line -> node value]} {
             error "band edge: unparsed line in the solved node voltages: \"$line\""
         }
         if {[regexp $offset_driven $node]} {

@@ -1,5 +1,5 @@
 package require tcltest 2.5
-namespace import ::tcltest::test
+namespace import ::tcltest::test ::tcltest::makeDirectory ::tcltest::makeFile ::tcltest::removeDirectory
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root benches lib band_edge.tcl]
