@@ -35,8 +35,8 @@ try {
     set platform_dir [file join $flow_home platforms $platform]
 
     # synthesis to detailed route, every result inside this run's folder. The stock flow's make
-    # runs apart from any make that started this bench: under make test's parallel sign-off it
-    # took that make's -j and jobserver from MAKEFLAGS and ran the floorplan before its inputs
+    # runs apart from any make that started this bench, whose -j and jobserver in MAKEFLAGS
+    # would run the flow's steps out of order
     foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
         unset -nocomplain ::env($name)
     }

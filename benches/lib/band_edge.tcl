@@ -415,8 +415,8 @@ proc ::ingamp::band_edge::offset_outputs {values where} {
 # first code the session loads the circuit again with that solution as the first guess at
 # every node that the code does not drive, and each further code then takes 5 to 20 iterations.
 namespace eval ::ingamp::band_edge {
-    # by handle: log, channel, supply, the readings so far, the folder, deck and settings,
-    # and whether the circuit carries a solved code's guess (warm)
+    # by handle: log, channel, supply, the readings so far, the folder, name, includes, code and
+    # settings of its deck, and whether the circuit carries a solved code's guess (warm)
     variable sessions [dict create]
     variable session_count 0
     # lines that one command may print before its end marker
@@ -469,10 +469,10 @@ proc ::ingamp::band_edge::solution_guess {text} {
 # Load the session's circuit again with its first solution as the guess (see above)
 proc ::ingamp::band_edge::warm_start {session} {
     variable sessions
-    set base [file join [dict get $sessions $session folder] [dict get $sessions $session name]]
+    set state [dict get $sessions $session]
+    set base [file join [dict get $state folder] [dict get $state name]]
     session_command $session [list "wrnodev ${base}_solved.ic"] {}
     set guess [write_text ${base}_guess.spice [solution_guess [read_text ${base}_solved.ic]]]
-    set state [dict get $sessions $session]
     set deck [write_text ${base}_warm.sp [session_deck [dict get $state includes] \
         [dict get $state code] [dict get $state settings] 0 [list ".include \"$guess\""]]]
     session_command $session [list remcirc "source $deck"] {}
