@@ -492,6 +492,8 @@ Stock flow under a parallel make
 Operating points by gmin stepping
    Every operating point of the channel is reached by dynamic gmin stepping, because ngspice's direct Newton steps end in NaN at every node. On the offset deck of the trim run at tt, sample 1 (from the clean-clone CI run of a85734f, run alone), one operating point took 1388 iterations and 2.6 s, of which 2.2 s loaded the devices; a longer itl1 (1000), a gmin factor of 3 or 100, or ``noopiter`` took 1014 to 2288 iterations. The trim DAC alone behaves the same: with its rhigh segments replaced by plain resistors it still took gmin stepping, without the PMOS switches of its tree it converged directly in 36 iterations, and with a guess at its tree's nodes in 12. On the whole channel, a guess at every node of the solved point converged in 4 iterations, but without the core's nodes, the trim DAC's or the offset DAC's, it took gmin stepping again. A guess from the solution at another offset code converged directly once it left out the nodes that the code drives (the offset pins, their sources' nodes and the offset DAC's select lines): 13 iterations at code -1 and 17 at code -16 from code 0, with the outputs within 10 uV of the gmin-stepped points. So the offset session now solves its first code as before, writes that solution (``wrnodev``), and loads the circuit again with it as the guess for every further code; the guess leaves out the code's nodes and fails on a line it cannot read or on a missing pin. The whole search at that part took 5.4 s against 31 s in CI, and picked the same code. ``signoff sim signoff/ingamp.toml trim --corner tt`` (working tree, extracted core) took 887 s of runs against 1689 s for the same 61 runs in the CI run of a85734f, and every one of its 165 values, codes and offset codes printed the same digits as that run.
 
+   With both changes, the clean-clone CI runs of revisions a8f5b2d and 50e3888 ended rc 0 in 19.3 and 18.6 minutes on 8 cores. In the second, the bench runs took 120 core-minutes against 145 in the run of a85734f, the trim 2648 s against 3972 s (the held-code runs, each solved from zero, are now most of it; a guess for the held EOG run at the electrode limit from the held EOG run's solution did not help, because ``wrnodev`` after the AC analysis writes the AC's last values, not the operating point, and a run of that guess still took gmin stepping), and the channel's rows 969 s of the sign-off's spec check against 1160 s. Both runs' results tables equal, at every printed digit, that of the clean-clone run of f434c1c, so no binding row moved.
+
 Model-range core layout
 -----------------------
 

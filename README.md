@@ -21,7 +21,7 @@ ingamp is a trimmable biopotential front end for EMG and EOG electrodes on IHP S
 
 ## Results
 
-The figures below come from one `make test` run (`signoff run` on both configurations), made by `.ci/run` on a clean clone of revision f434c1c on 2026-12-25, whose `make sim` and `make test` took 25.9 minutes on 8 cores (its values equal those of the clean-clone run of e65ff08 that the design notes cite, which took 23.6 minutes, with the `ac_codes` rows added). The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, the fingers of each schematic instance merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. Every MOS device of the circuits and of the merged extraction lies within its model's range (`make rules`). Mismatch rows use 20 fixed-seed samples (both trimmed band edges, at the corner's supply and at 1.14 and 1.26 V) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's temperature and at each supply. `doc/datasheet_results.rst` has every row of that run with its minimum, typical and maximum.
+The figures below come from one `make test` run (`make sim` and `signoff run` on both configurations), made by `.ci/run` on a clean clone of revision 50e3888 on 2026-12-26, which took 18.6 minutes on 8 cores. Its results table equals, at every printed digit, that of the clean-clone run of f434c1c (25.9 minutes), whose values in turn equal those of the clean-clone run of e65ff08 that the design notes cite, with the `ac_codes` rows added. The drawn core is simulated from its extracted netlist (Magic, wiring capacitance, the fingers of each schematic instance merged), with the bias, trim DAC and offset DAC as schematics with the kit's wire loads around it. Every MOS device of the circuits and of the merged extraction lies within its model's range (`make rules`). Mismatch rows use 20 fixed-seed samples (both trimmed band edges, at the corner's supply and at 1.14 and 1.26 V) or 16 (THD, PSRR, CMRR) at each of tt, slow and fast. Every trimmed part was trimmed as in production, offset code first, at 27 C and 1.2 V on its own process and sample, and then measured with both codes held at the corner's temperature and at each supply. `doc/datasheet_results.rst` has every row of that run with its minimum, typical and maximum.
 
 | row | limit | result | corners and samples | source |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The figures below come from one `make test` run (`signoff run` on both configura
 | PSRR at 50 Hz (stretch) | at least 60 dB | 90.4 to 126.3 dB | every corner, 16 samples | extracted core |
 | CMRR at 50 Hz (stretch) | at least 80 dB | 88.0 to 111.2 dB | every corner, 16 samples | extracted core |
 
-`signoff run signoff/ingamp.toml` ends SIGNOFF PASS. `signoff run signoff/ingamp_core.toml` ends SIGNOFF OPEN with only the core's area pending: it has zero DRC errors, an LVS match of 226 devices and 15 ports, and the core's own gain row. All four planted faults are caught: the NMOS that pulls the PMOS reference drawn 1 um long instead of 10 um, a dropped zero (`emg_gain`), the NMOS reference drawn with half its fingers (`emg_gain`, and it moves the model's figures), a frame loaded on any count of ten or more bits (`logic_bench`), and a cascode wired to the wrong output in the layout script (LVS). `signoff/pending` holds the channel multiplexer and the three undrawn periphery blocks (later work) and the core's area (0.474 mm2 against 0.36 mm2, after three recorded attempts). The CMFB and follower-bias margins are measured on a schematic copy of the core, because their breaks sit inside the drawn block; the CMFB margin is also reported with its loop opened in a copy of the merged extraction. signoff labels the channel's rows "schematic" because the bias and DACs around the extracted core are schematics. In this run two of the 183 trim runs found no operating point from the DAC string's first guess and were solved again from zero (design notes, "Operating points lost at 1.26 V and at 0 C"), and the runs at 1.14 and 1.26 V took the trim of their part's run at the corner's own supply.
+`signoff run signoff/ingamp.toml` ends SIGNOFF PASS. `signoff run signoff/ingamp_core.toml` ends SIGNOFF OPEN with only the core's area pending: it has zero DRC errors, an LVS match of 226 devices and 15 ports, and the core's own gain row. All four planted faults are caught: the NMOS that pulls the PMOS reference drawn 1 um long instead of 10 um, a dropped zero (`emg_gain`), the NMOS reference drawn with half its fingers (`emg_gain`, and it moves the model's figures), a frame loaded on any count of ten or more bits (`logic_bench`), and a cascode wired to the wrong output in the layout script (LVS). `signoff/pending` holds the channel multiplexer and the three undrawn periphery blocks (later work) and the core's area (0.474 mm2 against 0.36 mm2, after three recorded attempts). The CMFB and follower-bias margins are measured on a schematic copy of the core, because their breaks sit inside the drawn block; the CMFB margin is also reported with its loop opened in a copy of the merged extraction. signoff labels the channel's rows "schematic" because the bias and DACs around the extracted core are schematics. In this run one of the 183 trim runs (a held EMG run at tt and 1.26 V, sample 18) found no operating point from the DAC string's first guess and was solved again from zero (design notes, "Operating points lost at 1.26 V and at 0 C"), and the runs at 1.14 and 1.26 V took the trim of their part's run at the corner's own supply.
 
 In EOG mode the whole bias runs at 4/7 of its EMG current and the unit line at 10/13 of that again, so the live EOG unit carries 1.99 nA at tt and 1.68 to 2.29 nA over the corners (`margins`, schematic copy of the core), and the EOG node's conductance is 32.9 nS at tt (`ac_eog`, extracted core). The joined EMG unit behind its open switch passes at most 0.00065 nA into an output, at fast. One step of the offset DAC follows the bias: 0.25 nA per side in EMG mode and 0.143 nA in EOG mode (design values, the latter measured on the schematic at tt), about 7% of the live unit at tt. The held residue stays at most 1.51 steps over the samples (fast, sample 2), about 9% of the live unit. A part with 0.23 mV of input offset (3 sigma) needs offset code 10 and holds up to 1.13 steps at fast, about 7% of the live unit, with its EOG band edge at 16.2 Hz.
 
